@@ -2,11 +2,60 @@
 # Makefile  build, benches and sign-off of sram16x16
 # ============================================================================
 
-PYTHON ?= python3
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+CONFIG  := signoff/sram16x16.toml
+export TMPDIR := /tmp
 
-.PHONY: all models
+.PHONY: all models control doe doe-check doe-full stimulus netlist pytest \
+        signoff pending test function
 
-all: models
+all: control doe
 
+# ----------------------------------------------------------------------------
+# build
+# ----------------------------------------------------------------------------
 models:
 	$(PYTHON) synth/models.py build/models
+
+control: build/control/control.spice
+
+build/control/control.spice: rtl/control.sv synth/control.tcl synth/spice_netlist.py
+	yosys -q -c synth/control.tcl -l build/control.log
+	$(PYTHON) synth/spice_netlist.py build/control/control.json build/control/control.spice
+
+doe:
+	$(PYTHON) -m doe --out build/doe --workers $(JOBS)
+
+doe-check:
+	$(PYTHON) -m doe.check build/doe
+
+doe-full:
+	$(PYTHON) -m doe --full --out build/doe-full --workers $(JOBS)
+
+# generated sources, rewritten from their generators
+stimulus:
+	$(PYTHON) benches/stimulus.py benches/stimulus
+
+netlist:
+	$(PYTHON) synth/top_netlist.py > spice/sram16x16.spice
+
+# ----------------------------------------------------------------------------
+# checks
+# ----------------------------------------------------------------------------
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: control
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: control doe doe-check pytest signoff pending
+
+# whole-macro write and read back at the typical corner
+function: control
+	signoff sim $(CONFIG) function --corner tt
+	$(PYTHON) -m measure.function --show build/signoff/sram16x16.sim.function/spec/function/tt
