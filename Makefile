@@ -21,6 +21,7 @@ models:
 control: build/control/control.spice
 
 build/control/control.spice: rtl/control.sv synth/control.tcl synth/spice_netlist.py
+	mkdir -p build/control
 	yosys -q -c synth/control.tcl -l build/control.log
 	$(PYTHON) synth/spice_netlist.py build/control/control.json build/control/control.spice
 
