@@ -1,0 +1,41 @@
+read_access: address to data, reads of ones, zeros and ones
+* ============================================================================
+* read_access.sp  access time and bitline margin at sae, whole macro
+* ============================================================================
+
+.include ../spice/sram16x16.spice
+.include stimulus/read_access.spice
+
+* supplies
+vdd   vdd   0 {vdd}
+vdda  vdda  0 {vdd}
+vdrv  vdrv  0 {vdd}
+vtrip vtrip 0 {vdd}
+
+* macro
+xmem clk rst_n cs we addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd vdda 0 sram16x16
+
+* trip point of the sense stage
+* A spare stage with its input tied to its output sits at its own trip
+* voltage. It has a supply of its own, so the macro's currents are untouched.
+xtrip trip trip vtrip 0 sense_stage
+
+.control
+save addr0 addr1 addr2 addr3 trip v(xmem.sae)
+save v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl) v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl)
++ v(xmem.xcol8.bl) v(xmem.xcol9.bl) v(xmem.xcol10.bl) v(xmem.xcol11.bl) v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl)
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+tran 20p 40n
+set wr_singlescale
+set wr_vecnames
+wrdata read_access.dat addr0 addr1 addr2 addr3 trip v(xmem.sae) v(xmem.xcol0.bl) v(xmem.xcol1.bl)
++ v(xmem.xcol2.bl) v(xmem.xcol3.bl) v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl) v(xmem.xcol8.bl) v(xmem.xcol9.bl)
++ v(xmem.xcol10.bl) v(xmem.xcol11.bl) v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl) dout0 dout1
++ dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
++ dout10 dout11 dout12 dout13 dout14 dout15
+.endc
+.end

@@ -1,0 +1,35 @@
+read_energy: one read of all zeros after a read of all ones, whole macro
+* ============================================================================
+* read_energy.sp  energy from vdd and vdda over the read of zeros
+* ============================================================================
+
+.include ../spice/sram16x16.spice
+.include stimulus/read_energy.spice
+
+* supplies
+vdd   vdd   0 {vdd}
+vdda  vdda  0 {vdd}
+vdrv  vdrv  0 {vdd}
+vtrip vtrip 0 {vdd}
+
+* macro
+xmem clk rst_n cs we addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd vdda 0 sram16x16
+
+* trip point of the sense stage, on a supply of its own
+xtrip trip trip vtrip 0 sense_stage
+
+.control
+save i(vdd) i(vdda) trip v(xmem.wl10)
+save v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl) v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl)
++ v(xmem.xcol8.bl) v(xmem.xcol9.bl) v(xmem.xcol10.bl) v(xmem.xcol11.bl) v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl)
+tran 20p 30n
+set wr_singlescale
+set wr_vecnames
+wrdata read_energy.dat i(vdd) i(vdda) trip v(xmem.wl10) v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl)
++ v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl) v(xmem.xcol8.bl) v(xmem.xcol9.bl) v(xmem.xcol10.bl) v(xmem.xcol11.bl)
++ v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl)
+.endc
+.end
