@@ -8,7 +8,7 @@ CONFIG  := signoff/sram16x16.toml
 export TMPDIR := /tmp
 
 .PHONY: all models control doe doe-check doe-full stimulus netlist pytest \
-        signoff pending test function
+        signoff pending test function generated
 
 all: control doe
 
@@ -41,20 +41,26 @@ stimulus:
 netlist:
 	$(PYTHON) synth/top_netlist.py > spice/sram16x16.spice
 
+# the same, into build/generated, for the comparison in sign-off
+generated:
+	mkdir -p build/generated
+	$(PYTHON) benches/stimulus.py build/generated/stimulus
+	$(PYTHON) synth/top_netlist.py > build/generated/sram16x16.spice
+
 # ----------------------------------------------------------------------------
 # checks
 # ----------------------------------------------------------------------------
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: control
+signoff: control generated
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: control doe doe-check pytest signoff pending
+test: control generated doe doe-check pytest signoff pending
 
 # whole-macro write and read back at the typical corner
 function: control
