@@ -3,6 +3,8 @@ read SNM of the bit cell
 * benches/read_snm.sp  butterfly of one bit cell under read bias
 * ============================================================================
 
+.include ../spice/sram7t.spice
+
 * Read bias: wordline, bitline and array supply at vdd, loop closed
 vsupply vdd 0 {vdd}
 xcell vdd vdd 0 vdd q qb vdd 0 sram7t

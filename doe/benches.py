@@ -254,6 +254,12 @@ def read_current(folder, count, temp):
     return result
 
 
+def weaker_read(folder, count, temps=READ["temps"]):
+    """Read current of each variant at the weaker of the temperature ends."""
+    by_temp = [read_current(folder, count, temp) for temp in temps]
+    return [min(values) for values in zip(*by_temp)]
+
+
 def snm_samples(folder, samples=SNM_SAMPLES):
     """Read SNM (V) of every sample of one variant's deck."""
     folder = pathlib.Path(folder)

@@ -33,12 +33,13 @@ def load_sweep(path):
 
 
 def _chord_map(c, s, where):
-    """Orders one curve by c = q - qb, which must be strictly monotonic."""
-    order = np.argsort(c)
-    c, s = c[order], s[order]
-    if np.any(np.diff(c) <= 0):
+    """Orders one curve by c = q - qb, which must be strictly monotonic
+    along the sweep."""
+    step = np.diff(c)
+    if not (np.all(step > 0) or np.all(step < 0)):
         raise MeasureError(f"{where}: the transfer curve is not monotonic")
-    return c, s
+    order = np.argsort(c)
+    return c[order], s[order]
 
 
 def lobes(curve_a, curve_b):

@@ -1,0 +1,148 @@
+# ============================================================================
+# tests/test_doe_design.py  orthogonal array, fits and ILP
+# ============================================================================
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from doe import design
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "doe"
+
+
+# ----------------------------------------------------------------------------
+# array
+# ----------------------------------------------------------------------------
+def test_l8_is_orthogonal():
+    assert design.L8.shape == (8, 7)
+    assert design.is_orthogonal(design.L8)
+
+
+def test_a_broken_array_is_not_orthogonal():
+    broken = design.L8.copy()
+    broken[1, 3] = 1 - broken[1, 3]
+    assert not design.is_orthogonal(broken)
+
+
+def test_l8_columns_are_the_standard_ones():
+    assert design.L8[:, 0].tolist() == [0, 0, 0, 0, 1, 1, 1, 1]
+    assert design.L8[:, 1].tolist() == [0, 0, 1, 1, 0, 0, 1, 1]
+    assert design.L8[:, 3].tolist() == [0, 1, 0, 1, 0, 1, 0, 1]
+    # columns 3, 5, 6 and 7 are the interactions of 1, 2 and 4
+    assert (design.L8[:, 2] == design.L8[:, 0] ^ design.L8[:, 1]).all()
+    assert (design.L8[:, 6] == design.L8[:, 0] ^ design.L8[:, 1] ^ design.L8[:, 3]).all()
+
+
+def test_full_factorial_holds_every_cell_once():
+    array = design.full_factorial()
+    assert array.shape == (128, 7)
+    assert len({tuple(row) for row in array.tolist()}) == 128
+
+
+# ----------------------------------------------------------------------------
+# fits
+# ----------------------------------------------------------------------------
+def test_fit_recovers_a_linear_model():
+    truth = np.array([150.0, -30.0, 70.0, -60.0, 15.0, 12.0, 40.0, -5.0])
+    values = truth[0] + design.L8 @ truth[1:]
+    assert design.fit(design.L8, values) == pytest.approx(truth, abs=1e-9)
+    assert design.predict(truth, (1, 0, 0, 0, 0, 1, 0)) == pytest.approx(160.0)
+
+
+def test_fit_refuses_a_non_finite_response():
+    values = np.ones(8)
+    values[3] = np.nan
+    with pytest.raises(design.DesignError):
+        design.fit(design.L8, values)
+
+
+def test_fit_refuses_an_array_that_cannot_separate_the_effects():
+    with pytest.raises(design.DesignError):
+        design.fit(design.L8[:4], np.arange(4.0))
+
+
+def test_read_floor_is_the_bitline_budget_over_three_sigma():
+    assert design.READ_FLOOR == pytest.approx(12.22e-6, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# choice
+# ----------------------------------------------------------------------------
+def fits_case(cost_first, cost_second):
+    """SNM needs one of factors 1 and 2; factor 3 is cheap but breaks the
+    read floor; factor 7 saves leakage at no cost."""
+    return {
+        "leakage": np.array([50e-12, cost_first, cost_second, -2e-12, 10e-12, 20e-12, 3e-12, -1e-12]),
+        "snm": np.array([0.150, 0.020, 0.025, 0.0, 0.0, -0.005, 0.004, 0.0]),
+        "read": np.array([20e-6, 0.0, 0.0, -10e-6, 0.0, 1e-6, 0.0, 0.0]),
+    }
+
+
+@pytest.mark.parametrize("costs, expected", [
+    ((5e-12, 8e-12), (1, 0, 0, 0, 0, 0, 1)),
+    ((8e-12, 5e-12), (0, 1, 0, 0, 0, 0, 1)),
+])
+def test_ilp_matches_brute_force(costs, expected):
+    fits = fits_case(*costs)
+    assert design.choose(fits) == expected
+    assert design.brute_force(fits) == expected
+
+
+def test_ilp_against_brute_force_on_random_cases():
+    generator = np.random.default_rng(7)
+    for _ in range(20):
+        fits = {"leakage": generator.normal(0, 1, 8) * 1e-10,
+                "snm": np.concatenate(([0.150], generator.normal(0, 0.02, 7))),
+                "read": np.concatenate(([15e-6], generator.normal(0, 2e-6, 7)))}
+        try:
+            expected = design.brute_force(fits)
+        except design.DesignError:
+            with pytest.raises(design.DesignError):
+                design.choose(fits)
+            continue
+        choice = design.choose(fits)
+        assert design.predict(fits["leakage"], choice) == pytest.approx(
+            design.predict(fits["leakage"], expected), rel=1e-6, abs=1e-15)
+
+
+def test_ilp_fails_when_no_cell_meets_the_floors():
+    fits = fits_case(5e-12, 8e-12)
+    fits["snm"] = np.array([0.100, 0.01, 0.01, 0, 0, 0, 0, 0])
+    with pytest.raises(design.DesignError):
+        design.choose(fits)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_best_measured_takes_the_least_leakage_that_meets_the_floors(order):
+    array = np.array([[1, 0, 0, 0, 0, 0, 0], [0, 1, 0, 0, 0, 0, 0], [0, 0, 1, 0, 0, 0, 0]])
+    leakage = np.array([3e-11, 4e-11, 1e-11])
+    snm = np.array([0.170, 0.180, 0.150])
+    array, leakage, snm = array[list(order) + [2]], leakage[list(order) + [2]], snm[list(order) + [2]]
+    responses = {"leakage": leakage, "snm": snm, "read": np.full(3, 20e-6)}
+    assert design.best_measured(array, responses) == (1, 0, 0, 0, 0, 0, 0)
+
+
+# ----------------------------------------------------------------------------
+# response files
+# ----------------------------------------------------------------------------
+def test_responses_round_trip(tmp_path):
+    responses = {"leakage": np.linspace(1e-11, 8e-11, 8), "snm": np.linspace(0.1, 0.2, 8),
+                 "read": np.linspace(1e-5, 2e-5, 8)}
+    design.save_responses(tmp_path / "responses.json", design.L8, responses)
+    array, loaded = design.load_responses(tmp_path / "responses.json")
+    assert (array == design.L8).all()
+    for name in design.RESPONSES:
+        assert loaded[name] == pytest.approx(responses[name])
+
+
+def test_a_missing_response_file_fails(tmp_path):
+    with pytest.raises(design.DesignError):
+        design.load_responses(tmp_path / "responses.json")
+
+
+@pytest.mark.parametrize("name", ["garbled_responses.json", "short_levels.json"])
+def test_a_garbled_response_file_fails(name):
+    with pytest.raises(design.DesignError):
+        design.load_responses(CASES / name)
