@@ -56,6 +56,16 @@ def render(result):
                 for name, row in result["confirmation"].items()]
         out.append(table(["Response", "Predicted", "Simulated", "Error", "Within 10%"], rows))
 
+    if "l8" in result:
+        l8 = result["l8"]
+        out += ["L8 alone", "--------", "",
+                f"The eight runs of the L8 array alone, fitted and chosen the same way, give "
+                f"{l8['choice_code']}. Its confirmation is below. It does not set the cell.", ""]
+        rows = [[TITLES[name], value(name, row["predicted"]), value(name, row["measured"]),
+                 f"{row['error']:+.1%}", "yes" if row["within"] else "no"]
+                for name, row in l8["confirmation"].items()]
+        out.append(table(["Response", "Predicted", "Simulated", "Error", "Within 10%"], rows))
+
     if "write" in result:
         out += ["Write", "-----", "",
                 "Writes into the chosen cell at 1.62 V and -40 C give the times from the 50% wordline rise "
