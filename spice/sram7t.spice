@@ -25,8 +25,9 @@ xm5 qr qb vss vss   sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.
 
 * loop-cut gate, qr to q
 * The nfet is in the read path, so it matches the inverter B pull-down. The
-* pfet only restores the full 1 on q once the loop closes.
+* pfet restores the full 1 on q once the loop closes, which ends the write
+* of a 1, so it is twice the least width.
 xm6 qr lcb q vss    sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xm7 qr lc q vdda    sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm7 qr lc q vdda    sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends sram7t
