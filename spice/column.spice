@@ -29,8 +29,10 @@ x15 bl wl15 lc15 lcb15 q15 qb15 vdda vss sram7t
 xpw   bl pch_b wen din vdd vdda vss precharge_write
 xsa   bl sae rst_n dout vdd vss sense
 
-* The cells, precharge, write driver and sense stage load bl with about
-* 15 fF at 1.8 V, so with the wire the bitline is about 25 fF.
-cwire bl vss 10f   $ estimated wire, about 50 um of met1
+* C_bl is about 38 fF at tt and 34 fF at ss, taken as a constant-current
+* discharge of bl from 1.6 to 1.2 V. The devices give 28 fF at tt: 16 access
+* drains of 1.26 um, the precharge and write driver drains, and the sense
+* stage's gates, whose Miller charge near the trip is the tt excess.
+cwire bl vss 10f   $ estimated wire, about 50 um of met1 at 0.2 fF/um
 
 .ends column
