@@ -55,6 +55,14 @@ schematic unless a note says otherwise.
    because the cell is not a listed block. The deck now includes
    spice/sram7t.spice.
 
+1.7 Closing write of a 1
+   In the cell-alone write at ss, 1.62 V and -40 C, q reached only vdd
+   minus the access device's threshold while the wordline was high, and
+   rose to 90% of vdd through transistor 7 after the loop closed. At the
+   least width that took 0.68 ns and brought the write of a 1 to 1.88 ns.
+   Transistor 7 was doubled to 0.84 um, which gives 1.78 ns. The ILP's
+   choice and its confirmation did not change.
+
 2. Whole macro
 --------------
 
@@ -69,3 +77,11 @@ schematic unless a note says otherwise.
    4.3 GB and 4.7 minutes to set up in ngspice. The first function run at tt
    took 25 minutes with the default sparse solver. With KLU the same run
    took 14.3 minutes, so every simulation of the configuration uses KLU.
+
+2.3 Memory of a whole sign-off run
+   Sign-off starts eight simulations at once. The first whole run started
+   the five function corners and both read_access temperatures together,
+   and memory was exhausted within a minute, before any of them had left
+   set-up. Most of each run's 4.3 GB is model bins that are written once
+   and never read again, so .ci/run adds a swap file that brings memory
+   and swap to 48 GB.
