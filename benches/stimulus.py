@@ -27,6 +27,23 @@ SAMPLE = 9.0         # ns after an edge, where dout is read
 # ---------------------------------------------------------------------------
 PATTERN = [(0, 0x5A5A), (5, 0xA5A5), (10, 0xFFFF), (15, 0x0000)]
 
+
+def address_circuit(count=WORDS, start=0):
+    """Eulerian circuit over every ordered address change (a, b), a != b,
+    found by Hierholzer's method; count * (count - 1) + 1 addresses."""
+    unused = {a: [b for b in range(count - 1, -1, -1) if b != a] for a in range(count)}
+    stack, circuit = [start], []
+    while stack:
+        here = stack[-1]
+        if unused[here]:
+            stack.append(unused[here].pop())
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
+CIRCUIT = address_circuit()
+
 SEQUENCES = {
     "function": {
         "cycles": [("W", a, w) for a, w in PATTERN] + [("R", a, 0) for a, _ in PATTERN],
@@ -50,6 +67,13 @@ SEQUENCES = {
     },
     "standby": {"cycles": [], "array": "pattern", "stop": 0.0},
     "retention": {"cycles": [], "array": "checkerboard", "stop": 0.0, "save": "array"},
+    "decoder": {
+        # writes only; the bench has no columns, so din stays 0
+        "cycles": [("W", a, 0) for a in CIRCUIT],
+        "array": {},
+        "stop": FIRST_EDGE + PERIOD * len(CIRCUIT),
+        "columns": [],
+    },
     "read_energy": {
         # a read of all ones, then the measured read of all zeros
         "cycles": [("R", 5, 0), ("R", 10, 0)],
