@@ -66,15 +66,16 @@ cwire_en en vss 10f
 
 * 15 cells' transistors 1, 7 and 6 on wl, lc and lcb
 .subckt row_load wl lc lcb vdda vss
-xwl vss wl vss vss     sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.2 ps=13.2
-xlc vdda lc vdda vdda  sky130_fd_pr__pfet_01v8 w=6.3 l=0.35 ad=1.83 as=1.83 pd=13.2 ps=13.2
-xlcb vss lcb vss vss   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.2 ps=13.2
+xwl vss wl vss vss      sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.48 as=5.48 pd=38.4 ps=38.4       $ 15 x 1.26
+xlc vdda lc vdda vdda   sky130_fd_pr__pfet_01v8 w=12.6 l=0.35 ad=3.65 as=3.65 pd=25.8 ps=25.8       $ 15 x 0.84
+xlcb vss lcb vss vss    sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.15 ad=9.14 as=9.14 pd=63.6 ps=63.6   $ 15 x 2.1
 .ends row_load
 
 * 15 columns' precharge, write-driver and sense-clock gates
 .subckt shared_load pch_b wen sae vdd vdda vss
 xpch vdda pch_b vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.6 ps=30.6
-xwen vss wen vss vss      sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.6 ps=30.6
+xwen vss wen vss vss      sky130_fd_pr__nfet_01v8 w=21.3 l=0.15 ad=6.18 as=6.18 pd=43.2 ps=43.2   $ 15 x (1.0 + 0.42)
+xwen_p vdd wen vdd vdd    sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.8 ps=25.8   $ 15 x 0.84
 xsae vss sae vss vss      sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.6 ps=30.6
 .ends shared_load
 
