@@ -63,22 +63,75 @@ schematic unless a note says otherwise.
    Transistor 7 was doubled to 0.84 um, which gives 1.78 ns. The ILP's
    choice and its confirmation did not change.
 
-2. Whole macro
+2. Column and replica
+---------------------
+
+2.1 Write timer delay cell at ss
+   The first write timer used sky130_fd_sc_hd__dlygate4sd3_1, whose
+   0.42/0.5 um high-threshold pfet fails the model's parameter check at ss
+   and -40 C, so the replica did not simulate at that corner. The delay is
+   now two sky130_fd_sc_hd__buf_1 ahead of the timer flop, which gives 1.02
+   to 1.11 ns from rwl to done at ss.
+
+2.2 Replica loads
+   The copy of the other 15 rows' en gates on the replica's enable line
+   lacked one nfet and had pfets of 2.5 um a row against 3.5 um, and the
+   replica wordline carried 15 fF of wire and 0.42 um dummy gates against a
+   data row's 20 fF and 1.26 um access gates, so rwl would have led the data
+   wordlines. Both loads now copy a data row at the cell's present sizes,
+   and rwl trails a data wordline by 26 ps on the rise at tt.
+
+2.3 Replica bitline below its rule
+   The replica bitline of 100 fF met the rule C_rbl >= 1.4 k C_bl / 0.75
+   for neither the first cell's 29 fF bitline nor the resized cell's 38 fF.
+   Its MIM capacitor was enlarged to 7.9 um a side, which gives 156 fF
+   against 142 fF at tt.
+
+3. Decoder and row drivers
+--------------------------
+
+3.1 Loop closed before the wordline fell
+   In the first row stage the lcb gate sat one gate after done_b and the
+   wordline two, so at tt lcb's 50% rise came 9 ps after the wordline's 50%
+   fall and lcb reached 0.36 V 132 ps before the wordline did. Each
+   loop-cut gate now holds the loop open while the wordline is high.
+
+3.2 Loop cut too close behind the wordline
+   The first lc driver led the wordline by only 19 ps at tt. A 4 um stack
+   and an 8 um lc pfet give 75 ps at tt and 114 ps at ss. After the cell
+   was resized, the lcb line was about five times heavier, and its gate
+   stack and closing pfets were widened to 8 um.
+
+3.3 Race between the predecoders
+   On a scratch bench of the decoder with 16-column row loads and wen high,
+   a write of address 10 after address 5 with the lower address bits 300 ps
+   late at tt raised wl9 to 1238 mV and lc9 to 1812 mV with en fed straight
+   to the last stage, so word 9's loop opened and would have been
+   overwritten. With en_delay the worst unselected wordline stayed at
+   1.6 mV at tt and 1.1 mV at ss with 500 ps of skew.
+
+3.4 Decoder bench run time
+   A forced 50 ps step made the 241-access decoder bench take about
+   100 minutes. With a 500 ps maximum step it takes 38 to 39 minutes at tt
+   and ss, which is over sign-off's default 30-minute limit, so the bench
+   has a limit of its own and runs at tt and ss only.
+
+4. Whole macro
 --------------
 
-2.1 Row driver missing from the block lists
+4.1 Row driver missing from the block lists
    The first whole-macro run failed because the decoder's schematic list
    lacked spice/row_driver.spice, which holds address_buffer, row_stage and
    en_delay. The decoder and replica now list it.
 
-2.2 Simulation time and memory
+4.2 Simulation time and memory
    Each instance of a SKY130 transistor carries its own copy of the
    model's 48 bins, so the whole macro (about 4300 devices) takes about
    4.3 GB and 4.7 minutes to set up in ngspice. The first function run at tt
    took 25 minutes with the default sparse solver. With KLU the same run
    took 14.3 minutes, so every simulation of the configuration uses KLU.
 
-2.3 Memory of a whole sign-off run
+4.3 Memory of a whole sign-off run
    Sign-off starts eight simulations at once. The first whole run started
    the five function corners and both read_access temperatures together,
    and memory was exhausted within a minute, before any of them had left

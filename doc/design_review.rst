@@ -109,8 +109,8 @@ The findings of the first review are listed below.
    * - R12
      - The function bench raises only 4 of the 16 wordlines.
      - lesser
-     - A decoder bench at every corner.
-     - The project row decoder_rows.
+     - A decoder bench over all 240 address changes.
+     - The project row decoder_rows, at tt and ss.
 
 The second review added the two cases below.
 
@@ -131,7 +131,8 @@ The second review added the two cases below.
      - The last stage sees en through a delay on its rise alone, built as
        a copy of the path from addr_q to the row select.
      - The project row decoder_rows, 241 writes over all 240 address
-       changes with the control's own en, at every corner.
+       changes with the control's own en, at tt and ss. The other corners
+       are not run yet, because each run takes about 40 minutes.
    * - S2
      - A write of 1 has its least margin at sf, -40 C, where no mismatch
        run looked.
