@@ -75,8 +75,70 @@ The project's tests are run by the command below, which CI (`.ci/run`) also runs
 
 ## 4 Threshold assignment
 
-DOE
+The seven transistors are the factors of a Taguchi L8(2^7) array. Level 0 is nfet_01v8 or pfet_01v8 and level 1 is nfet_01v8_lvt or pfet_01v8_lvt at the same size, and every pfet of the cell is 0.35 um long at both levels. Each run gives three responses from ngspice on the schematic cell alone. Leakage is the mean current into vdda of both stored values at ff, 1.98 V and 85 C, with the bitline held at vdda through a precharge pfet. Read SNM is mean minus 3 sigma over 20 seeded mismatch samples at tt, 1.62 V and 27 C. Read current is taken at ss and 1.62 V, the weaker of -40 and 85 C, with q storing 0 through the closed loop.
+
+The eight L8 runs alone gave a main-effects fit whose choice missed its confirmation on leakage (below), because each main effect of the L8 is aliased with two-factor interactions, and a low-threshold pfet leaks over a thousand times the whole cell. The L8 was therefore completed by its fold-over, runs 9 to 16 with every level inverted, which frees the main effects from two-factor interactions. The fits are least squares over the 16 runs, with leakage weighted to relative error. The figures below come from `make doe` (`python3 -m doe`, schematic cell), which writes them to build/doe/doe.rst.
+
+The runs are listed below. M1 is the access nfet, M2 and M3 inverter A, M4 and M5 inverter B, and M6 and M7 the loop-cut nfet and pfet.
+
+| Run | M1..M7 | Leakage (pA) | Read SNM (mV) | Read current (uA) |
+|---|---|---|---|---|
+| 1 | 0000000 | 178.9 | 210.7 | 210.1 |
+| 2 | 0001111 | 2.517e+05 | 250.2 | 219.9 |
+| 3 | 0110011 | 1.904e+05 | 194.2 | 215.8 |
+| 4 | 0111100 | 4.422e+05 | 209.9 | 214.1 |
+| 5 | 1010101 | 8379 | 104.6 | 247.6 |
+| 6 | 1011010 | 2.543e+05 | 99.6 | 250.5 |
+| 7 | 1100110 | 1.895e+05 | 240.7 | 255.8 |
+| 8 | 1101001 | 4.349e+05 | 202.2 | 242.7 |
+| 9 | 1111111 | 4.428e+05 | 160.9 | 255.8 |
+| 10 | 1110000 | 1.910e+05 | 124.4 | 242.6 |
+| 11 | 1001100 | 2.523e+05 | 175.8 | 247.7 |
+| 12 | 1000011 | 805.1 | 166.7 | 250.6 |
+| 13 | 0101010 | 4.343e+05 | 260.0 | 215.8 |
+| 14 | 0100101 | 1.889e+05 | 279.7 | 214.1 |
+| 15 | 0011001 | 2.537e+05 | 146.6 | 210.1 |
+| 16 | 0010110 | 7753 | 172.7 | 219.9 |
+
+The main effects below give each response as the intercept plus the change of each factor at level 1.
+
+| Response | Intercept | M1 | M2 | M3 | M4 | M5 | M6 | M7 |
+|---|---|---|---|---|---|---|---|---|
+| Leakage (pA) | 178.9 | 625.9 | 1.857e+05 | 4625 | 2.487e+05 | 2950 | -0.0376 | 0.2353 |
+| Read SNM (mV) | 210.7 | -56.1 | 43.1 | -71.7 | 1.4 | 23.8 | 11.4 | 1.4 |
+| Read current (uA) | 209.3 | 34.2 | 0.0 | -0.0 | 0.0 | 4.6 | 6.9 | 0.0 |
+
+The ILP (scipy.optimize.milp) minimises the fitted leakage under a read SNM of at least 160 mV and a read current of at least 12.22 uA, the current that swings a 25 fF bitline by 0.55 V in 1.5 ns, raised by three sigma of its mismatch (0.75). It chose 0000010: only the loop-cut nfet is low-threshold, because it carries the read current and conducts in hold, so it costs no leakage. The confirming simulation of that cell is below, beside the L8 alone.
+
+| Response | Predicted | Simulated | Error | L8 alone: predicted | L8 alone: simulated | L8 alone: error |
+|---|---|---|---|---|---|---|
+| Leakage (pA) | 178.9 | 178.9 | +0.0% | -26.92 | 178.6 | +764% |
+| Read SNM (mV) | 222.1 | 223.0 | +0.4% | 208.3 | 215.9 | +4% |
+| Read current (uA) | 216.1 | 215.8 | -0.1% | 209.0 | 210.1 | +1% |
+
+The L8 alone chose 0000001, which the full factorial below shows to be the true optimum, but its predicted leakage is negative, so its fit fails the 10% confirmation and is not accepted. The full 2^7 factorial (`make doe-full`, schematic cell) finds 0000001 as the true optimum, at 178.6 pA, 215.9 mV and 210.1 uA, against 178.9 pA, 223.0 mV and 215.8 uA for the choice, which is 0.2% above it in leakage and meets both floors.
+
+The ILP has no write response, so the cell's sizes carry the write of a 1. The confirming run writes the chosen cell at 1.62 V and -40 C through a 1.2 ns wordline pulse with 25 fF on the bitline, with the times below from the 50% wordline rise to q and qb within 10% of their new levels.
+
+| Corner | Write of 1 (ns) | Write of 0 (ns) |
+|---|---|---|
+| sf | 1.61 | 1.00 |
+| ss | 1.77 | 0.95 |
 
 ## 5 Verification
 
-VERIFICATION
+All locked rows of the specification are in `signoff/sram16x16.limits.toml`, an unchanged copy of the specification's limits, which `signoff/sram16x16.toml` includes. The configuration is of kind models and lists the leaf blocks column, decoder, replica and control, whose schematics the benches simulate below the generated top level. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). Each bench is a plain ngspice deck in `benches/`, fed through sky130_fd_sc_hd__buf_2 drivers on a supply of their own with the stimulus that `benches/stimulus.py` generates, with every dout loaded by a sky130_fd_sc_hd__dfxtp_1 input and 10 fF. The figures are read by the scripts in `measure/`, which have their own tests in `tests/`.
+
+The configuration adds the rows below to the specification's.
+
+| Row | Figure | Limit | Corners | Covers |
+|---|---|---|---|---|
+| access_order | function.wl_to_precharge_ps | at least 0 ps | all | the last wordline falls before the precharge turns on |
+| reset_dout | function.reset_errors | 0 | all | dout reads 0 after reset |
+| decoder_rows | decoder.bad_cycles | 0 | tt, ss | exactly the addressed wordline rises in 241 writes over all 240 address changes, with the control's own en |
+| write_sf | write.failures | 0 | sf, 40 samples | every write of 1 and of 0 completes at sf, 1.62 V and -40 C |
+| read_energy_swing | read_energy.bitlines_tripped | at least 16 | tt | every bitline of the energy read passes the sense trip |
+
+One planted fault, `tests/faults/write_driver_inverted.patch`, gates the write driver's data stacks with din instead of its complement, so that a write drives every bitline to the complement of din, and must fail the row function_tt.
+
+The review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`. The design failures met while building are in `doc/design_notes.rst`. What is not met or not built yet is listed in `signoff/pending`.
