@@ -138,3 +138,22 @@ schematic unless a note says otherwise.
    set-up. Most of each run's 4.3 GB is model bins that are written once
    and never read again, so .ci/run adds a swap file that brings memory
    and swap to 48 GB.
+
+4.4 Read energy
+   The first whole-macro energy read at tt drew 11.8 pJ against the
+   specification's 2 pJ, 9.4 pJ of it from vdd. Two causes were found in
+   the supply currents. The resized cell discharges its 38 fF bitline in
+   about 0.2 ns, long before done can stop the wordline, so every bitline
+   swings the full 1.8 V (2.0 pJ from vdda with the replica bitline). The
+   en lines carry about 17 um of gate a row, since en enters the loop-cut
+   gates as well as the wordline gate, and the replica carries a copy of
+   the other 15 rows' load, so each access charges two lines of about
+   0.4 to 0.6 pF beside the decoder and control. The row is still open.
+
+4.5 Write time at ss
+   The whole-slice write bench at ss, nominal cell, gave 2.43 ns against
+   the specification's 2 ns. The wordline is high for 1.53 ns, the loop
+   closes 0.42 ns after the wordline falls because each loop-cut gate
+   holds the loop open while the wordline is high, and q then takes
+   0.47 ns to reach 90% of vdd through transistor 7. Doubling transistor 7
+   was the first attempt. The row is still open.
