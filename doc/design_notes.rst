@@ -157,3 +157,10 @@ schematic unless a note says otherwise.
    holds the loop open while the wordline is high, and q then takes
    0.47 ns to reach 90% of vdd through transistor 7. Doubling transistor 7
    was the first attempt. The row is still open.
+
+4.6 Whole-macro run time at -40 C
+   With eight simulations sharing the machine, the whole-macro function run
+   took about 20 minutes at tt, ff and fs and about 35 minutes at ss, but had
+   not finished after 75 minutes at sf, 1.62 V and -40 C, so that corner of
+   the function bench has no figure yet. The read access runs at ss took up
+   to about 40 minutes. The cause of the slow sf run has not been found.

@@ -1,6 +1,6 @@
 # sram16x16
 
-sram16x16 is a 16-word by 16-bit synchronous SRAM macro on SKY130 (sky130A, 1.8 V devices), designed at transistor level. It holds per-column calibration words beside an image sensor's pixel array, where words are read often and rewritten rarely. Its bit cell is a single-ended 7T cell: one NMOS access device on one bitline, and a transmission gate that opens the inverter loop of the written row so that a single-ended write can flip the cell. Each of the cell's seven transistors is its standard device or its low-threshold variant, chosen by a Taguchi L8 experiment and an integer linear program (section 4).
+sram16x16 is a 16-word by 16-bit synchronous SRAM macro on SKY130 (sky130A, 1.8 V devices), designed at transistor level. It holds per-column calibration words beside an image sensor's pixel array, where words are read often and rewritten rarely. Its bit cell is a single-ended 7T cell: one NMOS access device on one bitline, and a transmission gate that opens the inverter loop of the written row so that a single-ended write can flip the cell. Each of the cell's seven transistors is its standard device or its low-threshold variant, chosen by a Taguchi L8 experiment, completed by its fold-over, and an integer linear program (section 4).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The macro is not signed off yet: the rows and parts still open are listed in `signoff/pending`, which CI prints.
 
@@ -57,7 +57,30 @@ Every block is one hand-written SPICE subcircuit in `spice/`, except the control
 
 ## 2 Results
 
-RESULTS
+The figures below come from the whole sign-off run that CI makes (`signoff run signoff/sram16x16.toml`, in `make test`), on the schematics of every block with estimated wire loads, since the column is not drawn yet. Rows marked unmet are listed in `signoff/pending` with their figures. The figures of the threshold experiment are in section 4.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, write and read back a pattern | 0 bit errors | 0 | tt | schematic | met |
+| function, the same at every corner | 0 bit errors | 0 at tt, ss, ff and fs; no figure at sf, whose run passed its 75-minute limit | tt, ss, ff, sf, fs | schematic | open at sf |
+| read_access, address to data | at most 5 ns | 4.19 ns at -40 C, 4.00 ns at 85 C | ss, 1.62 V | schematic (the specification asks for the extracted column) | met on the schematic |
+| read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 168.7 mV at ff; tt 226.0, ss 277.4, sf 199.6, fs 246.8 | every corner, 1.62 V | schematic cell | met |
+| write_time, each of 40 samples | at most 2 ns | 3.82 ns worst, 2.36 ns least | ss, 1.62 V, -40 C | schematic | unmet |
+| standby_leakage, per bit | at most 1 nA | 0.225 nA (all zeros; 0.143 nA all ones) | ff, 1.98 V, 85 C | schematic | met |
+| read_energy, one read of zeros | at most 2 pJ | 11.8 pJ | tt | schematic | unmet |
+| model_agreement | at most 10% | not built | every corner | model | open |
+| retention (stretch), bits lost at 1.0 V | 0 | 0 | tt | schematic | met |
+| logic_bench, logic_reset | 0 | not built | | | open |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | slack at least 0, no violation | not built | | | open |
+| access_order, last wordline fall to precharge on | at least 0 ps | 173 ps at ff, 251 ps at tt, 292 ps at fs, 445 ps at ss; no figure at sf | every corner | schematic | open at sf |
+| reset_dout, dout bits not 0 after reset | 0 | 0 at tt, ss, ff and fs; no figure at sf | every corner | schematic | open at sf |
+| decoder_rows, bad accesses over all 240 address changes | 0 | 0 (largest unselected wordline 3.9 mV at tt, 3.5 mV at ss) | tt, ss | schematic | met |
+| write_sf, incomplete writes of 40 samples | 0 | 0 in every sample | sf, 1.62 V, -40 C | schematic | met |
+| read_energy_swing, bitlines past the sense trip | at least 16 | 16 | tt | schematic | met |
+
+The read access bench also prints the weakest data bitline's margin past the sense trip when sae rises: 992 mV for a read of 0 and 657 mV for a read of 1 at -40 C, 1133 and 518 mV at 85 C. The retention bench prints the current from vdd with the array on 1.0 V, 65.8 uA at tt, nearly all of it the sense stages' crowbar current with their bitlines at the hold supply. In the energy read every bitline swings 1.83 V, and 9.4 pJ of the 11.8 pJ is drawn from vdd.
+
+A whole CI run took CI_TIME minutes on this machine's 8 cores. The function bench of the whole macro takes 15 to 50 minutes a corner when eight simulations share the machine, the decoder bench about 40 minutes a corner, and the write bench's 80 mismatch samples about 2.5 minutes each.
 
 ## 3 Use
 
