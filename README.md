@@ -80,7 +80,7 @@ The figures below come from the whole sign-off run that CI makes (`signoff run s
 
 The read access bench also prints the weakest data bitline's margin past the sense trip when sae rises: 992 mV for a read of 0 and 657 mV for a read of 1 at -40 C, 1133 and 518 mV at 85 C. The retention bench prints the current from vdd with the array on 1.0 V, 65.8 uA at tt, nearly all of it the sense stages' crowbar current with their bitlines at the hold supply. In the energy read every bitline swings 1.83 V, and 9.4 pJ of the 11.8 pJ is drawn from vdd.
 
-A whole CI run took CI_TIME minutes on this machine's 8 cores. The function bench of the whole macro takes 15 to 50 minutes a corner when eight simulations share the machine, the decoder bench about 40 minutes a corner, and the write bench's 80 mismatch samples about 2.5 minutes each.
+The last whole CI run, `.ci/run` on a fresh clone of commit 4adaea8, took 89 minutes on this machine's 8 cores and ended in SIGNOFF FAIL. The only items that failed without a pending row were function, access_order and reset_dout at sf, whose run had not finished after 75 minutes. Those three rows have been listed since. With eight simulations sharing the machine, the whole-macro function bench took about 20 minutes at tt, ff and fs, about 35 minutes at ss, and over 75 minutes at sf. The decoder bench took about 40 minutes a corner, and each of the write bench's 80 mismatch samples about 2.5 minutes. That is well over the 30 minutes that CI aims at.
 
 ## 3 Use
 
