@@ -106,14 +106,6 @@ def main(argv=None):
         raise design.DesignError("the ILP and enumeration disagree")
     print(f"doe: choice {cell.code(choice)}", flush=True)
 
-    # The L8's eight runs alone, fitted and chosen the same way. Its
-    # main effects are aliased with two-factor interactions, which the
-    # fold-over removes, so its choice is reported and confirmed but does
-    # not set the cell.
-    l8_rows = rows[:len(design.L8)]
-    l8_fits = fits_of(design.L8, {name: values[l8_rows] for name, values in responses.items()})
-    l8_choice = design.choose(l8_fits)
-
     result = {"floors": {"snm": design.SNM_FLOOR, "read": design.READ_FLOOR},
               "runs": [{"levels": [int(x) for x in array[k]],
                         "snm_mean": spread[k][0], "snm_sigma": spread[k][1],
@@ -140,6 +132,14 @@ def main(argv=None):
         result["confirmation_snm"] = {"mean": confirm_spread[0], "sigma": confirm_spread[1]}
         failed += [f"{name} off its prediction by {row['error']:+.1%}"
                    for name, row in confirmation.items() if not row["within"]]
+
+        # The L8's eight runs alone, fitted and chosen the same way. Its
+        # main effects are aliased with two-factor interactions, which the
+        # fold-over removes, so its choice is reported and confirmed but
+        # does not set the cell.
+        l8_rows = rows[:len(design.L8)]
+        l8_fits = fits_of(design.L8, {name: values[l8_rows] for name, values in responses.items()})
+        l8_choice = design.choose(l8_fits)
         l8_confirmation, _ = confirm(l8_choice, l8_fits, out / "confirm_l8", args.workers)
         result["l8"] = {"fits": {name: [float(x) for x in values] for name, values in l8_fits.items()},
                         "choice_code": cell.code(l8_choice), "confirmation": l8_confirmation}
