@@ -4,6 +4,11 @@
 
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
+# A whole-macro ngspice run holds about 3.4 GB, so sign-off runs as many at
+# once as fit in the free memory at 4 GiB each, and no more than the cores.
+RUN_GB  := 4
+SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v gb=$(RUN_GB) \
+	'/^MemAvailable:/ {n = int($$2 / (gb * 1048576)); if (n > cores) n = cores; if (n < 1) n = 1; print n}' /proc/meminfo)
 CONFIG  := signoff/sram16x16.toml
 export TMPDIR := /tmp
 
@@ -54,7 +59,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: control generated
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
