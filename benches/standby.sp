@@ -20,6 +20,8 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3
 
 * The array state comes from .ic and only the idle window is simulated, so
 * the current is read over the last 20 ns of 50 ns, after reset has settled.
+* A 0.5 ns step gives the same currents as a 20 ps step within 0.01% at ff
+* (0.22458 against 0.22457 nA a bit), in half the CPU time.
 .control
 save i(vdda) i(vdd)
 tran 0.5n 50n

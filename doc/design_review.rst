@@ -112,7 +112,9 @@ The findings of the first review are listed below.
      - A decoder bench over all 240 address changes.
      - The project row decoder_rows, at tt and ss.
 
-The second review added the two cases below.
+The review of the first cut and of the plan's changes for the second cut
+added the findings below. They were found by reading the first cut's
+netlists and by running its own benches at single corners.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +126,131 @@ The second review added the two cases below.
      - Fix
      - Covered by
    * - S1
+     - Read energy 11.8 pJ at tt. en and done reached gates in all 16 rows
+       and a copy of 15 rows in the replica, and a cell of 216 uA at ss
+       discharged a 38 fF bitline fully before done.
+     - serious
+     - One wordline-enable line (wle) where en's matched delay and done
+       meet, past 16 two-input row gates and the replica's row gate. The
+       cell resized for the read current the access budget needs, with a
+       bitline of at most 22 fF.
+     - read_energy at tt, and the project row bitline_swing (at most
+       1200 mV at tt).
+   * - S2
+     - The write of 1 took 2.4 ns nominal and 3.8 ns in the worst sample at
+       ss, because q reaches only vdd minus the access device's threshold
+       and the loop closed after the wordline fell.
+     - serious
+     - A fourth DOE response (the cell's flip time) under a 0.9 ns ceiling
+       in the ILP, and a loop closed by lce while the wordline is still
+       high.
+     - write_time (40 samples at ss), the project rows write_sf and
+       write_order, and the DOE's confirming run.
+   * - S3
+     - A CI run took 89 minutes and one corner timed out, because eight
+       whole-macro runs of 3.4 GB each swapped.
+     - serious
+     - signoff runs as many at once as fit in the free memory, benches set
+       their largest step, mismatch samples run on slices.
+     - The CI time and CPU time recorded in the README for the final
+       commit.
+   * - S4
+     - In retention the sense stages drew 65.8 uA from vdd with their
+       bitlines at the hold supply.
+     - lesser
+     - The sense stage conducts only while enabled by the precharge's
+       release, so an idle stage has no path from vdd.
+     - The project row retention_current (at most 1 uA at tt).
+   * - S5
+     - Loads copied by hand drifted from the cell (transistor 7 taken as
+       0.42 um against 0.84 um, two write-enable loads that disagreed).
+     - lesser
+     - row_load and column_load, one device a line, widths computed from
+       the cell's and the column's size parameters.
+     - The decoder, write and read-slice benches and the replica, which
+       include them.
+   * - S6
+     - Clock to wordline took 1.3 ns at tt against a 1.0 ns plan.
+     - lesser
+     - The lighter wle line of S1.
+     - The clock-to-wordline delay printed by the read_access bench beside
+       read_access.
+   * - S7
+     - The L8 alone cannot confirm its leakage fit.
+     - lesser
+     - None to the method. The fold-over sets the cell and the L8 alone's
+       choice is reported with its failed confirmation.
+     - The DOE report in the README, which gives the L8 alone's choice
+       and its failed confirmation beside the fold-over's.
+   * - S8
+     - The read margin rule and the swing limit could not both hold, so
+       the bitline would end near 1.3 V of swing.
+     - serious
+     - The sense trip within 0.45 V of vdd at tt, a stop path of at most
+       0.25 ns, and at most 1.5 V/ns of discharge at tt.
+     - bitline_swing and read_energy, with the swing at the detector's trip
+       printed beside them.
+   * - S9
+     - The loop-cut lines fell on the wordline's own edge and lagged it by
+       0.4 ns, so nothing closed the loop before the wordline fell.
+     - serious
+     - A loop-cut enable line (lce) from the write timer, and done raised
+       only after the loop has closed.
+     - The project row write_order, write_time and write_sf.
+   * - S10
+     - A write response taken to q within 10% of a 1 measures the bench's
+       loop timing, not the cell.
+     - serious
+     - The response runs from the wordline's 50% rise to qr at mid-rail,
+       with the loop held open.
+     - The DOE test that a change of factor 1 moves the response, and the
+       confirming run.
+   * - S11
+     - The replica's detector drew about 4 uA in retention and raised done,
+       which then held the access flag clear at the next edge.
+     - lesser
+     - The detector is idle like the sense stages, and done is held low by
+       the precharge.
+     - retention_current with the replica included, and the project row
+       retention_done (done high at a clock edge after vdda returns).
+   * - S12
+     - Loads of 256 cell instances and 40 whole-macro margin runs would
+       break the CPU budget.
+     - lesser
+     - One device a line, the decoder bench at a shorter period, and the
+       read margin on a read slice.
+     - The CI time recorded in the README.
+   * - S13
+     - The replica fits its energy budget only for k of 2 or less.
+     - lesser
+     - k is 2.
+     - read_energy at tt.
+   * - S14
+     - The write of 1 was thought worst at sf, while the first cut's cell
+       was worse at ss.
+     - lesser
+     - The DOE's flip response is the worse of sf and ss.
+     - The DOE's flip response and the rows write_time and write_sf.
+   * - S15
+     - If en left another clock than addr_q, wle could pulse the previous
+       row in a write.
+     - lesser
+     - The flag and addr_q keep one gated clock in the control.
+     - The project row decoder_rows, 241 writes over all 240 address
+       changes.
+
+The first design review's second pass added the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
      - A write that changes both predecoders (address 5, then address 10)
        while en rises can select a third row briefly, whose loop is cut
        and whose wordline pulses with the bitlines driven.
@@ -133,7 +260,7 @@ The second review added the two cases below.
      - The project row decoder_rows, 241 writes over all 240 address
        changes with the control's own en, at tt and ss. The other corners
        are not run yet, because each run takes about 40 minutes.
-   * - S2
+   * - R14
      - A write of 1 has its least margin at sf, -40 C, where no mismatch
        run looked.
      - serious
