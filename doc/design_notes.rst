@@ -163,4 +163,18 @@ schematic unless a note says otherwise.
    took about 20 minutes at tt, ff and fs and about 35 minutes at ss, but had
    not finished after 75 minutes at sf, 1.62 V and -40 C, so that corner of
    the function bench has no figure yet. The read access runs at ss took up
-   to about 40 minutes. The cause of the slow sf run has not been found.
+   to about 40 minutes. Alone, the sf run took 27.5 minutes against 6.6 at
+   tt with the same time points, most of it in its initial operating point,
+   which failed dynamic gmin stepping and fell back to true gmin stepping.
+
+4.7 Function bench from ramped supplies
+   The function bench now starts from uic with every supply ramped from 0
+   over 1 ns, while reset is held low until 3 ns, so no operating point is
+   solved. The sf run then took 5.5 minutes alone (326 s of CPU) with no
+   bit errors. At tt the last wordline fall to precharge turn-on stayed at
+   251 ps, as with the operating point, so the start moves no figure.
+
+4.8 Swap file
+   With -j set from the free memory at 4 GiB a run, the swap file of 4.3 is
+   no longer needed and .ci/run no longer adds one. A whole-macro run holds
+   about 3.4 GB.
