@@ -13,7 +13,7 @@ CONFIG  := signoff/sram16x16.toml
 export TMPDIR := /tmp
 
 .PHONY: all models control doe doe-check doe-full stimulus netlist pytest \
-        signoff pending test function generated
+        signoff pending test function generated crossings
 
 all: control doe
 
@@ -71,3 +71,20 @@ test: control generated doe doe-check pytest signoff pending
 function: control
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) -m measure.function --show build/signoff/sram16x16.sim.function/spec/function/tt
+
+# each block's shortest bench at the corners between the specification's,
+# outside CI, one bench a job (make -j5 crossings); the results are kept in
+# doc/crossings.rst
+CROSSINGS         := ss_cold_clow ff_hot_low ff_hot_chigh ss_hot_clow
+CROSSING_BENCHES  := read_snm decoder write read_margin function
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+	@cat $^
+
+build/crossings/%.log: control generated
+	mkdir -p build/crossings
+	rm -f $@
+	for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings.toml $* --corner $$corner >> $@ 2>&1 \
+			|| echo "crossings: $* at $$corner exited with an error" >> $@; \
+	done
