@@ -58,7 +58,8 @@ def _header(title, section, temp, seed=1):
 
 
 def _cells(variants):
-    return [cell.variant(levels) for levels in dict.fromkeys(tuple(v) for v in variants)] + [""]
+    return ([cell.parameters(cell.sizes())]
+            + [cell.variant(levels) for levels in dict.fromkeys(tuple(v) for v in variants)] + [""])
 
 
 def _control(analyses, writes):
