@@ -21,7 +21,7 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3
 * trip point of the sense stage
 * A spare stage with its input tied to its output sits at its own trip
 * voltage. It has a supply of its own, so the macro's currents are untouched.
-xtrip trip trip vtrip 0 sense_stage
+xtrip trip trip vtrip vtrip 0 sense_stage
 
 .control
 save addr0 addr1 addr2 addr3 trip v(xmem.sae)

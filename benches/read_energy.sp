@@ -19,7 +19,7 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3
 + vdd vdda 0 sram16x16
 
 * trip point of the sense stage, on a supply of its own
-xtrip trip trip vtrip 0 sense_stage
+xtrip trip trip vtrip vtrip 0 sense_stage
 
 .control
 save i(vdd) i(vdda) trip v(xmem.wl10)

@@ -27,7 +27,7 @@ x15 bl wl15 lc15 lcb15 q15 qb15 vdda vss sram7t
 
 * periphery
 xpw   bl pch_b wen din vdd vdda vss precharge_write
-xsa   bl sae rst_n dout vdd vss sense
+xsa   bl sae pch_b rst_n dout vdd vss sense   $ enabled while precharge is off
 
 * C_bl is about 38 fF at tt and 34 fF at ss, taken as a constant-current
 * discharge of bl from 1.6 to 1.2 V. The devices give 28 fF at tt: 16 access
