@@ -1,0 +1,22 @@
+* ============================================================================
+* row_load.spice  gates of 15 cells on one row's lines
+* ============================================================================
+* Each device stands for transistors 1, 7 and 6 of 15 cells, so its width
+* follows the cell's size parameters. Flavours are the cell's current ones;
+* a change of flavour in the cell must be copied here.
+
+.subckt row_load wl lc lcb vdda vss
+
+* access gates
+xwl  vss wl vss vss    sky130_fd_pr__nfet_01v8     w={15*cell_w1} l={cell_l1}
++ ad={0.29*15*cell_w1} as={0.29*15*cell_w1} pd={2*(15*cell_w1+0.29)} ps={2*(15*cell_w1+0.29)}
+
+* loop-cut pfet gates
+xlc  vdda lc vdda vdda sky130_fd_pr__pfet_01v8     w={15*cell_w7} l={cell_l7}
++ ad={0.29*15*cell_w7} as={0.29*15*cell_w7} pd={2*(15*cell_w7+0.29)} ps={2*(15*cell_w7+0.29)}
+
+* loop-cut nfet gates
+xlcb vss lcb vss vss   sky130_fd_pr__nfet_01v8_lvt w={15*cell_w6} l={cell_l6}
++ ad={0.29*15*cell_w6} as={0.29*15*cell_w6} pd={2*(15*cell_w6+0.29)} ps={2*(15*cell_w6+0.29)}
+
+.ends row_load
