@@ -18,12 +18,19 @@ all: control doe
 models:
 	$(PYTHON) synth/models.py build/models
 
-control: build/control/control.spice
+control: build/control/control.spice build/control/control_write.spice build/control/control_rows.spice
 
 build/control/control.spice: rtl/control.sv synth/control.tcl synth/spice_netlist.py
 	mkdir -p build/control
 	yosys -q -c synth/control.tcl -l build/control.log
 	$(PYTHON) synth/spice_netlist.py build/control/control.json build/control/control.spice
+
+# the control's cells that the write and decoder slices need
+build/control/control_write.spice: build/control/control.spice synth/control_cone.py
+	$(PYTHON) synth/control_cone.py $< $@ control_write en wen we_q pch_b din_q0
+
+build/control/control_rows.spice: build/control/control.spice synth/control_cone.py
+	$(PYTHON) synth/control_cone.py $< $@ control_rows en wen we_q pch_b addr_q0 addr_q1 addr_q2 addr_q3
 
 doe:
 	$(PYTHON) -m doe --out build/doe --workers $(JOBS)

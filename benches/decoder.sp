@@ -4,51 +4,50 @@ decoder: one wordline for each of 241 writes over all 240 address changes
 * ============================================================================
 
 .include stimulus/decoder.spice
+.include ../build/control/control_rows.spice
+.include ../spice/column_load.spice
 
 * ----------------------------------------------------------------------------
 * row side of the macro
 * ----------------------------------------------------------------------------
-.subckt decoder_slice clk rst_n cs we addr0 addr1 addr2 addr3
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ vdd vdda vss
+* The control's cells that drive the rows, the decoder, the replica, and the
+* gates of 16 columns on every row line and of 15 on the shared lines, with
+* column 0's own share left out since the slice has no column.
+.subckt decoder_slice clk rst_n cs we addr0 addr1 addr2 addr3 vdd vdda vss
 
-xcontrol clk rst_n cs we addr0 addr1 addr2 addr3
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ done rwl en_c wen_c we_q pch_b_c
-+ addr_q0 addr_q1 addr_q2 addr_q3
-+ din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
-+ vdd vss control
-
-xbuf_en en_c vss vss vdd vdd en sky130_fd_sc_hd__buf_4
+* control and its output buffers
+xcontrol clk rst_n cs we addr0 addr1 addr2 addr3 done rwl en_c wen_c we_q pch_b_c
++ addr_q0 addr_q1 addr_q2 addr_q3 vdd vss control_rows
+xbuf_en en_c vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_wen wen_c vss vss vdd vdd wen sky130_fd_sc_hd__buf_8
 xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8
 
-xdecoder addr_q0 addr_q1 addr_q2 addr_q3 en wen done
+xdecoder addr_q0 addr_q1 addr_q2 addr_q3 en done lce enm wle
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14 lc15
 + lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lcb7 lcb8 lcb9 lcb10 lcb11 lcb12 lcb13 lcb14 lcb15
 + vdd vss decoder
 
-xreplica en we_q pch_b done sae rwl vdd vdda vss replica
+xreplica wle enm we_q pch_b lce done sae rwl vdd vdda vss replica
 
-* 16 columns' gates on every row line
-xrow0 wl0 lc0 lcb0 vdda vss row_load
-xrow1 wl1 lc1 lcb1 vdda vss row_load
-xrow2 wl2 lc2 lcb2 vdda vss row_load
-xrow3 wl3 lc3 lcb3 vdda vss row_load
-xrow4 wl4 lc4 lcb4 vdda vss row_load
-xrow5 wl5 lc5 lcb5 vdda vss row_load
-xrow6 wl6 lc6 lcb6 vdda vss row_load
-xrow7 wl7 lc7 lcb7 vdda vss row_load
-xrow8 wl8 lc8 lcb8 vdda vss row_load
-xrow9 wl9 lc9 lcb9 vdda vss row_load
-xrow10 wl10 lc10 lcb10 vdda vss row_load
-xrow11 wl11 lc11 lcb11 vdda vss row_load
-xrow12 wl12 lc12 lcb12 vdda vss row_load
-xrow13 wl13 lc13 lcb13 vdda vss row_load
-xrow14 wl14 lc14 lcb14 vdda vss row_load
-xrow15 wl15 lc15 lcb15 vdda vss row_load
-xshared pch_b wen sae vdd vdda vss shared_load
+* cells of 16 columns on each row
+xrow0  wl0  lc0  lcb0  vdda vss row_load cells=16
+xrow1  wl1  lc1  lcb1  vdda vss row_load cells=16
+xrow2  wl2  lc2  lcb2  vdda vss row_load cells=16
+xrow3  wl3  lc3  lcb3  vdda vss row_load cells=16
+xrow4  wl4  lc4  lcb4  vdda vss row_load cells=16
+xrow5  wl5  lc5  lcb5  vdda vss row_load cells=16
+xrow6  wl6  lc6  lcb6  vdda vss row_load cells=16
+xrow7  wl7  lc7  lcb7  vdda vss row_load cells=16
+xrow8  wl8  lc8  lcb8  vdda vss row_load cells=16
+xrow9  wl9  lc9  lcb9  vdda vss row_load cells=16
+xrow10 wl10 lc10 lcb10 vdda vss row_load cells=16
+xrow11 wl11 lc11 lcb11 vdda vss row_load cells=16
+xrow12 wl12 lc12 lcb12 vdda vss row_load cells=16
+xrow13 wl13 lc13 lcb13 vdda vss row_load cells=16
+xrow14 wl14 lc14 lcb14 vdda vss row_load cells=16
+xrow15 wl15 lc15 lcb15 vdda vss row_load cells=16
+xcolumn_load pch_b wen sae vdd vdda vss column_load
 
 * estimated wire across the columns, as in the top level
 cwire_pch_b pch_b vss 20f
@@ -58,37 +57,24 @@ cwire_done done vss 10f
 cwire_en en vss 10f
 .ends decoder_slice
 
-* 16 cells' transistors 1, 7 and 6 on wl, lc and lcb
-.subckt row_load wl lc lcb vdda vss
-xwl vss wl vss vss     sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 ad=5.85 as=5.85 pd=40.9 ps=40.9
-xlc vdda lc vdda vdda  sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.95 as=1.95 pd=14.0 ps=14.0
-xlcb vss lcb vss vss   sky130_fd_pr__nfet_01v8_lvt w=33.6 l=0.15 ad=9.74 as=9.74 pd=67.8 ps=67.8
-.ends row_load
-
-* 16 columns' precharge, write-driver and sense-clock gates
-.subckt shared_load pch_b wen sae vdd vdda vss
-xpch vdda pch_b vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xwen vss wen vss vss      sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xsae vss sae vss vss      sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-.ends shared_load
-
-* supplies
+* ----------------------------------------------------------------------------
+* bench
+* ----------------------------------------------------------------------------
 vdd  vdd  0 {vdd}
 vdda vdda 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-xmem clk rst_n cs we addr0 addr1 addr2 addr3
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ vdd vdda 0 decoder_slice
+xmem clk rst_n cs we addr0 addr1 addr2 addr3 vdd vdda 0 decoder_slice
 
 .control
-save v(xmem.wl0) v(xmem.wl1) v(xmem.wl2) v(xmem.wl3) v(xmem.wl4) v(xmem.wl5) v(xmem.wl6) v(xmem.wl7) v(xmem.wl8) v(xmem.wl9) v(xmem.wl10) v(xmem.wl11) v(xmem.wl12) v(xmem.wl13) v(xmem.wl14) v(xmem.wl15)
+save v(xmem.wl0) v(xmem.wl1) v(xmem.wl2) v(xmem.wl3) v(xmem.wl4) v(xmem.wl5) v(xmem.wl6) v(xmem.wl7)
++ v(xmem.wl8) v(xmem.wl9) v(xmem.wl10) v(xmem.wl11) v(xmem.wl12) v(xmem.wl13) v(xmem.wl14) v(xmem.wl15)
 + v(xmem.en) v(xmem.addr_q0) v(xmem.addr_q1) v(xmem.addr_q2) v(xmem.addr_q3)
-tran 50p 2420n 0 500p
-linearize
+tran 20p 1817.5n
 set wr_singlescale
 set wr_vecnames
-wrdata decoder.dat v(xmem.wl0) v(xmem.wl1) v(xmem.wl2) v(xmem.wl3) v(xmem.wl4) v(xmem.wl5) v(xmem.wl6) v(xmem.wl7) v(xmem.wl8) v(xmem.wl9) v(xmem.wl10) v(xmem.wl11) v(xmem.wl12) v(xmem.wl13) v(xmem.wl14) v(xmem.wl15)
+wrdata decoder.dat v(xmem.wl0) v(xmem.wl1) v(xmem.wl2) v(xmem.wl3) v(xmem.wl4) v(xmem.wl5) v(xmem.wl6) v(xmem.wl7)
++ v(xmem.wl8) v(xmem.wl9) v(xmem.wl10) v(xmem.wl11) v(xmem.wl12) v(xmem.wl13) v(xmem.wl14) v(xmem.wl15)
 + v(xmem.en) v(xmem.addr_q0) v(xmem.addr_q1) v(xmem.addr_q2) v(xmem.addr_q3)
 .endc
 .end

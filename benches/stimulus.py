@@ -21,6 +21,7 @@ SETUP = 0.5          # ns, inputs change this long before an edge
 EDGE = 0.1           # ns, 0-100% source edge ahead of each driver
 RESET_END = 3.0      # ns, rst_n rises here
 SAMPLE = 9.0         # ns after an edge, where dout is read
+DECODER_PERIOD = 7.5 # ns, decoder bench only
 
 # ---------------------------------------------------------------------------
 # bench sequences: (operation, address, word), operation W, R or idle (-)
@@ -59,20 +60,25 @@ SEQUENCES = {
         "stop": 40.0,
     },
     "write": {
-        # a 1 over a 0, then a 0 over that 1, in row 5; the bench has one column
+        # a 1 over a 0, then a 0 over that 1, in row 5; the slice has one
+        # column and one row stage, so the address pins are left out
         "cycles": [("W", 5, 0xFFFF), ("W", 5, 0x0000)],
         "array": {r: (0x0000 if r == 5 else 0x5555) for r in range(WORDS)},
         "stop": 30.0,
         "columns": [0],
+        "pins": ["clk", "rst_n", "cs", "we", "din0"],
     },
     "standby": {"cycles": [], "array": "pattern", "stop": 0.0},
     "retention": {"cycles": [], "array": "checkerboard", "stop": 0.0, "save": "array"},
     "decoder": {
-        # writes only; the bench has no columns, so din stays 0
+        # writes only, at the shortest period that the slowest corner needs;
+        # the slice has no columns and no din pins
         "cycles": [("W", a, 0) for a in CIRCUIT],
         "array": {},
-        "stop": FIRST_EDGE + PERIOD * len(CIRCUIT),
+        "period": DECODER_PERIOD,
+        "stop": FIRST_EDGE + DECODER_PERIOD * len(CIRCUIT),
         "columns": [],
+        "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
     },
     "read_energy": {
         # a read of all ones, then the measured read of all zeros
@@ -83,8 +89,8 @@ SEQUENCES = {
 }
 
 
-def edge_time(cycle):
-    return FIRST_EDGE + PERIOD * cycle
+def edge_time(cycle, period=PERIOD):
+    return FIRST_EDGE + period * cycle
 
 
 def pwl(points):
@@ -102,7 +108,7 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def waveforms(cycles, stop):
+def waveforms(cycles, stop, period=PERIOD):
     pins = {"clk": [(0, 0)], "rst_n": [(0, 0), (RESET_END, 1)], "cs": [(0, 0)], "we": [(0, 0)]}
     for bit in range(4):
         pins[f"addr{bit}"] = [(0, 0)]
@@ -110,9 +116,9 @@ def waveforms(cycles, stop):
         pins[f"din{bit}"] = [(0, 0)]
 
     cycle = 0
-    while edge_time(cycle) < stop:
-        edge = edge_time(cycle)
-        pins["clk"] += [(edge, 1), (edge + PERIOD / 2, 0)]
+    while edge_time(cycle, period) < stop:
+        edge = edge_time(cycle, period)
+        pins["clk"] += [(edge, 1), (edge + period / 2, 0)]
         operation, address, word = cycles[cycle] if cycle < len(cycles) else ("-", 0, 0)
         change = edge - SETUP
         pins["cs"].append((change, int(operation != "-")))
@@ -134,7 +140,10 @@ def deck_lines(bench, spec):
         "",
         "* input drivers on their own supply",
     ]
-    for pin, points in waveforms(spec["cycles"], spec["stop"]).items():
+    driven = waveforms(spec["cycles"], spec["stop"], spec.get("period", PERIOD))
+    for pin, points in driven.items():
+        if pin not in spec.get("pins", driven):
+            continue
         lines.append(f"vsrc_{pin} src_{pin} 0 {pwl(sorted(points))}")
         lines.append(f"xdrv_{pin} src_{pin} 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2")
     columns = spec.get("columns", range(BITS))
@@ -181,16 +190,17 @@ def expectations(spec):
     if isinstance(spec["array"], str):
         return {"array": spec["array"], "samples": samples}
     memory = dict(spec["array"])
+    period = spec.get("period", PERIOD)
     for cycle, (operation, address, word) in enumerate(spec["cycles"]):
-        edge = edge_time(cycle)
+        edge = edge_time(cycle, period)
         if operation == "W":
             memory[address] = word
         elif operation == "R":
             samples.append({"time_ns": edge + SAMPLE, "word": memory[address],
                             "what": f"read of address {address}",
                             "address_ns": edge - SETUP, "edge_ns": edge})
-    return {"samples": samples, "period_ns": PERIOD,
-            "edges_ns": [edge_time(c) for c in range(len(spec["cycles"]))],
+    return {"samples": samples, "period_ns": period,
+            "edges_ns": [edge_time(c, period) for c in range(len(spec["cycles"]))],
             "cycles": [list(c) for c in spec["cycles"]]}
 
 

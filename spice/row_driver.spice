@@ -1,131 +1,154 @@
 * ============================================================================
-* row_driver.spice  last row driver stage and matched enable delay
+* row_driver.spice  row gates, decode gates and matched enable delay
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* row_stage  wl = sel & en & ~done, loop cut in a write
+* sizes (um)
 * ----------------------------------------------------------------------------
-.subckt row_stage sel en done wen wl lc lcb vdd vss
+* Enable inputs of a row gate. 17 of them sit on wle, which switches every
+* access, so they are small; the pfet ends the wordline.
+.param row_w_enable_p=1.5 row_w_enable_n=0.84 row_l_enable=0.15
 
-* done inverter
-xm1  done_b done vdd vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ three gates' inputs
-xm2  done_b done vss vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ its fall stops the row
+* Loop-cut enable inputs. lce switches in writes alone, so its pfet is wide
+* to close the loop soon after the write timer ends.
+.param row_w_cut_p=1.68 row_w_cut_n=0.84 row_l_cut=0.15
 
-* wordline nand, en nearest the output since it arrives last
-xm3  wl_b sel vdd vdd     sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one inverter load
-xm4  wl_b en vdd vdd      sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5  wl_b done_b vdd vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ stop path
-xm6  wl_b en wn1 vss      sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three
-xm7  wn1 sel wn2 vss      sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm8  wn2 done_b vss vss   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* ----------------------------------------------------------------------------
+* row_stage  wl = sel & wle, lc = sel & lce, lcb = ~lc
+* ----------------------------------------------------------------------------
+* Unaddressed rows see wle and lce only at the small input nands, so the
+* enable lines carry two gates a row.
+.subckt row_stage sel wle lce wl lc lcb vdd vss
+
+* wordline nand, wle nearest the output since it arrives last
+xm1 wl_b sel vdd vdd     sky130_fd_pr__pfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   $ one inverter load, small on wle
+xm2 wl_b wle vdd vdd     sky130_fd_pr__pfet_01v8  w={row_w_enable_p} l={row_l_enable}
++ ad={0.29*row_w_enable_p} as={0.29*row_w_enable_p} pd={2*row_w_enable_p+0.58} ps={2*row_w_enable_p+0.58}   $ stop path, rises wl_b
+xm3 wl_b wle wn1 vss     sky130_fd_pr__nfet_01v8  w={row_w_enable_n} l={row_l_enable}
++ ad={0.29*row_w_enable_n} as={0.29*row_w_enable_n} pd={2*row_w_enable_n+0.58} ps={2*row_w_enable_n+0.58}
+xm4 wn1 sel vss vss      sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
 
 * wordline driver
-xm9  wl wl_b vdd vdd      sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 16 access gates and wire
-xm10 wl wl_b vss vss      sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast stop
+xm5 wl wl_b vdd vdd      sky130_fd_pr__pfet_01v8  w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 16 access gates and 20 fF of wire
+xm6 wl wl_b vss vss      sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ stop path
 
-* Both loop-cut gates compute ~(wen & (sel & en & done_b | wl)). The wl term
-* holds the loop open until the wordline has fallen, so done can never close
-* the loop while the access device still conducts.
-
-* lc gate, light, into the lc driver
-xm11 lc_b wen vdd vdd     sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ closed in a read
-xm12 cp1 sel vdd vdd      sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm13 cp1 en vdd vdd       sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14 cp1 done_b vdd vdd   sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ close path
-xm15 lc_b wl cp1 vdd      sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ closes once wl is low
-xm16 lc_b wen cn1 vss     sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ stack of four, sized to lead wl
-xm17 cn1 en cn2 vss       sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm18 cn2 sel cn3 vss      sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm19 cn3 done_b vss vss   sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm20 cn1 wl vss vss       sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hold only
+* loop-cut nand
+xm7 lc_n sel vdd vdd     sky130_fd_pr__pfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   $ two inverter loads, small on lce
+xm8 lc_n lce vdd vdd     sky130_fd_pr__pfet_01v8  w={row_w_cut_p} l={row_l_cut}
++ ad={0.29*row_w_cut_p} as={0.29*row_w_cut_p} pd={2*row_w_cut_p+0.58} ps={2*row_w_cut_p+0.58}   $ closes the loop
+xm9 lc_n lce cn1 vss     sky130_fd_pr__nfet_01v8  w={row_w_cut_n} l={row_l_cut}
++ ad={0.29*row_w_cut_n} as={0.29*row_w_cut_n} pd={2*row_w_cut_n+0.58} ps={2*row_w_cut_n+0.58}
+xm10 cn1 sel vss vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
 
 * lc driver
-xm21 lc lc_b vdd vdd      sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 long pfet gates, ahead of wl
-xm22 lc lc_b vss vss      sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ closes the loop
+xm11 lc lc_n vdd vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 16 pfet gates of the loop gate
+xm12 lc lc_n vss vss     sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ closes the loop
 
-* lcb gate, strong, on the line
-xm23 lcb wen vdd vdd      sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closed in a read
-xm24 lp1 sel vdd vdd      sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm25 lp1 en vdd vdd       sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm26 lp1 done_b vdd vdd   sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ close path
-xm27 lcb wl lp1 vdd       sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ closes once wl is low
-xm28 lcb wen ln1 vss      sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 lvt gates of 2.1 um and wire
-xm29 ln1 en ln2 vss       sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm30 ln2 sel ln3 vss      sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm31 ln3 done_b vss vss   sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm32 ln1 wl vss vss       sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hold only
+* lcb driver, one stage behind lc
+xm13 lcb_n lc_n vdd vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ one inverter load
+xm14 lcb_n lc_n vss vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ closes the loop
+xm15 lcb lcb_n vdd vdd   sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 16 lvt nfet gates, closes the loop
+xm16 lcb lcb_n vss vss   sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ opens the loop
 
 .ends row_stage
 
 * ----------------------------------------------------------------------------
-* decode gates, shared by the decoder and the en_delay copy
+* row_gate_load  enable inputs of 15 unaddressed rows
+* ----------------------------------------------------------------------------
+* For slices that hold a single row stage. Drain and source sit on the rail,
+* so only the gate and overlap charge loads the line.
+.subckt row_gate_load wle lce vdd vss
+xwle_p vdd wle vdd vdd   sky130_fd_pr__pfet_01v8  w={15*row_w_enable_p} l={row_l_enable}
++ ad={0.29*15*row_w_enable_p} as={0.29*15*row_w_enable_p} pd={2*15*row_w_enable_p+0.58} ps={2*15*row_w_enable_p+0.58}
+xwle_n vss wle vss vss   sky130_fd_pr__nfet_01v8  w={15*row_w_enable_n} l={row_l_enable}
++ ad={0.29*15*row_w_enable_n} as={0.29*15*row_w_enable_n} pd={2*15*row_w_enable_n+0.58} ps={2*15*row_w_enable_n+0.58}
+xlce_p vdd lce vdd vdd   sky130_fd_pr__pfet_01v8  w={15*row_w_cut_p} l={row_l_cut}
++ ad={0.29*15*row_w_cut_p} as={0.29*15*row_w_cut_p} pd={2*15*row_w_cut_p+0.58} ps={2*15*row_w_cut_p+0.58}
+xlce_n vss lce vss vss   sky130_fd_pr__nfet_01v8  w={15*row_w_cut_n} l={row_l_cut}
++ ad={0.29*15*row_w_cut_n} as={0.29*15*row_w_cut_n} pd={2*15*row_w_cut_n+0.58} ps={2*15*row_w_cut_n+0.58}
+.ends row_gate_load
+
+* ----------------------------------------------------------------------------
+* decode gates
 * ----------------------------------------------------------------------------
 .subckt address_buffer a y vdd vss
-xm1 y a vdd vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two nors, a buffer and wire
-xm2 y a vss vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 y a vdd vdd          sky130_fd_pr__pfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ two nands, a buffer and wire
+xm2 y a vss vss          sky130_fd_pr__nfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86  
 .ends address_buffer
 
-* a drives the pfet next to vdd, the slower input on a rise
+* b drives the nfet next to vss, the slower input on a fall
 .subckt predecode_gate a b y vdd vss
-xm1 pn1 a vdd vdd  sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ series pair, four row gates
-xm2 y b pn1 vdd    sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3 y a vss vss    sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 y b vss vss    sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 y a vdd vdd          sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ four row nors and wire
+xm2 y b vdd vdd          sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
+xm3 y a pn1 vss          sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1   
+xm4 pn1 b vss vss        sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1   
 .ends predecode_gate
 
-* b drives the nfet next to vss, the slower input on a rise of sel
-.subckt row_gate a b sel vdd vss
-xm1 sel_b a vdd vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one inverter load
-xm2 sel_b b vdd vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3 sel_b a rn1 vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 rn1 b vss vss    sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 sel sel_b vdd vdd  sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three nands of row_stage
-xm6 sel sel_b vss vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends row_gate
+* a drives the pfet next to vdd, the slower input on a rise
+.subckt row_select a b sel vdd vss
+xm1 sp1 a vdd vdd        sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ two nand inputs, series pair
+xm2 sel b sp1 vdd        sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94  
+xm3 sel a vss vss        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
+xm4 sel b vss vss        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
+.ends row_select
+
+.subckt enable_buffer a y vdd vss
+xm1 y a vdd vdd          sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ one inverter
+xm2 y a vss vss          sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
+.ends enable_buffer
 
 * ----------------------------------------------------------------------------
-* en_delay  en_eff rises after the row selection settles, falls at once
+* en_delay  enm rises after every row select has settled
 * ----------------------------------------------------------------------------
-* The chain copies the decoder's slowest address path gate for gate, with
-* the same loads and each stage switching in its slow direction: addr_q
-* falling, true line falling, predecode nor rising, row gate rising. The
-* polarity inverter and the and gate are margin.
-.subckt en_delay en en_eff vdd vss
-
-* polarity inverter
-xpolarity en copy_q vdd vss address_buffer
+* The chain copies the slowest address path gate for gate, with the same
+* loads and each stage in its slow direction: complement falling, true
+* rising, predecode nand falling on its lower input, row nor rising on its
+* upper input.
+.subckt en_delay en enm vdd vss
 
 * complement buffer and its line
-xcomplement copy_q copy_b vdd vss address_buffer
-xload_b0 copy_b vss nc_b0 vdd vss predecode_gate
-xload_b1 copy_b vss nc_b1 vdd vss predecode_gate
+xcomplement en copy_b vdd vss address_buffer
+xload_b0 copy_b vdd nc_b0 vdd vss predecode_gate
+xload_b1 copy_b vdd nc_b1 vdd vss predecode_gate
 cwire_b copy_b vss 5f   $ estimated wire
 
 * true buffer and its line
 xtrue copy_b copy_t vdd vss address_buffer
-xload_t copy_t vss nc_t vdd vss predecode_gate
+xload_t vdd copy_t nc_t vdd vss predecode_gate
 cwire_t copy_t vss 5f   $ estimated wire
 
-* predecode nor and its line of four row gates
-xpredecode copy_t vss copy_p vdd vss predecode_gate
-xload_p0 vdd copy_p nc_p0 vdd vss row_gate
-xload_p1 vdd copy_p nc_p1 vdd vss row_gate
-xload_p2 vdd copy_p nc_p2 vdd vss row_gate
+* predecode nand and its line of four row nors
+xpredecode vdd copy_t copy_p vdd vss predecode_gate
+xload_p0 vss copy_p nc_p0 vdd vss row_select
+xload_p1 vss copy_p nc_p1 vdd vss row_select
+xload_p2 vss copy_p nc_p2 vdd vss row_select
 cwire_p copy_p vss 10f   $ estimated wire, 16 rows
 
-* row gate and one row's select load
-xrow vdd copy_p en_late vdd vss row_gate
-xload_s en_late vss vdd vss nc_wl nc_lc nc_lcb vdd vss row_stage
-cwire_s en_late vss 2f   $ estimated wire
-
-* and gate, so that en's fall passes straight through
-xm1 en_n en vdd vdd        sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2 en_n en_late vdd vdd   sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3 en_n en_late an1 vss   sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ output inverter load
-xm4 an1 en vss vss         sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* en_eff driver
-xm5 en_eff en_n vdd vdd    sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 48 nand inputs and wire
-xm6 en_eff en_n vss vss    sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ quick release
+* row nor and one row's select load
+* Its second input ends enm a few gates after en falls, so the access ends
+* without waiting on the matched chain. The rise still waits on copy_p.
+xfall en en_b vdd vss enable_buffer
+xrow copy_p en_b enm vdd vss row_select
+xload_s enm vss vss nc_wl nc_lc nc_lcb vdd vss row_stage
+cwire_s enm vss 2f   $ estimated wire
 
 .ends en_delay
+
+* ----------------------------------------------------------------------------
+* wordline_enable  wle = enm & ~done, three stages behind enm
+* ----------------------------------------------------------------------------
+* The three inverters past the matched delay let lce, which the replica
+* makes from enm in two stages, open the loop before the wordline rises.
+.subckt wordline_enable en done enm wle vdd vss
+xdelay en enm vdd vss en_delay
+xlead0 enm lead0 vdd vss enable_buffer
+xlead1 lead0 lead1 vdd vss enable_buffer
+xm1 lead2 lead1 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ wle nor inputs
+xm2 lead2 lead1 vss vss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86
+
+* wle nor
+xm3 wp1 done vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 17 row gates and wire
+xm4 wle lead2 wp1 vdd    sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xm5 wle lead2 vss vss    sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xm6 wle done vss vss     sky130_fd_pr__nfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ stop path
+.ends wordline_enable

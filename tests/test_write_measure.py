@@ -93,4 +93,75 @@ def test_slower_write_is_the_figure_in_either_order(tmp_path, first, second):
 def test_a_failed_write_drops_the_time(tmp_path):
     wave = two_writes(tmp_path, 1.2, 1.2)
     cycles = [("W", 5, 0xFFFF), ("W", 5, 0xFFFF)]
-    assert write.summarise(wave, cycles, [0.0, 10 * NS], 10 * NS, VDD) == {"failures": 1}
+    figures = write.summarise(wave, cycles, [0.0, 10 * NS], 10 * NS, VDD)
+    assert figures["failures"] == 1
+    assert "t_write_ns" not in figures
+
+
+# ----------------------------------------------------------------------------
+# loop order
+# ----------------------------------------------------------------------------
+def ordered_write(tmp_path, lc_fall, lcb_rise, wl_fall=2.0):
+    """One write with the wordline up at 1 ns; times in ns after the edge."""
+    time = np.linspace(0, 10 * NS, 2001)
+    signals = {
+        "xmem.wl5": steps(time, [(1 * NS, 1), (wl_fall * NS, 0)], VDD),
+        "xmem.lc5": steps(time, [(0.9 * NS, 1), (lc_fall * NS, 0)], VDD),
+        "xmem.lcb5": steps(time, [(0.9 * NS, 0), (lcb_rise * NS, 1)], VDD, start=1),
+    }
+    write_file(tmp_path / "write.dat", time, signals)
+    return load(tmp_path / "write.dat")
+
+
+@pytest.mark.parametrize("lc_fall, lcb_rise", [(1.6, 1.7), (1.7, 1.6)])
+def test_order_takes_the_later_of_the_loop_pair(tmp_path, lc_fall, lcb_rise):
+    wave = ordered_write(tmp_path, lc_fall, lcb_rise)
+    assert write.loop_order(wave, 0.0, 10 * NS, VDD) == pytest.approx(300e-12, abs=5e-12)
+
+
+def test_order_is_negative_when_the_wordline_falls_first(tmp_path):
+    wave = ordered_write(tmp_path, 2.2, 2.25, wl_fall=2.0)
+    assert write.loop_order(wave, 0.0, 10 * NS, VDD) == pytest.approx(-250e-12, abs=5e-12)
+
+
+def test_order_is_none_without_a_wordline_fall(tmp_path):
+    wave = ordered_write(tmp_path, 1.6, 1.7, wl_fall=12.0)
+    assert write.loop_order(wave, 0.0, 10 * NS, VDD) is None
+
+
+def two_ordered_writes(tmp_path, first, second):
+    """Two writes whose wordlines fall first and second ns after their loops
+    close, at 1.9 and 11.9 ns."""
+    time = np.linspace(0, 20 * NS, 4001)
+    wl = [(1 * NS, 1), ((1.9 + first) * NS, 0), (11 * NS, 1), ((11.9 + second) * NS, 0)]
+    lc = [(0.9 * NS, 1), (1.9 * NS, 0), (10.9 * NS, 1), (11.9 * NS, 0)]
+    lcb = [(0.9 * NS, 0), (1.9 * NS, 1), (10.9 * NS, 0), (11.9 * NS, 1)]
+    q = [(1.5 * NS, 1), (11.5 * NS, 0)]
+    qb = [(1.5 * NS, 0), (11.5 * NS, 1)]
+    signals = {"xmem.wl5": steps(time, wl, VDD), "xmem.lc5": steps(time, lc, VDD),
+               "xmem.lcb5": steps(time, lcb, VDD, start=1),
+               "xmem.xcol0.q5": steps(time, q, VDD), "xmem.xcol0.qb5": steps(time, qb, VDD, start=1)}
+    write_file(tmp_path / "write.dat", time, signals)
+    return load(tmp_path / "write.dat")
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.4), (0.4, 0.1)])
+def test_least_order_is_the_figure_in_either_order(tmp_path, first, second):
+    wave = two_ordered_writes(tmp_path, first, second)
+    cycles = [("W", 5, 0xFFFF), ("W", 5, 0x0000)]
+    figures = write.summarise(wave, cycles, [0.0, 10 * NS], 10 * NS, VDD)
+    assert figures["failures"] == 0
+    assert figures["order_ps"] == pytest.approx(100, abs=5)
+
+
+def test_order_is_left_out_when_a_write_lacks_it(tmp_path):
+    wave = two_ordered_writes(tmp_path, 0.1, 9.0)
+    cycles = [("W", 5, 0xFFFF), ("W", 5, 0x0000)]
+    figures = write.summarise(wave, cycles, [0.0, 10 * NS], 10 * NS, VDD)
+    assert "order_ps" not in figures
+
+
+def test_no_write_in_the_expectations_fails(tmp_path):
+    wave = two_ordered_writes(tmp_path, 0.1, 0.1)
+    with pytest.raises(MeasureError):
+        write.summarise(wave, [("R", 5, 0)], [0.0], 10 * NS, VDD)
