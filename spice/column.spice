@@ -2,6 +2,11 @@
 * column.spice  16 cells on one bitline, precharge, write and sense
 * ============================================================================
 
+* ----------------------------------------------------------------------------
+* bitline wire estimate
+* ----------------------------------------------------------------------------
+.param col_cell_pitch=2.72 col_bl_tail=6.0 col_bl_cap_um=0.16e-15
+
 .subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14 lc15
 + lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lcb7 lcb8 lcb9 lcb10 lcb11 lcb12 lcb13 lcb14 lcb15
@@ -29,10 +34,11 @@ x15 bl wl15 lc15 lcb15 q15 qb15 vdda vss sram7t
 xpw   bl pch_b wen din vdd vdda vss precharge_write
 xsa   bl sae pch_b rst_n dout vdd vss sense   $ enabled while precharge is off
 
-* C_bl is about 38 fF at tt and 34 fF at ss, taken as a constant-current
-* discharge of bl from 1.6 to 1.2 V. The devices give 28 fF at tt: 16 access
-* drains of 1.26 um, the precharge and write driver drains, and the sense
-* stage's gates, whose Miller charge near the trip is the tt excess.
-cwire bl vss 10f   $ estimated wire, about 50 um of met1 at 0.2 fF/um
+* bitline wire
+* The bitline is met1, 0.14 um wide, over 16 cells of 2.72 um pitch and
+* 6 um more to the periphery. From the kit's extraction rules (area to
+* local interconnect and substrate, fringe, and sidewall to the rails
+* beside it) it is taken at 0.16 fF/um.
+cwire bl vss {(16*col_cell_pitch+col_bl_tail)*col_bl_cap_um}
 
 .ends column
