@@ -11,8 +11,7 @@ decoder: one wordline for each of 241 writes over all 240 address changes
 * row side of the macro
 * ----------------------------------------------------------------------------
 * The control's cells that drive the rows, the decoder, the replica, and the
-* gates of 16 columns on every row line and of 15 on the shared lines, with
-* column 0's own share left out since the slice has no column.
+* gates of all 16 columns on every row line and on pch_b, wen and sae.
 .subckt decoder_slice clk rst_n cs we addr0 addr1 addr2 addr3 vdd vdda vss
 
 * control and its output buffers
@@ -47,7 +46,7 @@ xrow12 wl12 lc12 lcb12 vdda vss row_load cells=16
 xrow13 wl13 lc13 lcb13 vdda vss row_load cells=16
 xrow14 wl14 lc14 lcb14 vdda vss row_load cells=16
 xrow15 wl15 lc15 lcb15 vdda vss row_load cells=16
-xcolumn_load pch_b wen sae vdd vdda vss column_load
+xcolumns pch_b wen sae vdd vdda vss column_gate_load columns=16
 
 * estimated wire across the columns, as in the top level
 cwire_pch_b pch_b vss 20f

@@ -38,7 +38,7 @@ xcol0 vss vss vss vss vss wl5 vss vss vss vss vss vss vss vss vss vss
 
 * other columns
 xrow_load wl5 lc5 lcb5 vdda vss row_load
-xcolumn_load pch_b wen sae vdd vdda vss column_load
+xcolumns pch_b wen sae vdd vdda vss column_gate_load
 
 * estimated wire, as in the decoder and the top level
 cw_wle wle vss 10f
