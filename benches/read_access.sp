@@ -1,4 +1,4 @@
-read_access: address to data, reads of ones, zeros and ones
+read_access: address to data, a read of ones and one of zeros
 * ============================================================================
 * read_access.sp  access time and bitline margin at sae, whole macro
 * ============================================================================
@@ -24,15 +24,15 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3
 xtrip trip trip vtrip vtrip 0 sense_stage
 
 .control
-save addr0 addr1 addr2 addr3 trip v(xmem.sae)
+save clk addr0 addr1 addr2 addr3 trip v(xmem.sae) v(xmem.wl5) v(xmem.wl10)
 save v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl) v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl)
 + v(xmem.xcol8.bl) v(xmem.xcol9.bl) v(xmem.xcol10.bl) v(xmem.xcol11.bl) v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl)
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-tran 20p 40n
+tran 20p 20.5n
 set wr_singlescale
 set wr_vecnames
-wrdata read_access.dat addr0 addr1 addr2 addr3 trip v(xmem.sae) v(xmem.xcol0.bl) v(xmem.xcol1.bl)
+wrdata read_access.dat clk addr0 addr1 addr2 addr3 trip v(xmem.sae) v(xmem.wl5) v(xmem.wl10) v(xmem.xcol0.bl) v(xmem.xcol1.bl)
 + v(xmem.xcol2.bl) v(xmem.xcol3.bl) v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl) v(xmem.xcol8.bl) v(xmem.xcol9.bl)
 + v(xmem.xcol10.bl) v(xmem.xcol11.bl) v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl) dout0 dout1
 + dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9

@@ -21,14 +21,16 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3
 * trip point of the sense stage, on a supply of its own
 xtrip trip trip vtrip vtrip 0 sense_stage
 
+* The array starts from .ic and the first read of ones sets every latch
+* to 1, so the measured read of zeros switches all 16 of them.
 .control
-save i(vdd) i(vdda) trip v(xmem.wl10)
+save i(vdd) i(vdda) trip v(xmem.wl10) v(xmem.xreplica.rbl)
 save v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl) v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl)
 + v(xmem.xcol8.bl) v(xmem.xcol9.bl) v(xmem.xcol10.bl) v(xmem.xcol11.bl) v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl)
-tran 20p 30n
+tran 20p 22.5n
 set wr_singlescale
 set wr_vecnames
-wrdata read_energy.dat i(vdd) i(vdda) trip v(xmem.wl10) v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl)
+wrdata read_energy.dat i(vdd) i(vdda) trip v(xmem.wl10) v(xmem.xreplica.rbl) v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl)
 + v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl) v(xmem.xcol8.bl) v(xmem.xcol9.bl) v(xmem.xcol10.bl) v(xmem.xcol11.bl)
 + v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl)
 .endc

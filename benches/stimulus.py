@@ -23,6 +23,11 @@ RESET_END = 3.0      # ns, rst_n rises here
 SAMPLE = 9.0         # ns after an edge, where dout is read
 DECODER_PERIOD = 7.5 # ns, decoder bench only
 
+# Benches that start from .ic and measure one or two accesses release the
+# reset and clock the first access early, with no idle cycle before it.
+SHORT_RESET_END = 1.0
+SHORT_FIRST_EDGE = 2.5
+
 # ---------------------------------------------------------------------------
 # bench sequences: (operation, address, word), operation W, R or idle (-)
 # ---------------------------------------------------------------------------
@@ -54,10 +59,13 @@ SEQUENCES = {
         "stop": 90.0,
     },
     "read_access": {
-        # ones then zeros then ones, so every dout bit rises and falls
-        "cycles": [("R", 5, 0), ("R", 10, 0), ("R", 5, 0)],
+        # ones over the reset's zeros, then zeros, so every dout bit rises
+        # and falls; the run ends once the second access is over
+        "cycles": [("R", 5, 0), ("R", 10, 0)],
         "array": {r: (0xFFFF if r == 5 else 0x0000 if r == 10 else 0x5555) for r in range(WORDS)},
-        "stop": 40.0,
+        "reset_end": SHORT_RESET_END,
+        "first_edge": SHORT_FIRST_EDGE,
+        "stop": SHORT_FIRST_EDGE + PERIOD + 8.0,
     },
     "write": {
         # a 1 over a 0, then a 0 over that 1, in row 5; the slice has one
@@ -81,16 +89,30 @@ SEQUENCES = {
         "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
     },
     "read_energy": {
-        # a read of all ones, then the measured read of all zeros
+        # a read of all ones, then the measured read of all zeros, whose
+        # cycle runs from its address change for one period
         "cycles": [("R", 5, 0), ("R", 10, 0)],
         "array": {r: (0xFFFF if r == 5 else 0x0000 if r == 10 else 0x5555) for r in range(WORDS)},
-        "stop": 30.0,
+        "reset_end": SHORT_RESET_END,
+        "first_edge": SHORT_FIRST_EDGE,
+        "stop": SHORT_FIRST_EDGE + 2 * PERIOD,
+    },
+    "read_margin": {
+        # one read of 0 from row 5 of the read slice, up to sae and the latch
+        "cycles": [("R", 5, 0)],
+        "array": {5: 0x0000},
+        "reset_end": SHORT_RESET_END,
+        "first_edge": SHORT_FIRST_EDGE,
+        "stop": SHORT_FIRST_EDGE + 6.0,
+        "columns": [0],
+        "rows": [5],
+        "pins": ["clk", "rst_n", "cs", "we"],
     },
 }
 
 
-def edge_time(cycle, period=PERIOD):
-    return FIRST_EDGE + period * cycle
+def edge_time(cycle, period=PERIOD, first=FIRST_EDGE):
+    return first + period * cycle
 
 
 def pwl(points):
@@ -108,16 +130,16 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def waveforms(cycles, stop, period=PERIOD):
-    pins = {"clk": [(0, 0)], "rst_n": [(0, 0), (RESET_END, 1)], "cs": [(0, 0)], "we": [(0, 0)]}
+def waveforms(cycles, stop, period=PERIOD, first=FIRST_EDGE, reset_end=RESET_END):
+    pins = {"clk": [(0, 0)], "rst_n": [(0, 0), (reset_end, 1)], "cs": [(0, 0)], "we": [(0, 0)]}
     for bit in range(4):
         pins[f"addr{bit}"] = [(0, 0)]
     for bit in range(BITS):
         pins[f"din{bit}"] = [(0, 0)]
 
     cycle = 0
-    while edge_time(cycle, period) < stop:
-        edge = edge_time(cycle, period)
+    while edge_time(cycle, period, first) < stop:
+        edge = edge_time(cycle, period, first)
         pins["clk"] += [(edge, 1), (edge + period / 2, 0)]
         operation, address, word = cycles[cycle] if cycle < len(cycles) else ("-", 0, 0)
         change = edge - SETUP
@@ -140,7 +162,8 @@ def deck_lines(bench, spec):
         "",
         "* input drivers on their own supply",
     ]
-    driven = waveforms(spec["cycles"], spec["stop"], spec.get("period", PERIOD))
+    driven = waveforms(spec["cycles"], spec["stop"], spec.get("period", PERIOD),
+                       spec.get("first_edge", FIRST_EDGE), spec.get("reset_end", RESET_END))
     for pin, points in driven.items():
         if pin not in spec.get("pins", driven):
             continue
@@ -152,7 +175,7 @@ def deck_lines(bench, spec):
         lines.append(f"xload{bit} 0 dout{bit} 0 0 vdrv vdrv nc_q{bit} sky130_fd_sc_hd__dfxtp_1")
         lines.append(f"cload{bit} dout{bit} 0 10f")
     lines += ["", "* array state at the start"]
-    lines += ic_lines(spec["array"], columns)
+    lines += ic_lines(spec["array"], columns, spec.get("rows", range(WORDS)))
     if spec.get("save") == "array":
         lines += ["", "* storage nodes kept for the post script"]
         for row in range(WORDS):
@@ -174,9 +197,9 @@ def levels(array, row, bit):
     return ("{vdd}", "0") if (array[row] >> bit) & 1 else ("0", "{vdd}")
 
 
-def ic_lines(array, columns):
+def ic_lines(array, columns, rows=range(WORDS)):
     lines = []
-    for row in range(WORDS):
+    for row in rows:
         for bit in columns:
             high, low = levels(array, row, bit)
             column = f"xmem.xcol{bit}"
@@ -186,13 +209,14 @@ def ic_lines(array, columns):
 
 
 def expectations(spec):
-    samples = [{"time_ns": RESET_END + 4.0, "word": 0, "what": "after reset"}]
+    first = spec.get("first_edge", FIRST_EDGE)
+    samples = [{"time_ns": spec.get("reset_end", RESET_END) + 4.0, "word": 0, "what": "after reset"}]
     if isinstance(spec["array"], str):
         return {"array": spec["array"], "samples": samples}
     memory = dict(spec["array"])
     period = spec.get("period", PERIOD)
     for cycle, (operation, address, word) in enumerate(spec["cycles"]):
-        edge = edge_time(cycle, period)
+        edge = edge_time(cycle, period, first)
         if operation == "W":
             memory[address] = word
         elif operation == "R":
@@ -200,7 +224,7 @@ def expectations(spec):
                             "what": f"read of address {address}",
                             "address_ns": edge - SETUP, "edge_ns": edge})
     return {"samples": samples, "period_ns": period,
-            "edges_ns": [edge_time(c, period) for c in range(len(spec["cycles"]))],
+            "edges_ns": [edge_time(c, period, first) for c in range(len(spec["cycles"]))],
             "cycles": [list(c) for c in spec["cycles"]]}
 
 

@@ -54,6 +54,19 @@ def sense_times(wave, start, stop, vdd):
     return t
 
 
+def clock_to_wordline(wave, edge, row, period, vdd):
+    """From the clock's 50% rise at the edge to the addressed wordline's 50%
+    rise after it."""
+    time = wave["time"]
+    clock = crossing(time, wave["clk"], vdd / 2, "rise", edge - 0.5e-9, edge + period)
+    if clock is None:
+        raise MeasureError(f"clk did not rise near {edge * 1e9:.1f} ns")
+    line = crossing(time, wave[f"wl{row}"], vdd / 2, "rise", clock, edge + period)
+    if line is None:
+        raise MeasureError(f"wl{row} did not rise after the edge at {edge * 1e9:.1f} ns")
+    return line - clock
+
+
 def bitline_margins(wave, sample, period, vdd):
     """At sae's rise: the least distance of a bitline past the trip point, on
     its own side (below for a 0, above for a 1). Returns (zeros, ones) in
@@ -75,7 +88,8 @@ def bitline_margins(wave, sample, period, vdd):
 def measure(folder, vdd):
     wave = load(folder / "read_access.dat")
     expected = expectations("read_access")
-    needed = ["sae", "trip"] + [f"addr{b}" for b in range(4)] \
+    rows = sorted({row for operation, row, _ in expected["cycles"] if operation == "R"})
+    needed = ["sae", "trip", "clk"] + [f"addr{b}" for b in range(4)] + [f"wl{r}" for r in rows] \
         + [f"dout{b}" for b in range(BITS)] + [f"xcol{b}.bl" for b in range(BITS)]
     missing = [n for n in needed if n not in wave]
     if missing:
@@ -85,6 +99,9 @@ def measure(folder, vdd):
     reads = [s for s in expected["samples"] if s["what"].startswith("read")]
     if not reads:
         raise MeasureError("the bench has no read")
+    wordline = [clock_to_wordline(wave, edge * 1e-9, row, period, vdd)
+                for edge, (operation, row, _) in zip(expected["edges_ns"], expected["cycles"])
+                if operation == "R"]
     previous, access, late = 0, [], 0
     zero_margin, one_margin = [], []
     for sample in reads:
@@ -100,7 +117,7 @@ def measure(folder, vdd):
         previous = sample["word"]
     if not access or not zero_margin or not one_margin:
         raise MeasureError("the reads do not change every dout bit both ways")
-    return {"t_access_ns": max(access) * 1e9, "late_bits": late,
+    return {"t_access_ns": max(access) * 1e9, "clk_to_wl_ns": max(wordline) * 1e9, "late_bits": late,
             "zero_margin_mv": min(zero_margin) * 1e3, "one_margin_mv": min(one_margin) * 1e3}
 
 

@@ -24,30 +24,36 @@ def energy(wave, start, stop, vdd):
 
 
 def swing(wave, start, stop, vdd):
-    """Bitline swings at the wordline's fall through 50%, and the number of
-    bitlines that went below the sense trip before it."""
+    """Largest data bitline swing, from its level at the wordline's rise,
+    at the instant the replica bitline falls through the sense trip and at
+    the wordline's fall through 50%; and the number of bitlines that went
+    below the sense trip while the wordline was up."""
     time = wave["time"]
-    fall = crossing(time, wave[f"wl{ROW}"], vdd / 2, "fall", start, stop)
+    rise = crossing(time, wave[f"wl{ROW}"], vdd / 2, "rise", start, stop)
+    if rise is None:
+        raise MeasureError(f"wl{ROW} did not rise in the measured read")
+    fall = crossing(time, wave[f"wl{ROW}"], vdd / 2, "fall", rise, stop)
     if fall is None:
         raise MeasureError(f"wl{ROW} did not fall in the measured read")
-    rise = crossing(time, wave[f"wl{ROW}"], vdd / 2, "rise", start, stop)
-    if rise is None or rise > fall:
-        raise MeasureError(f"wl{ROW} did not rise before its fall")
     trip = value_at(time, wave["trip"], rise)
-    swings, tripped = [], 0
+    detected = crossing(time, wave["xreplica.rbl"], trip, "fall", rise, stop)
+    if detected is None:
+        raise MeasureError("the replica bitline did not reach the sense trip")
+    at_trip, at_fall, tripped = [], [], 0
     for bit in range(BITS):
         line = wave[f"xcol{bit}.bl"]
         before = value_at(time, line, rise)
-        swings.append(before - value_at(time, line, fall))
+        at_trip.append(before - value_at(time, line, detected))
+        at_fall.append(before - value_at(time, line, fall))
         window = (time >= rise) & (time <= fall)
         tripped += bool(np.any(line[window] < trip))
-    return swings, tripped
+    return max(at_trip), max(at_fall), tripped
 
 
 def measure(folder, vdd):
     wave = load(folder / "read_energy.dat")
     expected = expectations("read_energy")
-    needed = ["i(vdd)", "i(vdda)", "trip", f"wl{ROW}"] + [f"xcol{b}.bl" for b in range(BITS)]
+    needed = ["i(vdd)", "i(vdda)", "trip", f"wl{ROW}", "xreplica.rbl"] + [f"xcol{b}.bl" for b in range(BITS)]
     missing = [n for n in needed if n not in wave]
     if missing:
         raise MeasureError(f"read_energy.dat lacks {', '.join(missing)}")
@@ -58,11 +64,11 @@ def measure(folder, vdd):
     # one cycle, from the address change of the read of zeros
     start = reads[0]["address_ns"] * 1e-9
     stop = start + expected["period_ns"] * 1e-9
-    swings, tripped = swing(wave, start, stop, vdd)
+    at_trip, at_fall, tripped = swing(wave, start, stop, vdd)
     return {"energy_pj": energy(wave, start, stop, vdd) * 1e12,
-            "bl_swing_mv": float(np.mean(swings)) * 1e3,
-            "bl_swing_max_mv": float(np.max(swings)) * 1e3,
-            "bitlines_tripped": tripped}
+            "bitlines_tripped": tripped,
+            "swing_trip_mv": at_trip * 1e3,
+            "swing_mv": at_fall * 1e3}
 
 
 if __name__ == "__main__":

@@ -14,18 +14,20 @@ NS = 1e-9
 TRIP = 1.2
 
 
-def energy_wave(tmp_path, vdd_ua, vdda_ua, low=None):
-    """Constant supply currents, except 1 mA on vdd in 9-10 ns outside the
-    window; wl10 high from 21 to 23 ns; bitlines fall from 1.8 V at 0.2 V/ns."""
-    time = np.linspace(0, 30 * NS, 6001)
-    low = low or {}
+def energy_wave(tmp_path, vdd_ua, vdda_ua, slopes=None, replica=0.6):
+    """Constant supply currents, except 1 mA on vdd in 9-10 ns, outside the
+    measured cycle (12 to 22 ns); wl10 high from 14 to 16 ns; bitlines fall
+    from 1.8 V at 0.4 V/ns (or slopes[bit]) while it is up, and the replica
+    bitline at replica V/ns from 14 ns."""
+    time = np.linspace(0, 22.5 * NS, 4501)
+    slopes = slopes or {}
     signals = {"i(vdd)": np.where((time > 9 * NS) & (time < 10 * NS), -1e-3, -vdd_ua * 1e-6),
                "i(vdda)": np.full_like(time, -vdda_ua * 1e-6),
                "trip": np.full_like(time, TRIP),
-               "xmem.wl10": steps(time, [(21 * NS, 1), (23 * NS, 0)], VDD)}
+               "xmem.wl10": steps(time, [(14 * NS, 1), (16 * NS, 0)], VDD),
+               "xmem.xreplica.rbl": VDD - np.clip((time - 14 * NS) / NS, 0, 3) * replica}
     for bit in range(16):
-        slope = low.get(bit, 0.4)
-        fall = np.clip((time - 21 * NS) / NS, 0, 2) * slope
+        fall = np.clip((time - 14 * NS) / NS, 0, 2) * slopes.get(bit, 0.4)
         signals[f"xmem.xcol{bit}.bl"] = VDD - fall
     write(tmp_path / "read_energy.dat", time, signals)
     return tmp_path
@@ -44,18 +46,32 @@ def test_supplies_are_not_swapped_or_doubled(tmp_path):
     assert other == pytest.approx(1.8, rel=0.01)
 
 
-def test_swing_at_wordline_fall(tmp_path):
-    # 0.4 V/ns for 2 ns (50% points 25 ps after each step)
+def test_swing_at_detector_trip_and_wordline_fall(tmp_path):
+    # the replica reaches 1.2 V at 15 ns, 1 ns into the bitlines' 0.4 V/ns
+    # fall; the wordline's 50% fall is 25 ps after 16 ns, when they stop
     figures = read_energy.measure(energy_wave(tmp_path, 10, 10), VDD)
-    assert figures["bl_swing_mv"] == pytest.approx(800, abs=15)
+    assert figures["swing_trip_mv"] == pytest.approx(400, abs=15)
+    assert figures["swing_mv"] == pytest.approx(800, abs=15)
     assert figures["bitlines_tripped"] == 16
+
+
+@pytest.mark.parametrize("fast", [0, 15])
+def test_largest_swing_is_taken(tmp_path, fast):
+    figures = read_energy.measure(energy_wave(tmp_path, 10, 10, slopes={fast: 0.5}), VDD)
+    assert figures["swing_trip_mv"] == pytest.approx(500, abs=15)
+    assert figures["swing_mv"] == pytest.approx(1000, abs=15)
 
 
 def test_bitlines_short_of_trip_are_counted(tmp_path):
     # 0.2 V/ns stops at 1.4 V, above the 1.2 V trip
-    figures = read_energy.measure(energy_wave(tmp_path, 10, 10, low={2: 0.2, 11: 0.2}), VDD)
+    figures = read_energy.measure(energy_wave(tmp_path, 10, 10, slopes={2: 0.2, 11: 0.2}), VDD)
     assert figures["bitlines_tripped"] == 14
-    assert figures["bl_swing_max_mv"] == pytest.approx(800, abs=15)
+    assert figures["swing_mv"] == pytest.approx(800, abs=15)
+
+
+def test_replica_short_of_trip_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_energy.measure(energy_wave(tmp_path, 10, 10, replica=0.1), VDD)
 
 
 def test_missing_file_fails(tmp_path):
@@ -64,7 +80,13 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_signal_fails(tmp_path):
-    time = np.linspace(0, 30 * NS, 101)
+    time = np.linspace(0, 22.5 * NS, 101)
     write(tmp_path / "read_energy.dat", time, {"i(vdd)": time * 0})
+    with pytest.raises(MeasureError):
+        read_energy.measure(tmp_path, VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "read_energy.dat").write_text("time v(xmem.wl10)\n0 1.8\n1e-9 oops\n")
     with pytest.raises(MeasureError):
         read_energy.measure(tmp_path, VDD)

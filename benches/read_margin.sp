@@ -1,0 +1,90 @@
+read_margin: data bitline past the sense trip when sae rises, read slice
+* ============================================================================
+* read_margin.sp  read of 0 from row 5, column 0, through the read slice
+* ============================================================================
+
+.include stimulus/read_margin.spice
+.include ../build/control/control_write.spice
+.include ../spice/row_driver.spice
+.include ../spice/row_load.spice
+.include ../spice/column_load.spice
+.include ../spice/precharge_write.spice
+.include ../spice/sense.spice
+
+* ----------------------------------------------------------------------------
+* data column
+* ----------------------------------------------------------------------------
+* Row 5's cell on its bitline, with the other 15 cells' access drains and
+* the bitline wire as one load. Node names follow the column's, so the
+* stimulus reaches the cell as it would in the macro.
+.subckt read_column wl5 lc5 lcb5 pch_b wen din sae rst_n dout vdd vdda vss
+x5  bl wl5 lc5 lcb5 q5 qb5 vdda vss sram7t
+xunselected bl vdda vss column_load cells=15
+xpw bl pch_b wen din vdd vdda vss precharge_write
+xsa bl sae pch_b rst_n dout vdd vss sense
+.ends read_column
+
+* ----------------------------------------------------------------------------
+* read slice
+* ----------------------------------------------------------------------------
+* The macro's control, row 5's stage behind the wordline enable, the
+* replica and column 0. Other rows and columns are their gate loads.
+.subckt read_slice clk rst_n cs we dout0 vdd vdda vss
+
+* control and its output buffers
+xcontrol clk rst_n cs we vss done rwl en_c wen_c we_q pch_b_c din_q0 vdd vss control_write
+xbuf_en en_c vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+xbuf_wen wen_c vss vss vdd vdd wen sky130_fd_sc_hd__buf_8
+xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8
+
+* decoder row 5, its select settled high
+xenable en done enm wle vdd vss wordline_enable
+xrow5 vdd wle lce wl5 lc5 lcb5 vdd vss row_stage
+xother_rows wle lce vdd vss row_gate_load
+
+* replica timer
+xreplica wle enm we_q pch_b lce done sae rwl vdd vdda vss replica
+
+* column 0 and the other columns' loads
+xcol0 wl5 lc5 lcb5 pch_b wen din_q0 sae rst_n dout0 vdd vdda vss read_column
+xrow_load wl5 lc5 lcb5 vdda vss row_load
+xcolumns pch_b wen sae vdd vdda vss column_gate_load
+
+* estimated wire, as in the decoder and the top level
+cw_wle wle vss 10f
+cw_lce lce vss 10f
+cw_enm enm vss 10f
+cw_wl5 wl5 vss 20f
+cw_lc5 lc5 vss 20f
+cw_lcb5 lcb5 vss 20f
+cwire_done done vss 20f
+cwire_en en vss 10f
+cwire_pch_b pch_b vss 20f
+cwire_wen wen vss 20f
+cwire_sae sae vss 20f
+.ends read_slice
+
+* ----------------------------------------------------------------------------
+* bench
+* ----------------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vdda  vdda  0 {vdd}
+vdrv  vdrv  0 {vdd}
+vtrip vtrip 0 {vdd}
+
+xmem clk rst_n cs we dout0 vdd vdda 0 read_slice
+
+* trip point of the sense stage
+* A spare stage with its input on its output sits at its trip voltage. In a
+* mismatch run it draws its own sample, which has the data stage's spread,
+* and the bitline does not depend on the data stage's devices.
+xtrip trip trip vtrip vtrip 0 sense_stage
+
+.control
+save trip v(xmem.sae) v(xmem.xcol0.bl) v(xmem.wl5) dout0
+tran 20p 8.5n
+set wr_singlescale
+set wr_vecnames
+wrdata read_margin.dat trip v(xmem.sae) v(xmem.xcol0.bl) v(xmem.wl5) dout0
+.endc
+.end
