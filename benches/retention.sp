@@ -8,8 +8,10 @@ retention: all 256 bits held at the hold supply, periphery idle
 .param flip=0
 
 * supplies
+* vdda holds at vhold to 15 ns and is back at vdd by 16 ns, ahead of the
+* idle clock edges at 18 and 28 ns.
 vdd  vdd  0 {vdd}
-vdda vdda 0 {vhold}
+vdda vdda 0 pwl(0 {vhold} 15n {vhold} 16n {vdd})
 vdrv vdrv 0 {vdd}
 
 * macro
@@ -17,21 +19,16 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vdd vdda 0 sram16x16
-.save i(vdd)
+.save i(vdd) v(vdda) v(clk) v(xmem.done)
 
-* The sense stages sit on vdd with their bitlines at vhold, so the vdd
-* current (periphery, sense stages included) is printed beside the bits.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 100n
-meas tran vdd_a avg i(vdd) from=60n to=100n
-let vdd_current_ua = -vdd_a * 1e6
-print vdd_current_ua
+tran 20p 28.5n
 wrdata retention_0.dat all
 alterparam flip=1
 reset
-tran 0.5n 100n
+tran 20p 28.5n
 wrdata retention_1.dat all
 .endc
 .end

@@ -77,7 +77,13 @@ SEQUENCES = {
         "pins": ["clk", "rst_n", "cs", "we", "din0"],
     },
     "standby": {"cycles": [], "array": "pattern", "stop": 0.0},
-    "retention": {"cycles": [], "array": "checkerboard", "stop": 0.0, "save": "array"},
+    "retention": {
+        # idle clock edges once vdda is back from the hold supply
+        "cycles": [], "array": "checkerboard", "save": "array",
+        "reset_end": SHORT_RESET_END,
+        "first_edge": 18.0,
+        "stop": 30.0,
+    },
     "decoder": {
         # writes only, at the shortest period that the slowest corner needs;
         # the slice has no columns and no din pins

@@ -1,11 +1,14 @@
 # ============================================================================
-# measure/retention.py  bits lost on the hold supply
+# measure/retention.py  bits lost, vdd current and done on the hold supply
 # ============================================================================
 
-from measure.waveforms import MeasureError, load, main
+import numpy as np
+
+from measure.waveforms import MeasureError, crossing, load, main, value_at
 
 WORDS = 16
 BITS = 16
+HOLD_WINDOW = (5e-9, 15e-9)   # s, vdda at the hold supply, reset long over
 
 
 def lost_bits(wave, flip, hold):
@@ -25,13 +28,51 @@ def lost_bits(wave, flip, hold):
     return lost
 
 
+def vdd_current(wave, start=HOLD_WINDOW[0], stop=HOLD_WINDOW[1]):
+    """Mean current drawn from vdd between start and stop, in amperes.
+    ngspice gives a source's current into its positive terminal, so current
+    drawn by the macro is negative."""
+    if "i(vdd)" not in wave:
+        raise MeasureError("no vdd current in the waveform")
+    time = wave["time"]
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError("the hold window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    drawn = -np.interp(grid, time, wave["i(vdd)"])
+    return float(np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2) / (stop - start))
+
+
+def done_at_edges(wave, vdd):
+    """Rising clock edges after vdda is back within 5% of vdd at which done
+    is above mid-rail; an error when no such edge was simulated."""
+    for name in ("vdda", "clk", "done"):
+        if name not in wave:
+            raise MeasureError(f"no {name} in the waveform")
+    time = wave["time"]
+    back = crossing(time, wave["vdda"], 0.95 * vdd, "rise")
+    if back is None:
+        raise MeasureError("vdda did not return to vdd")
+    edges, at = [], back
+    while True:
+        at = crossing(time, wave["clk"], vdd / 2, "rise", at)
+        if at is None:
+            break
+        edges.append(at)
+        at += 1e-12
+    if not edges:
+        raise MeasureError("no clock edge after vdda returned")
+    return sum(value_at(time, wave["done"], t) > vdd / 2 for t in edges)
+
+
 def measure(folder, vdd, hold=1.0):
-    figures = {}
-    lost = 0
+    lost, current, done = 0, [], 0
     for flip in (0, 1):
-        lost += lost_bits(load(folder / f"retention_{flip}.dat"), flip, hold)
-    figures["bits_lost"] = lost
-    return figures
+        wave = load(folder / f"retention_{flip}.dat")
+        lost += lost_bits(wave, flip, hold)
+        current.append(vdd_current(wave))
+        done += done_at_edges(wave, vdd)
+    return {"bits_lost": lost, "vdd_current_ua": max(current) * 1e6, "done_high": done}
 
 
 if __name__ == "__main__":
