@@ -7,9 +7,13 @@ read_access: address to data, a read of ones and one of zeros
 .include stimulus/read_access.spice
 
 * supplies
-vdd   vdd   0 {vdd}
-vdda  vdda  0 {vdd}
-vdrv  vdrv  0 {vdd}
+* The supplies ramp up from zero and the transient starts from uic, since
+* the macro's operating point under the array's .ic took most of the run.
+* Reset is held until the supplies are up, so every register and sense
+* latch starts where the bench expects.
+vdd   vdd   0 pwl(0 0 1n {vdd})
+vdda  vdda  0 pwl(0 0 1n {vdd})
+vdrv  vdrv  0 pwl(0 0 1n {vdd})
 vtrip vtrip 0 {vdd}
 
 * macro
@@ -29,7 +33,7 @@ save v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl) v(xmem.
 + v(xmem.xcol8.bl) v(xmem.xcol9.bl) v(xmem.xcol10.bl) v(xmem.xcol11.bl) v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl)
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-tran 20p 20.5n
+tran 20p 22n uic
 set wr_singlescale
 set wr_vecnames
 wrdata read_access.dat clk addr0 addr1 addr2 addr3 trip v(xmem.sae) v(xmem.wl5) v(xmem.wl10) v(xmem.xcol0.bl) v(xmem.xcol1.bl)

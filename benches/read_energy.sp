@@ -7,9 +7,13 @@ read_energy: one read of all zeros after a read of all ones, whole macro
 .include stimulus/read_energy.spice
 
 * supplies
-vdd   vdd   0 {vdd}
-vdda  vdda  0 {vdd}
-vdrv  vdrv  0 {vdd}
+* The supplies ramp up from zero and the transient starts from uic, since
+* the macro's operating point under the array's .ic took most of the run.
+* Reset is held until the supplies are up, so every register and sense
+* latch starts where the bench expects.
+vdd   vdd   0 pwl(0 0 1n {vdd})
+vdda  vdda  0 pwl(0 0 1n {vdd})
+vdrv  vdrv  0 pwl(0 0 1n {vdd})
 vtrip vtrip 0 {vdd}
 
 * macro
@@ -27,7 +31,7 @@ xtrip trip trip vtrip vtrip 0 sense_stage
 save i(vdd) i(vdda) trip v(xmem.wl10) v(xmem.xreplica.rbl)
 save v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl) v(xmem.xcol4.bl) v(xmem.xcol5.bl) v(xmem.xcol6.bl) v(xmem.xcol7.bl)
 + v(xmem.xcol8.bl) v(xmem.xcol9.bl) v(xmem.xcol10.bl) v(xmem.xcol11.bl) v(xmem.xcol12.bl) v(xmem.xcol13.bl) v(xmem.xcol14.bl) v(xmem.xcol15.bl)
-tran 20p 22.5n
+tran 20p 24n uic
 set wr_singlescale
 set wr_vecnames
 wrdata read_energy.dat i(vdd) i(vdda) trip v(xmem.wl10) v(xmem.xreplica.rbl) v(xmem.xcol0.bl) v(xmem.xcol1.bl) v(xmem.xcol2.bl) v(xmem.xcol3.bl)

@@ -82,7 +82,7 @@ xtrip trip trip vtrip vtrip 0 sense_stage
 
 .control
 save trip v(xmem.sae) v(xmem.xcol0.bl) v(xmem.wl5) dout0
-tran 20p 8.5n
+tran 20p 10n
 set wr_singlescale
 set wr_vecnames
 wrdata read_margin.dat trip v(xmem.sae) v(xmem.xcol0.bl) v(xmem.wl5) dout0

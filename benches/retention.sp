@@ -8,11 +8,13 @@ retention: all 256 bits held at the hold supply, periphery idle
 .param flip=0
 
 * supplies
+* The supplies ramp up from zero and the transient starts from uic, since
+* the macro's operating point under the array's .ic is slow to converge.
 * vdda holds at vhold to 15 ns and is back at vdd by 16 ns, ahead of the
 * idle clock edges at 18 and 28 ns.
-vdd  vdd  0 {vdd}
-vdda vdda 0 pwl(0 {vhold} 15n {vhold} 16n {vdd})
-vdrv vdrv 0 {vdd}
+vdd  vdd  0 pwl(0 0 1n {vdd})
+vdda vdda 0 pwl(0 0 1n {vhold} 15n {vhold} 16n {vdd})
+vdrv vdrv 0 pwl(0 0 1n {vdd})
 
 * macro
 xmem clk rst_n cs we addr0 addr1 addr2 addr3
@@ -24,11 +26,11 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 28.5n
+tran 20p 28.5n uic
 wrdata retention_0.dat all
 alterparam flip=1
 reset
-tran 20p 28.5n
+tran 20p 28.5n uic
 wrdata retention_1.dat all
 .endc
 .end

@@ -23,10 +23,11 @@ RESET_END = 3.0      # ns, rst_n rises here
 SAMPLE = 9.0         # ns after an edge, where dout is read
 DECODER_PERIOD = 7.5 # ns, decoder bench only
 
-# Benches that start from .ic and measure one or two accesses release the
-# reset and clock the first access early, with no idle cycle before it.
-SHORT_RESET_END = 1.0
-SHORT_FIRST_EDGE = 2.5
+# Benches that start from .ic and measure one or two accesses ramp their
+# supplies within 1 ns, release the reset once the precharge has restored
+# the bitlines and clock the first access with no idle cycle before it.
+SHORT_RESET_END = 1.5
+SHORT_FIRST_EDGE = 4.0
 
 # ---------------------------------------------------------------------------
 # bench sequences: (operation, address, word), operation W, R or idle (-)

@@ -16,7 +16,7 @@ TRIP = 1.2
 # reads at the bench's edges: ones over the reset's zeros, then zeros
 WORDS = [0xFFFF, 0x0000]
 ROWS = [5, 10]
-EDGES = [2.5, 12.5]
+EDGES = [4.0, 14.0]
 
 
 def read_wave(tmp_path, dout_delay, slow_bit, slow_delay, zero_level=None, one_level=None, wordline=(1.2, 1.2)):
@@ -24,7 +24,7 @@ def read_wave(tmp_path, dout_delay, slow_bit, slow_delay, zero_level=None, one_l
     rises wordline[cycle] after the clock, sae rises 2 ns after it, and dout
     bits settle dout_delay after the address change, except slow_bit, which
     takes slow_delay[cycle]."""
-    time = np.linspace(0, 20.5 * NS, 4101)
+    time = np.linspace(0, 22 * NS, 4401)
     signals = {"clk": steps(time, [c for e in EDGES for c in ((e * NS, 1), ((e + 5) * NS, 0))], VDD)}
     for bit in range(4):
         signals[f"addr{bit}"] = steps(time, [((e - 0.5) * NS, (ROWS[cycle] >> bit) & 1) for cycle, e in enumerate(EDGES)], VDD)
@@ -43,8 +43,8 @@ def read_wave(tmp_path, dout_delay, slow_bit, slow_delay, zero_level=None, one_l
             changes.append(((edge - 0.5 + delay) * NS, (WORDS[cycle] >> bit) & 1))
         signals[f"dout{bit}"] = steps(time, changes, VDD)
         line = np.full_like(time, 1.75)
-        line[(time > 13.5 * NS) & (time < 16 * NS)] = zero_level.get(bit, 0.8)
-        line[(time > 3.5 * NS) & (time < 6 * NS)] = one_level.get(bit, 1.75)
+        line[(time > 15 * NS) & (time < 17.5 * NS)] = zero_level.get(bit, 0.8)
+        line[(time > 5 * NS) & (time < 7.5 * NS)] = one_level.get(bit, 1.75)
         signals[f"xmem.xcol{bit}.bl"] = line
     path = tmp_path / "read_access.dat"
     write(path, time, signals)
@@ -103,7 +103,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_signal_fails(tmp_path):
-    time = np.linspace(0, 20.5 * NS, 101)
+    time = np.linspace(0, 22 * NS, 101)
     write(tmp_path / "read_access.dat", time, {"dout0": time * 0})
     with pytest.raises(MeasureError):
         read_access.measure(tmp_path, VDD)

@@ -16,18 +16,18 @@ TRIP = 1.2
 
 def energy_wave(tmp_path, vdd_ua, vdda_ua, slopes=None, replica=0.6):
     """Constant supply currents, except 1 mA on vdd in 9-10 ns, outside the
-    measured cycle (12 to 22 ns); wl10 high from 14 to 16 ns; bitlines fall
+    measured cycle (13.5 to 23.5 ns); wl10 high from 15.5 to 17.5 ns; bitlines fall
     from 1.8 V at 0.4 V/ns (or slopes[bit]) while it is up, and the replica
-    bitline at replica V/ns from 14 ns."""
-    time = np.linspace(0, 22.5 * NS, 4501)
+    bitline at replica V/ns from 15.5 ns."""
+    time = np.linspace(0, 24 * NS, 4801)
     slopes = slopes or {}
     signals = {"i(vdd)": np.where((time > 9 * NS) & (time < 10 * NS), -1e-3, -vdd_ua * 1e-6),
                "i(vdda)": np.full_like(time, -vdda_ua * 1e-6),
                "trip": np.full_like(time, TRIP),
-               "xmem.wl10": steps(time, [(14 * NS, 1), (16 * NS, 0)], VDD),
-               "xmem.xreplica.rbl": VDD - np.clip((time - 14 * NS) / NS, 0, 3) * replica}
+               "xmem.wl10": steps(time, [(15.5 * NS, 1), (17.5 * NS, 0)], VDD),
+               "xmem.xreplica.rbl": VDD - np.clip((time - 15.5 * NS) / NS, 0, 3) * replica}
     for bit in range(16):
-        fall = np.clip((time - 14 * NS) / NS, 0, 2) * slopes.get(bit, 0.4)
+        fall = np.clip((time - 15.5 * NS) / NS, 0, 2) * slopes.get(bit, 0.4)
         signals[f"xmem.xcol{bit}.bl"] = VDD - fall
     write(tmp_path / "read_energy.dat", time, signals)
     return tmp_path
@@ -47,8 +47,8 @@ def test_supplies_are_not_swapped_or_doubled(tmp_path):
 
 
 def test_swing_at_detector_trip_and_wordline_fall(tmp_path):
-    # the replica reaches 1.2 V at 15 ns, 1 ns into the bitlines' 0.4 V/ns
-    # fall; the wordline's 50% fall is 25 ps after 16 ns, when they stop
+    # the replica reaches 1.2 V 1 ns into the bitlines' 0.4 V/ns fall; the
+    # wordline's 50% fall is 25 ps after they stop
     figures = read_energy.measure(energy_wave(tmp_path, 10, 10), VDD)
     assert figures["swing_trip_mv"] == pytest.approx(400, abs=15)
     assert figures["swing_mv"] == pytest.approx(800, abs=15)
@@ -80,7 +80,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_signal_fails(tmp_path):
-    time = np.linspace(0, 22.5 * NS, 101)
+    time = np.linspace(0, 24 * NS, 101)
     write(tmp_path / "read_energy.dat", time, {"i(vdd)": time * 0})
     with pytest.raises(MeasureError):
         read_energy.measure(tmp_path, VDD)

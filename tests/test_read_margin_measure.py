@@ -14,15 +14,15 @@ NS = 1e-9
 TRIP = 1.3
 
 
-def margin_wave(tmp_path, slope, sae_at=4.0, columns=(0,), slow=None):
-    """Bitlines fall from 1.62 V at slope V/ns from 3 ns (column slow at
+def margin_wave(tmp_path, slope, sae_at=6.0, columns=(0,), slow=None):
+    """Bitlines fall from 1.62 V at slope V/ns from 5 ns (column slow at
     half that), sae rises at sae_at ns (50% point 25 ps later)."""
-    time = np.linspace(0, 8.5 * NS, 1701)
+    time = np.linspace(0, 10 * NS, 2001)
     signals = {"trip": np.full_like(time, TRIP),
                "xmem.sae": steps(time, [(sae_at * NS, 1), ((sae_at + 1.5) * NS, 0)], VDD)}
     for bit in columns:
         rate = slope / 2 if bit == slow else slope
-        signals[f"xmem.xcol{bit}.bl"] = VDD - np.clip((time - 3 * NS) / NS, 0, 4) * rate
+        signals[f"xmem.xcol{bit}.bl"] = VDD - np.clip((time - 5 * NS) / NS, 0, 4) * rate
     write(tmp_path / "read_margin.dat", time, signals)
     return tmp_path
 
@@ -40,8 +40,8 @@ def test_bitline_short_of_trip_is_negative(tmp_path):
 
 
 def test_later_sae_gives_more_margin(tmp_path):
-    early = read_margin.measure(margin_wave(tmp_path, 0.4, sae_at=3.5), VDD)["margin_mv"]
-    late = read_margin.measure(margin_wave(tmp_path, 0.4, sae_at=4.5), VDD)["margin_mv"]
+    early = read_margin.measure(margin_wave(tmp_path, 0.4, sae_at=5.5), VDD)["margin_mv"]
+    late = read_margin.measure(margin_wave(tmp_path, 0.4, sae_at=6.5), VDD)["margin_mv"]
     assert early == pytest.approx(-110, abs=2)
     assert late == pytest.approx(290, abs=2)
 
@@ -63,7 +63,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_bitline_fails(tmp_path):
-    time = np.linspace(0, 8.5 * NS, 101)
+    time = np.linspace(0, 10 * NS, 101)
     write(tmp_path / "read_margin.dat", time, {"trip": time * 0 + TRIP, "xmem.sae": time * 0})
     with pytest.raises(MeasureError):
         read_margin.measure(tmp_path, VDD)
