@@ -32,14 +32,16 @@ def vdd_current(wave, start=HOLD_WINDOW[0], stop=HOLD_WINDOW[1]):
     """Mean current drawn from vdd between start and stop, in amperes.
     ngspice gives a source's current into its positive terminal, so current
     drawn by the macro is negative."""
-    if "i(vdd)" not in wave:
+    # wrdata names a source's current vdd#branch when it writes all vectors
+    current = wave.get("i(vdd)", wave.get("vdd#branch"))
+    if current is None:
         raise MeasureError("no vdd current in the waveform")
     time = wave["time"]
     if time[0] > start or time[-1] < stop:
         raise MeasureError("the hold window lies outside the waveform")
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    drawn = -np.interp(grid, time, wave["i(vdd)"])
+    drawn = -np.interp(grid, time, current)
     return float(np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2) / (stop - start))
 
 

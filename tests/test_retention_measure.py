@@ -116,6 +116,13 @@ def test_missing_node_fails(tmp_path):
         retention.lost_bits(load(tmp_path / "retention_0.dat"), 0, HOLD)
 
 
+def test_current_under_its_wrdata_name(tmp_path):
+    time = np.linspace(0, 28.5 * NS, 11)
+    path = tmp_path / "retention_0.dat"
+    path.write_text("time vdd#branch\n" + "\n".join(f"{t:.6e} -3e-07" for t in time) + "\n")
+    assert retention.vdd_current(load(path)) == pytest.approx(0.3e-6, rel=1e-3)
+
+
 def test_missing_current_fails(tmp_path):
     time = np.linspace(0, 28.5 * NS, 11)
     write(tmp_path / "retention_0.dat", time, {"vdda": time * 0 + VDD})
