@@ -26,6 +26,8 @@ save clk v(xmem.pch_b) v(xmem.done) v(xmem.sae)
 + v(xmem.wl0) v(xmem.wl1) v(xmem.wl2) v(xmem.wl3) v(xmem.wl4) v(xmem.wl5) v(xmem.wl6) v(xmem.wl7)
 + v(xmem.wl8) v(xmem.wl9) v(xmem.wl10) v(xmem.wl11) v(xmem.wl12) v(xmem.wl13) v(xmem.wl14) v(xmem.wl15)
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+* A 40 ps largest step moved wl_to_precharge_ps at tt from 262.0 to 255.3 ps,
+* more than 1%, so the step stays at 20 ps.
 tran 20p 90n uic
 set wr_singlescale
 set wr_vecnames

@@ -178,3 +178,18 @@ schematic unless a note says otherwise.
    With -j set from the free memory at 4 GiB a run, the swap file of 4.3 is
    no longer needed and .ci/run no longer adds one. A whole-macro run holds
    about 3.4 GB.
+
+4.9 Netlist expansion of the whole macro
+   With the second cut's decoder and replica merged, the function bench
+   took 12 minutes at tt and at sf on a shared machine, against 5.5 minutes
+   alone earlier. ngspice's own counts (rusage) put 262 s in subcircuit
+   and parameter expansion and 120 s in parsing, before the first time
+   point. The kit's continuous models give each of the 4436 transistor
+   instances its own copy of every model bin, and the expansion time grows
+   with the square of the instance count: 256 bit cells alone took 64 s
+   and 512 took 254 s. Its memory traffic also slows every other run on
+   the machine. Removing transistors from the whole-macro netlist is the
+   only fix within the design, so the kit flop in each sense latch gives
+   way to a latch of the project's own. A 40 ps largest step halved the
+   transient's time but moved the access order by 2.5%, so the function
+   bench keeps 20 ps.
