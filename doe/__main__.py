@@ -19,7 +19,7 @@ TOLERANCE = 0.10
 # simulation
 # ----------------------------------------------------------------------------
 def simulate(array, folder, workers):
-    """The three responses of every row of array, from ngspice."""
+    """The four responses of every row of array, from ngspice."""
     folder = pathlib.Path(folder)
     variants = [tuple(int(x) for x in row) for row in array]
     chunks = [variants[k:k + CHUNK] for k in range(0, len(variants), CHUNK)]
@@ -29,19 +29,23 @@ def simulate(array, folder, workers):
         jobs.append((benches.leakage_deck(chunk), folder / f"leakage_{c}", "leakage"))
         for temp in benches.READ["temps"]:
             jobs.append((benches.read_deck(chunk, temp), folder / f"read_{c}", f"read_{temp}"))
+        for corner in benches.FLIP["corners"]:
+            jobs.append((benches.flip_deck(chunk, corner), folder / f"flip_{c}", f"flip_{corner}"))
     for k, levels in enumerate(variants):
         jobs.append((benches.snm_deck(levels), folder / f"snm_{k}", "snm"))
     benches.run_all(jobs, workers)
 
-    leakage, read, snm, spread = [], [], [], []
+    leakage, read, flip, snm, spread = [], [], [], [], []
     for c, chunk in enumerate(chunks):
         leakage += benches.leakage(folder / f"leakage_{c}", len(chunk))
         read += benches.weaker_read(folder / f"read_{c}", len(chunk))
+        flip += benches.worse_flip(folder / f"flip_{c}", len(chunk))
     for k in range(len(variants)):
         samples = benches.snm_samples(folder / f"snm_{k}")
         snm.append(benches.mean_minus_3sigma(samples))
         spread.append((float(np.mean(samples)), float(np.std(samples, ddof=1))))
-    return {"leakage": np.array(leakage), "snm": np.array(snm), "read": np.array(read)}, spread
+    return {"leakage": np.array(leakage), "snm": np.array(snm), "read": np.array(read),
+            "flip": np.array(flip)}, spread
 
 
 def write_check(levels, folder, workers):
@@ -59,13 +63,6 @@ def write_check(levels, folder, workers):
 # ----------------------------------------------------------------------------
 # experiment
 # ----------------------------------------------------------------------------
-def fits_of(array, responses):
-    # Leakage spans over three decades across the runs and the ILP works at
-    # its low end, so its fit is weighted to relative error.
-    return {name: design.fit(array, responses[name], relative=(name == "leakage"))
-            for name in design.RESPONSES}
-
-
 def experiment_rows(array):
     """Indices of the experiment's runs inside a larger array."""
     index = {tuple(row): k for k, row in enumerate(array.tolist())}
@@ -100,13 +97,13 @@ def main(argv=None):
     array, responses = design.load_responses(out / "responses.json")
 
     rows = experiment_rows(array)
-    fits = fits_of(design.EXPERIMENT, {name: values[rows] for name, values in responses.items()})
+    fits = design.fit_responses(design.EXPERIMENT, {name: values[rows] for name, values in responses.items()})
     choice = design.choose(fits)
     if choice != design.brute_force(fits):
         raise design.DesignError("the ILP and enumeration disagree")
     print(f"doe: choice {cell.code(choice)}", flush=True)
 
-    result = {"floors": {"snm": design.SNM_FLOOR, "read": design.READ_FLOOR},
+    result = {"floors": {"snm": design.SNM_FLOOR, "read": design.READ_FLOOR, "flip": design.FLIP_CEILING},
               "runs": [{"levels": [int(x) for x in array[k]],
                         "snm_mean": spread[k][0], "snm_sigma": spread[k][1],
                         **{name: float(responses[name][k]) for name in design.RESPONSES}}
@@ -123,9 +120,8 @@ def main(argv=None):
                              **{name: float(responses[name][index[optimum]]) for name in design.RESPONSES}}
         result["choice_measured"] = {name: float(responses[name][index[choice]])
                                         for name in design.RESPONSES}
-        result["choice_meets_floors"] = bool(
-            responses["snm"][index[choice]] >= design.SNM_FLOOR
-            and responses["read"][index[choice]] >= design.READ_FLOOR)
+        result["choice_meets_floors"] = bool(design.measured_ok(
+            *(responses[name][index[choice]] for name in ("snm", "read", "flip"))))
     else:
         confirmation, confirm_spread = confirm(choice, fits, out / "confirm", args.workers)
         result["confirmation"] = confirmation
@@ -138,7 +134,7 @@ def main(argv=None):
         # fold-over removes, so its choice is reported and confirmed but
         # does not set the cell.
         l8_rows = rows[:len(design.L8)]
-        l8_fits = fits_of(design.L8, {name: values[l8_rows] for name, values in responses.items()})
+        l8_fits = design.fit_responses(design.L8, {name: values[l8_rows] for name, values in responses.items()})
         l8_choice = design.choose(l8_fits)
         l8_confirmation, _ = confirm(l8_choice, l8_fits, out / "confirm_l8", args.workers)
         result["l8"] = {"fits": {name: [float(x) for x in values] for name, values in l8_fits.items()},

@@ -11,7 +11,7 @@ import numpy as np
 
 from doe import cell
 from measure.snm import load_sweep, snm
-from measure.waveforms import MeasureError, load
+from measure.waveforms import MeasureError, crossing, load
 
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 STD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -23,6 +23,7 @@ LEAKAGE = {"section": "ff", "vdd": 1.98, "temp": 85}
 SNM = {"section": "tt_mm", "vdd": 1.62, "temp": 27}
 READ = {"section": "ss", "vdd": 1.62, "temps": (-40, 85)}
 WRITE = {"corners": ("sf", "ss"), "vdd": 1.62, "temp": -40}
+FLIP = {"corners": ("sf", "ss"), "vdd": 1.62, "temp": -40}
 
 SNM_SAMPLES = 20
 SNM_SEED = 1
@@ -41,8 +42,13 @@ WRITE_WIDTH = 1.2e-9
 WRITE_LEAD = 0.1e-9
 WRITE_EDGE = 80e-12
 WRITE_STOP = 4.5e-9
-BITLINE_WIRE = "25f"
+BITLINE_WIRE = "22f"
 ROW_WIRE = "5f"
+
+# The flip is measured up to FLIP_STOP; a cell that has not flipped by then
+# is given the whole window as its time.
+FLIP_WL_RISE = 0.5e-9
+FLIP_STOP = 3.5e-9
 
 
 class SimulationError(Exception):
@@ -189,6 +195,39 @@ def write_deck(variants, corner):
     return "\n".join(lines)
 
 
+def flip_deck(variants, corner):
+    """A write of 1 over 0 into each variant with the loop held open.
+
+    The wordline rises once and stays high, lc and lcb are held open from
+    the start and the bitline is driven to 1 by its own buffer, so qr's
+    rise times the cell alone and not any loop timing.
+    """
+    vdd, temp = FLIP["vdd"], FLIP["temp"]
+    lines = _header(f"cell flip of a written 1 at {corner}", corner, temp)
+    lines += [f".include {STD_CELLS}", ""]
+    lines += _cells(variants)
+    rise = FLIP_WL_RISE
+    lines += [f"vsupply vdd 0 {vdd}",
+              f"vwl_in wl_in 0 pwl(0 0 {rise:.4g} 0 {rise + WRITE_EDGE:.4g} {vdd})",
+              f"vone one 0 {vdd}", "vzero zero 0 0", ""]
+    vectors = []
+    for k, levels in enumerate(variants):
+        lines += [f"xdrive_bl_{k} one 0 0 vdd vdd bl_{k} sky130_fd_sc_hd__buf_4",
+                  f"xdrive_wl_{k} wl_in 0 0 vdd vdd wl_{k} sky130_fd_sc_hd__buf_2",
+                  f"xdrive_lc_{k} one 0 0 vdd vdd lc_{k} sky130_fd_sc_hd__buf_2",
+                  f"xdrive_lcb_{k} zero 0 0 vdd vdd lcb_{k} sky130_fd_sc_hd__buf_2",
+                  f"cbl_{k} bl_{k} 0 {BITLINE_WIRE}",
+                  f"cwl_{k} wl_{k} 0 {ROW_WIRE}",
+                  f"clc_{k} lc_{k} 0 {ROW_WIRE}",
+                  f"clcb_{k} lcb_{k} 0 {ROW_WIRE}",
+                  f"xcell_{k} bl_{k} wl_{k} lc_{k} lcb_{k} q_{k} qb_{k} vdd 0 sram7t_{cell.code(levels)}",
+                  f".ic v(q_{k})=0 v(qb_{k})={vdd} v(xcell_{k}.qr)=0"]
+        vectors += [f"v(wl_{k})", f"v(xcell_{k}.qr)"]
+    lines.append("")
+    lines += _control([f"tran 5p {FLIP_STOP:g}"], [(f"flip_{corner}.dat", vectors)])
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------------
 # running
 # ----------------------------------------------------------------------------
@@ -281,6 +320,32 @@ def mean_minus_3sigma(values):
     if values.size < 2:
         raise MeasureError("too few samples for a spread")
     return float(values.mean() - 3 * values.std(ddof=1))
+
+
+def flip_times(folder, count, corner, vdd=FLIP["vdd"]):
+    """Per variant, time (s) from its wordline's 50% rise to qr's first rise
+    through mid-rail, or the rest of the window where qr never gets there."""
+    wave = load(pathlib.Path(folder) / f"flip_{corner}.dat")
+    time = wave["time"]
+    result = []
+    for k in range(count):
+        wl, qr = wave.get(f"wl_{k}"), wave.get(f"xcell_{k}.qr")
+        if wl is None or qr is None:
+            raise MeasureError(f"no wordline or qr of variant {k} in the flip table")
+        start = crossing(time, wl, vdd / 2, "rise")
+        if start is None:
+            raise MeasureError(f"the wordline of variant {k} never rises")
+        if qr[time <= start].max() > vdd / 2:
+            raise MeasureError(f"qr of variant {k} is high before the wordline")
+        flip = crossing(time, qr, vdd / 2, "rise", start=start)
+        result.append((flip if flip is not None else float(time[-1])) - start)
+    return result
+
+
+def worse_flip(folder, count, corners=FLIP["corners"]):
+    """Flip time of each variant at the worse of the corners."""
+    by_corner = [flip_times(folder, count, corner) for corner in corners]
+    return [max(values) for values in zip(*by_corner)]
 
 
 def write_results(folder, count, corner, vdd=WRITE["vdd"]):

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import Bounds, LinearConstraint, milp
 
 FACTORS = 7
-RESPONSES = ("leakage", "snm", "read")
+RESPONSES = ("leakage", "snm", "read", "flip")
 
 # Standard Taguchi L8(2^7), levels 1 and 2 written as 0 and 1
 L8 = np.array([
@@ -30,11 +30,12 @@ FOLDOVER = 1 - L8
 EXPERIMENT = np.vstack([L8, FOLDOVER])
 
 # ----------------------------------------------------------------------------
-# floors
+# floors and ceiling
 # ----------------------------------------------------------------------------
 SNM_FLOOR = 0.160
+FLIP_CEILING = 0.9e-9
 
-BITLINE_CAP = 25e-15
+BITLINE_CAP = 22e-15
 SENSE_SWING = 0.55
 BITLINE_TIME = 1.5e-9
 MISMATCH_LOSS = 0.75
@@ -90,6 +91,13 @@ def fit(array, values, relative=False):
     return coefficients
 
 
+def fit_responses(array, responses):
+    """Main-effects fit of every response."""
+    # Leakage spans over three decades across the runs and the ILP works at
+    # its low end, so its fit is weighted to relative error.
+    return {name: fit(array, responses[name], relative=(name == "leakage")) for name in RESPONSES}
+
+
 def predict(coefficients, levels):
     levels = np.asarray(levels, dtype=float)
     return float(coefficients[0] + np.dot(coefficients[1:], levels))
@@ -98,42 +106,56 @@ def predict(coefficients, levels):
 # ----------------------------------------------------------------------------
 # threshold choice
 # ----------------------------------------------------------------------------
-def choose(fits, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR):
-    """Binary levels minimising fitted leakage under the two floors."""
-    leakage, snm, read = (np.asarray(fits[name], dtype=float) for name in RESPONSES)
+def choose(fits, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_CEILING):
+    """Binary levels minimising fitted leakage under the two floors and the
+    ceiling on the flip time."""
+    leakage, snm, read, flip = (np.asarray(fits[name], dtype=float) for name in RESPONSES)
     # scale the rows so the solver sees numbers near one
     scale = abs(leakage[0]) or 1.0
     constraints = [LinearConstraint(snm[1:][None, :] / snm_floor, (snm_floor - snm[0]) / snm_floor, np.inf),
-                   LinearConstraint(read[1:][None, :] / read_floor, (read_floor - read[0]) / read_floor, np.inf)]
+                   LinearConstraint(read[1:][None, :] / read_floor, (read_floor - read[0]) / read_floor, np.inf),
+                   LinearConstraint(flip[1:][None, :] / flip_ceiling, -np.inf,
+                                    (flip_ceiling - flip[0]) / flip_ceiling)]
     result = milp(leakage[1:] / scale, constraints=constraints, integrality=np.ones(FACTORS),
                   bounds=Bounds(0, 1))
     if result.status != 0 or result.x is None:
-        raise DesignError(f"no threshold assignment meets the floors ({result.message})")
+        raise DesignError(f"no threshold assignment meets the floors and ceiling ({result.message})")
     return tuple(int(round(x)) for x in result.x)
 
 
-def brute_force(fits, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR):
-    """The same choice by enumeration, for the tests and the full factorial."""
+def meets(fits, levels, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_CEILING):
+    return (predict(fits["snm"], levels) >= snm_floor and predict(fits["read"], levels) >= read_floor
+            and predict(fits["flip"], levels) <= flip_ceiling)
+
+
+def brute_force(fits, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_CEILING):
+    """The same choice by enumeration of all 128 cells."""
     best = None
     for levels in full_factorial():
-        if predict(fits["snm"], levels) < snm_floor or predict(fits["read"], levels) < read_floor:
+        if not meets(fits, levels, snm_floor, read_floor, flip_ceiling):
             continue
         value = predict(fits["leakage"], levels)
         if best is None or value < best[0]:
             best = (value, tuple(int(x) for x in levels))
     if best is None:
-        raise DesignError("no threshold assignment meets the floors")
+        raise DesignError("no threshold assignment meets the floors and ceiling")
     return best[1]
 
 
-def best_measured(array, responses, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR):
-    """Least measured leakage among the runs that meet both floors."""
+def measured_ok(snm, read, flip, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_CEILING):
+    return snm >= snm_floor and read >= read_floor and flip <= flip_ceiling
+
+
+def best_measured(array, responses, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_CEILING):
+    """Least measured leakage among the runs that meet the floors and ceiling."""
     best = None
-    for levels, leakage, snm, read in zip(array, responses["leakage"], responses["snm"], responses["read"]):
-        if snm >= snm_floor and read >= read_floor and (best is None or leakage < best[0]):
-            best = (leakage, tuple(int(x) for x in levels))
+    for k, levels in enumerate(array):
+        ok = measured_ok(responses["snm"][k], responses["read"][k], responses["flip"][k],
+                         snm_floor, read_floor, flip_ceiling)
+        if ok and (best is None or responses["leakage"][k] < best[0]):
+            best = (responses["leakage"][k], tuple(int(x) for x in levels))
     if best is None:
-        raise DesignError("no run meets the floors")
+        raise DesignError("no run meets the floors and ceiling")
     return best[1]
 
 

@@ -4,8 +4,8 @@
 
 from doe import design
 
-UNITS = {"leakage": ("pA", 1e12), "snm": ("mV", 1e3), "read": ("uA", 1e6)}
-TITLES = {"leakage": "Leakage", "snm": "Read SNM", "read": "Read current"}
+UNITS = {"leakage": ("pA", 1e12), "snm": ("mV", 1e3), "read": ("uA", 1e6), "flip": ("ns", 1e9)}
+TITLES = {"leakage": "Leakage", "snm": "Read SNM", "read": "Read current", "flip": "Flip time"}
 
 
 def table(header, rows):
@@ -29,7 +29,9 @@ def render(result):
     out += ["Runs", "----", "",
             "Each run gives level 1 (low threshold) or 0 (standard) to transistors 1 to 7. "
             + ("" if "optimum" in result else "Runs 1 to 8 are the L8 array and runs 9 to 16 its fold-over. ")
-            + "SNM is mean minus 3 sigma over 20 mismatch samples.", ""]
+            + "SNM is mean minus 3 sigma over 20 mismatch samples. The flip time is the worse of sf and ss "
+            "at 1.62 V and -40 C, from the wordline's 50% rise to qr past mid-rail with the loop held open, "
+            "and a cell that does not flip is given the whole window.", ""]
     rows = [[k + 1, "".join(str(x) for x in run["levels"])]
             + [value(name, run[name]) for name in design.RESPONSES]
             + [f"{run['snm_mean'] * 1e3:.1f}", f"{run['snm_sigma'] * 1e3:.1f}"]
@@ -45,8 +47,9 @@ def render(result):
 
     floors = result["floors"]
     out += ["Choice", "------", "",
-            f"The ILP minimises fitted leakage with SNM of at least {floors['snm'] * 1e3:.0f} mV "
-            f"and read current of at least {floors['read'] * 1e6:.2f} uA. "
+            f"The ILP minimises fitted leakage with SNM of at least {floors['snm'] * 1e3:.0f} mV, "
+            f"read current of at least {floors['read'] * 1e6:.2f} uA "
+            f"and flip time of at most {floors['flip'] * 1e9:.2f} ns. "
             f"It chose {result['choice_code']} (M1..M7).", ""]
 
     if "confirmation" in result:
@@ -77,10 +80,10 @@ def render(result):
 
     if "optimum" in result:
         out += ["Full factorial", "--------------", "",
-                f"The least leakage that meets both floors among all 128 cells is "
+                f"The least leakage that meets the floors and ceiling among all 128 cells is "
                 f"{''.join(str(x) for x in result['optimum']['levels'])}. "
                 f"The experiment's choice {result['choice_code']} "
-                f"{'meets' if result['choice_meets_floors'] else 'misses'} the floors when simulated.", ""]
+                f"{'meets' if result['choice_meets_floors'] else 'misses'} the floors and ceiling when simulated.", ""]
         rows = [["optimum", "".join(str(x) for x in result["optimum"]["levels"])]
                 + [value(name, result["optimum"][name]) for name in design.RESPONSES],
                 ["choice", result["choice_code"]]

@@ -51,6 +51,20 @@ def test_fit_recovers_a_linear_model():
     assert design.predict(truth, (1, 0, 0, 0, 0, 1, 0)) == pytest.approx(160.0)
 
 
+def test_every_response_recovers_its_linear_model():
+    truths = {"leakage": np.array([80e-12, 400e-12, 5e-12, 30e-12, 2e-12, 60e-12, 0.0, 1e-12]),
+              "snm": np.array([0.210, -0.030, 0.004, -0.012, 0.002, -0.018, 0.001, 0.0]),
+              "read": np.array([12e-6, 4e-6, 0.0, 0.0, 0.0, 3e-6, 5e-6, 0.0]),
+              "flip": np.array([1.30e-9, -0.55e-9, -0.20e-9, 0.15e-9, -0.05e-9, 0.02e-9, 0.0, -0.01e-9])}
+    responses = {name: truth[0] + design.EXPERIMENT @ truth[1:] for name, truth in truths.items()}
+    fits = design.fit_responses(design.EXPERIMENT, responses)
+    assert set(fits) == set(design.RESPONSES)
+    for name, truth in truths.items():
+        assert fits[name] == pytest.approx(truth, rel=1e-9, abs=1e-9 * abs(truth[0]))
+    # the flip time's effects are seconds, not swapped with another response's
+    assert design.predict(fits["flip"], (1, 1, 0, 0, 0, 0, 0)) == pytest.approx(0.55e-9)
+
+
 def test_fit_refuses_a_non_finite_response():
     values = np.ones(8)
     values[3] = np.nan
@@ -64,7 +78,8 @@ def test_fit_refuses_an_array_that_cannot_separate_the_effects():
 
 
 def test_read_floor_is_the_bitline_budget_over_three_sigma():
-    assert design.READ_FLOOR == pytest.approx(12.22e-6, rel=1e-3)
+    # 22 fF swung 0.55 V in 1.5 ns by a cell three sigma (25%) weak
+    assert design.READ_FLOOR == pytest.approx(10.76e-6, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -72,11 +87,25 @@ def test_read_floor_is_the_bitline_budget_over_three_sigma():
 # ----------------------------------------------------------------------------
 def fits_case(cost_first, cost_second):
     """SNM needs one of factors 1 and 2; factor 3 is cheap but breaks the
-    read floor; factor 7 saves leakage at no cost."""
+    read floor; factor 7 saves leakage at no cost; the flip time is well
+    under its ceiling."""
     return {
         "leakage": np.array([50e-12, cost_first, cost_second, -2e-12, 10e-12, 20e-12, 3e-12, -1e-12]),
         "snm": np.array([0.150, 0.020, 0.025, 0.0, 0.0, -0.005, 0.004, 0.0]),
         "read": np.array([20e-6, 0.0, 0.0, -10e-6, 0.0, 1e-6, 0.0, 0.0]),
+        "flip": np.array([0.5e-9, -0.1e-9, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]),
+    }
+
+
+def write_case():
+    """Factor 1 is the cheapest way to the SNM floor, but its flip time is
+    over the ceiling unless factor 2 or factors 4 and 5 together pull it
+    under; factor 3 reaches the floor without factor 1 at a higher cost."""
+    return {
+        "leakage": np.array([50e-12, -5e-12, 12e-12, 11e-12, 8e-12, 7e-12, -1e-12, 2e-12]),
+        "snm": np.array([0.150, 0.020, 0.0, 0.015, 0.0, 0.0, 0.0, 0.0]),
+        "read": np.array([20e-6, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]),
+        "flip": np.array([0.80e-9, 0.30e-9, -0.25e-9, 0.0, -0.12e-9, -0.12e-9, 0.0, 0.0]),
     }
 
 
@@ -90,12 +119,57 @@ def test_ilp_matches_brute_force(costs, expected):
     assert design.brute_force(fits) == expected
 
 
+def all_cells_by_hand(fits, ceiling):
+    """Least fitted leakage over the 128 cells, floors and ceiling applied."""
+    best = None
+    for code in range(128):
+        levels = tuple((code >> (6 - k)) & 1 for k in range(7))
+        if (design.predict(fits["snm"], levels) < design.SNM_FLOOR
+                or design.predict(fits["read"], levels) < design.READ_FLOOR
+                or design.predict(fits["flip"], levels) > ceiling):
+            continue
+        leakage = design.predict(fits["leakage"], levels)
+        if best is None or leakage < best[0]:
+            best = (leakage, levels)
+    return best[1]
+
+
+def test_the_flip_ceiling_binds():
+    fits = write_case()
+    free = all_cells_by_hand(fits, np.inf)
+    assert free == (1, 0, 0, 0, 0, 1, 0)
+    assert design.predict(fits["flip"], free) > design.FLIP_CEILING
+    expected = all_cells_by_hand(fits, design.FLIP_CEILING)
+    assert expected == (1, 1, 0, 0, 0, 1, 0)
+    assert design.choose(fits) == expected
+    assert design.brute_force(fits) == expected
+    assert design.predict(fits["flip"], expected) <= design.FLIP_CEILING
+
+
+def test_a_cheaper_write_fix_is_taken_when_there_is_one():
+    fits = write_case()
+    fits["leakage"][2] = 20e-12
+    expected = all_cells_by_hand(fits, design.FLIP_CEILING)
+    assert expected == (1, 0, 0, 1, 1, 1, 0)
+    assert design.choose(fits) == expected == design.brute_force(fits)
+
+
+def test_ilp_fails_when_no_cell_meets_the_ceiling():
+    fits = write_case()
+    fits["flip"][0] = 2.0e-9
+    with pytest.raises(design.DesignError):
+        design.choose(fits)
+    with pytest.raises(design.DesignError):
+        design.brute_force(fits)
+
+
 def test_ilp_against_brute_force_on_random_cases():
     generator = np.random.default_rng(7)
-    for _ in range(20):
+    for _ in range(40):
         fits = {"leakage": generator.normal(0, 1, 8) * 1e-10,
                 "snm": np.concatenate(([0.150], generator.normal(0, 0.02, 7))),
-                "read": np.concatenate(([15e-6], generator.normal(0, 2e-6, 7)))}
+                "read": np.concatenate(([15e-6], generator.normal(0, 2e-6, 7))),
+                "flip": np.concatenate(([0.95e-9], generator.normal(0, 0.1e-9, 7)))}
         try:
             expected = design.brute_force(fits)
         except design.DesignError:
@@ -120,8 +194,15 @@ def test_best_measured_takes_the_least_leakage_that_meets_the_floors(order):
     leakage = np.array([3e-11, 4e-11, 1e-11])
     snm = np.array([0.170, 0.180, 0.150])
     array, leakage, snm = array[list(order) + [2]], leakage[list(order) + [2]], snm[list(order) + [2]]
-    responses = {"leakage": leakage, "snm": snm, "read": np.full(3, 20e-6)}
+    responses = {"leakage": leakage, "snm": snm, "read": np.full(3, 20e-6), "flip": np.full(3, 0.5e-9)}
     assert design.best_measured(array, responses) == (1, 0, 0, 0, 0, 0, 0)
+
+
+def test_best_measured_skips_a_run_over_the_flip_ceiling():
+    array = np.array([[1, 0, 0, 0, 0, 0, 0], [0, 1, 0, 0, 0, 0, 0]])
+    responses = {"leakage": np.array([1e-11, 2e-11]), "snm": np.full(2, 0.2), "read": np.full(2, 20e-6),
+                 "flip": np.array([1.1e-9, 0.6e-9])}
+    assert design.best_measured(array, responses) == (0, 1, 0, 0, 0, 0, 0)
 
 
 # ----------------------------------------------------------------------------
@@ -129,7 +210,7 @@ def test_best_measured_takes_the_least_leakage_that_meets_the_floors(order):
 # ----------------------------------------------------------------------------
 def test_responses_round_trip(tmp_path):
     responses = {"leakage": np.linspace(1e-11, 8e-11, 8), "snm": np.linspace(0.1, 0.2, 8),
-                 "read": np.linspace(1e-5, 2e-5, 8)}
+                 "read": np.linspace(1e-5, 2e-5, 8), "flip": np.linspace(0.4e-9, 1.2e-9, 8)}
     design.save_responses(tmp_path / "responses.json", design.L8, responses)
     array, loaded = design.load_responses(tmp_path / "responses.json")
     assert (array == design.L8).all()

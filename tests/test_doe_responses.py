@@ -150,3 +150,62 @@ def test_relative_fit_holds_the_small_runs():
     assert abs(design.predict(plain, x[smallest]) / values[smallest] - 1) > 0.1
     with pytest.raises(design.DesignError):
         design.fit(x, values - 1e-9, relative=True)
+
+
+# ----------------------------------------------------------------------------
+# flip of a written 1
+# ----------------------------------------------------------------------------
+def flip_table(path, corner, flips, qr_start=0.0):
+    """Wordline 50% at 0.6 ns; qr of variant k crosses mid-rail at flips[k]
+    ns (None: it stays low)."""
+    time = np.linspace(0, benches.FLIP_STOP, 701)
+    signals = {}
+    for k, flip in enumerate(flips):
+        signals[f"wl_{k}"] = steps(time, [(0.575 * NS, 1)], VDD)
+        changes = [] if flip is None else [(flip * NS - 0.025 * NS, 1)]
+        signals[f"xcell_{k}.qr"] = steps(time, changes, VDD, start=qr_start)
+    write(path / f"flip_{corner}.dat", time, signals)
+
+
+def test_flip_time_runs_from_the_wordline_to_qr(tmp_path):
+    flip_table(tmp_path, "ss", [1.4, 0.9])
+    assert benches.flip_times(tmp_path, 2, "ss") == pytest.approx([0.8 * NS, 0.3 * NS], abs=2e-12)
+
+
+def test_a_cell_that_does_not_flip_gets_the_window(tmp_path):
+    flip_table(tmp_path, "ss", [None, 1.0])
+    times = benches.flip_times(tmp_path, 2, "ss")
+    assert times[0] == pytest.approx(benches.FLIP_STOP - 0.6 * NS, abs=2e-12)
+    assert times[1] == pytest.approx(0.4 * NS, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [("sf", "ss"), ("ss", "sf")])
+def test_flip_takes_the_worse_corner_in_either_order(tmp_path, order):
+    slow, fast = order
+    flip_table(tmp_path, slow, [1.5, 0.8])
+    flip_table(tmp_path, fast, [0.9, 1.2])
+    assert benches.worse_flip(tmp_path, 2) == pytest.approx([0.9 * NS, 0.6 * NS], abs=2e-12)
+
+
+def test_qr_high_ahead_of_the_wordline_fails(tmp_path):
+    flip_table(tmp_path, "ss", [1.4], qr_start=1.0)
+    with pytest.raises(MeasureError):
+        benches.flip_times(tmp_path, 1, "ss")
+
+
+def test_a_missing_or_short_flip_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        benches.flip_times(tmp_path, 1, "ss")
+    flip_table(tmp_path, "ss", [1.4])
+    with pytest.raises(MeasureError):
+        benches.flip_times(tmp_path, 2, "ss")
+
+
+def test_the_access_device_moves_the_simulated_flip(tmp_path):
+    # one short deck at ss: the same cell with a standard and a
+    # low-threshold access device
+    standard, low = (0, 0, 0, 0, 0, 1, 0), (1, 0, 0, 0, 0, 1, 0)
+    benches.run(benches.flip_deck([standard, low], "ss"), tmp_path, "flip_ss")
+    times = benches.flip_times(tmp_path, 2, "ss")
+    assert 0.05 * NS < times[1] < benches.FLIP_STOP
+    assert times[0] > 1.2 * times[1]
