@@ -40,7 +40,9 @@ SENSE_SWING = 0.55
 BITLINE_TIME = 1.5e-9
 MISMATCH_LOSS = 0.75
 # Mean current that swings the bitline to the sense trip in its budget, raised
-# so that a cell three sigma weaker still makes it.
+# so that a cell three sigma weaker still makes it: 22 fF of bitline (16
+# access drains, wire and periphery) taken 0.55 V down in 1.5 ns is 8.07 uA,
+# and over 0.75 it is 10.76 uA.
 READ_FLOOR = BITLINE_CAP * SENSE_SWING / BITLINE_TIME / MISMATCH_LOSS
 
 

@@ -10,27 +10,28 @@
 * sizes
 * ----------------------------------------------------------------------------
 * access
-* Wide so that q climbs near vdd minus Vtn within the write pulse at ss, -40 C.
-.param cell_w1=1.26 cell_l1=0.15
+* Least width and a long channel, so that the read current stays near the
+* bitline's budget. At this length the low-threshold device also passes a
+* higher 1 onto q than at 0.15 um, so the flip of a written 1 is faster.
+.param cell_w1=0.42 cell_l1=0.6
 
 * inverter A, q to qb
 * Weak pull-up, strong pull-down: the trip point must sit well below the
-* degraded 1 that the access device passes.
+* degraded 1 that the access device passes. A wider pull-down slows the
+* flip again through q's own capacitance.
 .param cell_w2=0.42 cell_l2=0.35
-.param cell_w3=2.52 cell_l3=0.15
+.param cell_w3=1.5  cell_l3=0.15
 
 * inverter B, qb to qr
-* Strong pull-up so qr rises early in a write of 1; the pull-down carries
-* the read current and sets the read SNM against the access device.
-.param cell_w4=1.26 cell_l4=0.35
-.param cell_w5=2.1  cell_l5=0.15
+* Pull-down at the least width, so that qr rises early in a write of 1.
+.param cell_w4=0.84 cell_l4=0.35
+.param cell_w5=0.42 cell_l5=0.15
 
 * loop-cut gate, qr to q
-* The nfet is in the read path, so it matches the inverter B pull-down. The
-* pfet restores the full 1 on q once the loop closes, which ends the write
-* of a 1, so it is twice the least width.
-.param cell_w6=2.1  cell_l6=0.15
-.param cell_w7=0.84 cell_l7=0.35
+* The nfet's length takes part of the read current off the access device
+* while q's read level keeps the SNM floor.
+.param cell_w6=0.42 cell_l6=0.45
+.param cell_w7=0.42 cell_l7=0.35
 
 * ----------------------------------------------------------------------------
 * cell
