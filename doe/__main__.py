@@ -73,7 +73,7 @@ def confirm(choice, fits, folder, workers):
     measured, spread = simulate(np.array([choice]), folder, workers)
     rows = {}
     for name in design.RESPONSES:
-        predicted = design.predict(fits[name], choice)
+        predicted = design.predicted(fits, name, choice)
         value = float(measured[name][0])
         error = (value - predicted) / abs(predicted)
         rows[name] = {"predicted": predicted, "measured": value, "error": error,

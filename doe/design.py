@@ -11,6 +11,10 @@ from scipy.optimize import Bounds, LinearConstraint, milp
 
 FACTORS = 7
 RESPONSES = ("leakage", "snm", "read", "flip")
+# The flip time is a delay set by ratios of drive, so its effects multiply
+# rather than add (the runs span 0.4 to 2.8 ns). It is fitted to its natural
+# logarithm, and its coefficients are in that space.
+LOGARITHMIC = ("flip",)
 
 # Standard Taguchi L8(2^7), levels 1 and 2 written as 0 and 1
 L8 = np.array([
@@ -95,14 +99,29 @@ def fit(array, values, relative=False):
 
 def fit_responses(array, responses):
     """Main-effects fit of every response."""
-    # Leakage spans over three decades across the runs and the ILP works at
-    # its low end, so its fit is weighted to relative error.
-    return {name: fit(array, responses[name], relative=(name == "leakage")) for name in RESPONSES}
+    fits = {}
+    for name in RESPONSES:
+        values = np.asarray(responses[name], dtype=float)
+        if name in LOGARITHMIC:
+            if not np.all(np.isfinite(values)) or np.any(values <= 0):
+                raise DesignError(f"a {name} response is not a positive number")
+            fits[name] = fit(array, np.log(values))
+        else:
+            # Leakage spans over three decades across the runs and the ILP
+            # works at its low end, so its fit is weighted to relative error.
+            fits[name] = fit(array, values, relative=(name == "leakage"))
+    return fits
 
 
 def predict(coefficients, levels):
     levels = np.asarray(levels, dtype=float)
     return float(coefficients[0] + np.dot(coefficients[1:], levels))
+
+
+def predicted(fits, name, levels):
+    """Fitted response in its own unit."""
+    value = predict(fits[name], levels)
+    return float(np.exp(value)) if name in LOGARITHMIC else value
 
 
 # ----------------------------------------------------------------------------
@@ -116,8 +135,7 @@ def choose(fits, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_C
     scale = abs(leakage[0]) or 1.0
     constraints = [LinearConstraint(snm[1:][None, :] / snm_floor, (snm_floor - snm[0]) / snm_floor, np.inf),
                    LinearConstraint(read[1:][None, :] / read_floor, (read_floor - read[0]) / read_floor, np.inf),
-                   LinearConstraint(flip[1:][None, :] / flip_ceiling, -np.inf,
-                                    (flip_ceiling - flip[0]) / flip_ceiling)]
+                   LinearConstraint(flip[1:][None, :], -np.inf, np.log(flip_ceiling) - flip[0])]
     result = milp(leakage[1:] / scale, constraints=constraints, integrality=np.ones(FACTORS),
                   bounds=Bounds(0, 1))
     if result.status != 0 or result.x is None:
@@ -126,8 +144,8 @@ def choose(fits, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_C
 
 
 def meets(fits, levels, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_CEILING):
-    return (predict(fits["snm"], levels) >= snm_floor and predict(fits["read"], levels) >= read_floor
-            and predict(fits["flip"], levels) <= flip_ceiling)
+    return (predicted(fits, "snm", levels) >= snm_floor and predicted(fits, "read", levels) >= read_floor
+            and predicted(fits, "flip", levels) <= flip_ceiling)
 
 
 def brute_force(fits, snm_floor=SNM_FLOOR, read_floor=READ_FLOOR, flip_ceiling=FLIP_CEILING):

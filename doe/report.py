@@ -2,6 +2,8 @@
 # doe/report.py  tables of the threshold experiment
 # ============================================================================
 
+import math
+
 from doe import design
 
 UNITS = {"leakage": ("pA", 1e12), "snm": ("mV", 1e3), "read": ("uA", 1e6), "flip": ("ns", 1e9)}
@@ -40,9 +42,12 @@ def render(result):
 
     out += ["Main effects", "------------", "",
             "The fits below give each response as the intercept plus the effect of every factor at level 1. "
-            "Leakage is fitted to relative error.", ""]
-    rows = [[TITLES[name], value(name, result["fits"][name][0])]
-            + [value(name, x) for x in result["fits"][name][1:]] for name in design.RESPONSES]
+            "Leakage is fitted to relative error. The flip time is fitted to its logarithm, so its intercept "
+            "is a time and each effect a factor on it.", ""]
+    rows = [[TITLES[name], value(name, math.exp(coefficients[0]))] + [f"x{math.exp(x):.4g}" for x in coefficients[1:]]
+            if name in design.LOGARITHMIC else
+            [TITLES[name], value(name, coefficients[0])] + [value(name, x) for x in coefficients[1:]]
+            for name, coefficients in ((name, result["fits"][name]) for name in design.RESPONSES)]
     out.append(table(["Response", "Intercept"] + [f"M{k}" for k in range(1, 8)], rows))
 
     floors = result["floors"]

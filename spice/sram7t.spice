@@ -40,7 +40,7 @@
 .subckt sram7t bl wl lc lcb q qb vdda vss
 
 * access
-xm1 bl wl q vss     sky130_fd_pr__nfet_01v8 w={cell_w1} l={cell_l1} ad={cell_w1*0.29} as={cell_w1*0.29} pd={2*cell_w1+0.58} ps={2*cell_w1+0.58}
+xm1 bl wl q vss     sky130_fd_pr__nfet_01v8_lvt w={cell_w1} l={cell_l1} ad={cell_w1*0.29} as={cell_w1*0.29} pd={2*cell_w1+0.58} ps={2*cell_w1+0.58}
 
 * inverter A, q to qb
 xm2 qb q vdda vdda  sky130_fd_pr__pfet_01v8 w={cell_w2} l={cell_l2} ad={cell_w2*0.29} as={cell_w2*0.29} pd={2*cell_w2+0.58} ps={2*cell_w2+0.58}
@@ -51,7 +51,7 @@ xm4 qr qb vdda vdda sky130_fd_pr__pfet_01v8 w={cell_w4} l={cell_l4} ad={cell_w4*
 xm5 qr qb vss vss   sky130_fd_pr__nfet_01v8 w={cell_w5} l={cell_l5} ad={cell_w5*0.29} as={cell_w5*0.29} pd={2*cell_w5+0.58} ps={2*cell_w5+0.58}
 
 * loop-cut gate, qr to q
-xm6 qr lcb q vss    sky130_fd_pr__nfet_01v8_lvt w={cell_w6} l={cell_l6} ad={cell_w6*0.29} as={cell_w6*0.29} pd={2*cell_w6+0.58} ps={2*cell_w6+0.58}
-xm7 qr lc q vdda    sky130_fd_pr__pfet_01v8 w={cell_w7} l={cell_l7} ad={cell_w7*0.29} as={cell_w7*0.29} pd={2*cell_w7+0.58} ps={2*cell_w7+0.58}
+xm6 qr lcb q vss    sky130_fd_pr__nfet_01v8 w={cell_w6} l={cell_l6} ad={cell_w6*0.29} as={cell_w6*0.29} pd={2*cell_w6+0.58} ps={2*cell_w6+0.58}
+xm7 qr lc q vdda    sky130_fd_pr__pfet_01v8_lvt w={cell_w7} l={cell_l7} ad={cell_w7*0.29} as={cell_w7*0.29} pd={2*cell_w7+0.58} ps={2*cell_w7+0.58}
 
 .ends sram7t

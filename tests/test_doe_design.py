@@ -51,18 +51,36 @@ def test_fit_recovers_a_linear_model():
     assert design.predict(truth, (1, 0, 0, 0, 0, 1, 0)) == pytest.approx(160.0)
 
 
-def test_every_response_recovers_its_linear_model():
+def flip_model(intercept, factors):
+    """Log-space coefficients of a flip time of intercept (s) that each
+    factor at level 1 multiplies by its entry of factors."""
+    return np.log(np.concatenate(([intercept], factors)))
+
+
+def test_every_response_recovers_its_model():
     truths = {"leakage": np.array([80e-12, 400e-12, 5e-12, 30e-12, 2e-12, 60e-12, 0.0, 1e-12]),
               "snm": np.array([0.210, -0.030, 0.004, -0.012, 0.002, -0.018, 0.001, 0.0]),
               "read": np.array([12e-6, 4e-6, 0.0, 0.0, 0.0, 3e-6, 5e-6, 0.0]),
-              "flip": np.array([1.30e-9, -0.55e-9, -0.20e-9, 0.15e-9, -0.05e-9, 0.02e-9, 0.0, -0.01e-9])}
+              "flip": flip_model(1.30e-9, [0.5, 0.8, 1.2, 0.95, 1.02, 1.0, 0.99])}
     responses = {name: truth[0] + design.EXPERIMENT @ truth[1:] for name, truth in truths.items()}
+    responses["flip"] = np.exp(responses["flip"])
     fits = design.fit_responses(design.EXPERIMENT, responses)
     assert set(fits) == set(design.RESPONSES)
     for name, truth in truths.items():
         assert fits[name] == pytest.approx(truth, rel=1e-9, abs=1e-9 * abs(truth[0]))
-    # the flip time's effects are seconds, not swapped with another response's
-    assert design.predict(fits["flip"], (1, 1, 0, 0, 0, 0, 0)) == pytest.approx(0.55e-9)
+    # the flip time comes back in seconds, and halves with factor 1
+    assert design.predicted(fits, "flip", (0,) * 7) == pytest.approx(1.30e-9)
+    assert design.predicted(fits, "flip", (1, 1, 0, 0, 0, 0, 0)) == pytest.approx(0.52e-9)
+    assert design.predicted(fits, "read", (1, 0, 0, 0, 0, 0, 0)) == pytest.approx(16e-6)
+
+
+@pytest.mark.parametrize("bad", [0.0, -0.4e-9, np.nan])
+def test_flip_fit_refuses_a_time_that_is_not_positive(bad):
+    responses = {"leakage": np.full(16, 1e-11), "snm": np.full(16, 0.2), "read": np.full(16, 2e-5),
+                 "flip": np.full(16, 0.8e-9)}
+    responses["flip"][5] = bad
+    with pytest.raises(design.DesignError):
+        design.fit_responses(design.EXPERIMENT, responses)
 
 
 def test_fit_refuses_a_non_finite_response():
@@ -93,19 +111,20 @@ def fits_case(cost_first, cost_second):
         "leakage": np.array([50e-12, cost_first, cost_second, -2e-12, 10e-12, 20e-12, 3e-12, -1e-12]),
         "snm": np.array([0.150, 0.020, 0.025, 0.0, 0.0, -0.005, 0.004, 0.0]),
         "read": np.array([20e-6, 0.0, 0.0, -10e-6, 0.0, 1e-6, 0.0, 0.0]),
-        "flip": np.array([0.5e-9, -0.1e-9, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]),
+        "flip": flip_model(0.5e-9, [0.8, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]),
     }
 
 
 def write_case():
-    """Factor 1 is the cheapest way to the SNM floor, but its flip time is
-    over the ceiling unless factor 2 or factors 4 and 5 together pull it
-    under; factor 3 reaches the floor without factor 1 at a higher cost."""
+    """Factor 1 is the cheapest way to the SNM floor, but it takes the flip
+    time from 0.8 to 1.1 ns, over the ceiling unless factor 2 or factors 4
+    and 5 together pull it under; factor 3 reaches the floor without factor
+    1 at a higher cost."""
     return {
         "leakage": np.array([50e-12, -5e-12, 12e-12, 11e-12, 8e-12, 7e-12, -1e-12, 2e-12]),
         "snm": np.array([0.150, 0.020, 0.0, 0.015, 0.0, 0.0, 0.0, 0.0]),
         "read": np.array([20e-6, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]),
-        "flip": np.array([0.80e-9, 0.30e-9, -0.25e-9, 0.0, -0.12e-9, -0.12e-9, 0.0, 0.0]),
+        "flip": flip_model(0.80e-9, [1.375, 0.7727, 1.0, 0.89, 0.89, 1.0, 1.0]),
     }
 
 
@@ -126,7 +145,7 @@ def all_cells_by_hand(fits, ceiling):
         levels = tuple((code >> (6 - k)) & 1 for k in range(7))
         if (design.predict(fits["snm"], levels) < design.SNM_FLOOR
                 or design.predict(fits["read"], levels) < design.READ_FLOOR
-                or design.predict(fits["flip"], levels) > ceiling):
+                or np.exp(fits["flip"][0] + np.dot(fits["flip"][1:], levels)) > ceiling):
             continue
         leakage = design.predict(fits["leakage"], levels)
         if best is None or leakage < best[0]:
@@ -138,12 +157,12 @@ def test_the_flip_ceiling_binds():
     fits = write_case()
     free = all_cells_by_hand(fits, np.inf)
     assert free == (1, 0, 0, 0, 0, 1, 0)
-    assert design.predict(fits["flip"], free) > design.FLIP_CEILING
+    assert design.predicted(fits, "flip", free) == pytest.approx(1.1e-9)
     expected = all_cells_by_hand(fits, design.FLIP_CEILING)
     assert expected == (1, 1, 0, 0, 0, 1, 0)
     assert design.choose(fits) == expected
     assert design.brute_force(fits) == expected
-    assert design.predict(fits["flip"], expected) <= design.FLIP_CEILING
+    assert design.predicted(fits, "flip", expected) == pytest.approx(0.85e-9, rel=1e-3)
 
 
 def test_a_cheaper_write_fix_is_taken_when_there_is_one():
@@ -156,7 +175,7 @@ def test_a_cheaper_write_fix_is_taken_when_there_is_one():
 
 def test_ilp_fails_when_no_cell_meets_the_ceiling():
     fits = write_case()
-    fits["flip"][0] = 2.0e-9
+    fits["flip"][0] = np.log(2.0e-9)
     with pytest.raises(design.DesignError):
         design.choose(fits)
     with pytest.raises(design.DesignError):
@@ -169,7 +188,7 @@ def test_ilp_against_brute_force_on_random_cases():
         fits = {"leakage": generator.normal(0, 1, 8) * 1e-10,
                 "snm": np.concatenate(([0.150], generator.normal(0, 0.02, 7))),
                 "read": np.concatenate(([15e-6], generator.normal(0, 2e-6, 7))),
-                "flip": np.concatenate(([0.95e-9], generator.normal(0, 0.1e-9, 7)))}
+                "flip": np.concatenate(([np.log(0.95e-9)], generator.normal(0, 0.15, 7)))}
         try:
             expected = design.brute_force(fits)
         except design.DesignError:
