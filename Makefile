@@ -13,7 +13,7 @@ CONFIG  := signoff/sram16x16.toml
 export TMPDIR := /tmp
 
 .PHONY: all models control doe doe-check doe-full stimulus netlist pytest \
-        signoff pending test function generated crossings
+        signoff pending test function generated crossings decoder-corners
 
 all: control doe
 
@@ -95,3 +95,8 @@ build/crossings/%.log: control generated
 		signoff sim signoff/crossings.toml $* --corner $$corner >> $@ 2>&1 \
 			|| echo "crossings: $* at $$corner exited with an error" >> $@; \
 	done
+
+# decoder bench at the corners that CI leaves out, recorded in the docs
+decoder-corners: control
+	$(PYTHON) -m measure.decoder_corners --config $(CONFIG) --out build/decoder_corners \
+		--doc doc/decoder_corners.rst ff sf fs
