@@ -63,12 +63,12 @@ vdrv vdrv 0 {vdd}
 
 xmem clk rst_n cs we din0 dout0 vdd vdda 0 write_slice
 
-.save v(xmem.wl5) v(xmem.lc5) v(xmem.lcb5) v(xmem.xcol0.q5) v(xmem.xcol0.qb5)
+.save v(xmem.wl5) v(xmem.lc5) v(xmem.lcb5) v(xmem.xcol0.q5) v(xmem.xcol0.qb5) v(xmem.xcol0.x5.qr)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20p 30n
-wrdata write.dat v(xmem.wl5) v(xmem.lc5) v(xmem.lcb5) v(xmem.xcol0.q5) v(xmem.xcol0.qb5)
+wrdata write.dat v(xmem.wl5) v(xmem.lc5) v(xmem.lcb5) v(xmem.xcol0.q5) v(xmem.xcol0.qb5) v(xmem.xcol0.x5.qr)
 .endc
 .end

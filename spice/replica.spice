@@ -5,9 +5,11 @@
 * ----------------------------------------------------------------------------
 * sizes (um)
 * ----------------------------------------------------------------------------
-* Channel length of the write timer's five slow inverters. It sets the time
-* from the replica wordline's rise to the end of lce.
-.param replica_timer_l=0.68
+* Write timer length, as the channel length of its five slow inverters. It
+* sets the time from the replica wordline's rise to lce's fall, which must
+* outlast the slowest cell's flip of qr. At 0.68 um, rwl to lce's fall takes
+* 2.05 ns at ss (1.62 V, -40 C) and the loop closes 2.35 ns after wl's rise.
+.param write_timer_l=0.68
 
 .subckt replica wle enm we_q pch_b lce done sae rwl vdd vdda vss
 
@@ -59,15 +61,15 @@ xt1 timer0 rwl vdd vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.
 xt2 timer0 we_q vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt3 timer0 rwl tn1 vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt4 tn1 we_q vss vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
-xt5 timer1 timer0 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={replica_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt5 timer1 timer0 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt6 timer1 timer0 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt7 timer2 timer1 vdd vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xt8 timer2 timer1 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l={replica_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xt9 timer3 timer2 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={replica_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt8 timer2 timer1 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt9 timer3 timer2 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt10 timer3 timer2 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt11 timer4 timer3 vdd vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xt12 timer4 timer3 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l={replica_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xt13 timer5 timer4 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={replica_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt12 timer4 timer3 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt13 timer5 timer4 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt14 timer5 timer4 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt15 expire_b timer5 vdd vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ sharp edge into the lce nand
 xt16 expire_b timer5 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
