@@ -61,11 +61,13 @@ SEQUENCES = {
     },
     "write": {
         # a 1 over a 0, then a 0 over that 1, in row 5; the slice has one
-        # column and one row stage, so the address pins are left out
+        # cell of one column and one row stage, so the address pins and the
+        # other rows' cells are left out
         "cycles": [("W", 5, 0xFFFF), ("W", 5, 0x0000)],
         "array": {r: (0x0000 if r == 5 else 0x5555) for r in range(WORDS)},
         "stop": 30.0,
         "columns": [0],
+        "rows": [5],
         "pins": ["clk", "rst_n", "cs", "we", "din0"],
     },
     "standby": {"cycles": [], "array": "pattern", "stop": 0.0},
@@ -152,7 +154,7 @@ def deck_lines(bench, spec):
         lines.append(f"xload{bit} 0 dout{bit} 0 0 vdrv vdrv nc_q{bit} sky130_fd_sc_hd__dfxtp_1")
         lines.append(f"cload{bit} dout{bit} 0 10f")
     lines += ["", "* array state at the start"]
-    lines += ic_lines(spec["array"], columns)
+    lines += ic_lines(spec["array"], columns, spec.get("rows", range(WORDS)))
     if spec.get("save") == "array":
         lines += ["", "* storage nodes kept for the post script"]
         for row in range(WORDS):
@@ -174,9 +176,9 @@ def levels(array, row, bit):
     return ("{vdd}", "0") if (array[row] >> bit) & 1 else ("0", "{vdd}")
 
 
-def ic_lines(array, columns):
+def ic_lines(array, columns, rows=range(WORDS)):
     lines = []
-    for row in range(WORDS):
+    for row in rows:
         for bit in columns:
             high, low = levels(array, row, bit)
             column = f"xmem.xcol{bit}"

@@ -7,13 +7,27 @@ write: wordline rise to restored loop, one cell on the macro's own row, timer an
 .include ../build/control/control_write.spice
 .include ../spice/row_driver.spice
 .include ../spice/column_load.spice
+.include ../spice/precharge_write.spice
+.include ../spice/sense.spice
+
+* ----------------------------------------------------------------------------
+* column 0 with one cell
+* ----------------------------------------------------------------------------
+* The parts of the column subcircuit, with the 15 idle cells as their
+* bitline load, so that the sample runs stay short.
+.subckt write_column wl lc lcb pch_b wen din sae rst_n dout vdd vdda vss
+x5     bl wl lc lcb q5 qb5 vdda vss sram7t
+xother bl vdda vss column_load
+xpw    bl pch_b wen din vdd vdda vss precharge_write
+xsa    bl sae pch_b rst_n dout vdd vss sense
+.ends write_column
 
 * ----------------------------------------------------------------------------
 * slice of the macro
 * ----------------------------------------------------------------------------
 * Row 5 of the decoder behind the macro's wordline enable, the replica with
-* its write timer, and column 0. The 15 other rows are idle and the other
-* columns and rows are their gate loads.
+* its write timer, and column 0. The 15 other rows are idle, so their cells
+* and the other columns are the shared load subcircuits.
 .subckt write_slice clk rst_n cs we din0 dout0 vdd vdda vss
 
 * control and its output buffers
@@ -30,11 +44,8 @@ xother_rows wle lce vdd vss row_gate_load
 * replica timer
 xreplica wle enm we_q pch_b lce done sae rwl vdd vdda vss replica
 
-* column 0
-xcol0 vss vss vss vss vss wl5 vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss lc5 vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd lcb5 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ pch_b wen din_q0 sae rst_n dout0 vdd vdda vss column
+* column 0, row 5's cell with the bitline share of the other 15
+xcol0 wl5 lc5 lcb5 pch_b wen din_q0 sae rst_n dout0 vdd vdda vss write_column
 
 * other columns
 xrow_load wl5 lc5 lcb5 vdda vss row_load
