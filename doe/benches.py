@@ -195,15 +195,21 @@ def write_deck(variants, corner):
     return "\n".join(lines)
 
 
-def flip_deck(variants, corner):
-    """A write of 1 over 0 into each variant with the loop held open.
+def flip_table_name(corner, value=1):
+    return f"flip_{corner}.dat" if value else f"flip_{corner}_0.dat"
+
+
+def flip_deck(variants, corner, value=1):
+    """A write of value over its complement into each variant with the loop
+    held open.
 
     The wordline rises once and stays high, lc and lcb are held open from
-    the start and the bitline is driven to 1 by its own buffer, so qr's
-    rise times the cell alone and not any loop timing.
+    the start and the bitline is driven to value by its own buffer, so qr's
+    edge times the cell alone and not any loop timing.
     """
     vdd, temp = FLIP["vdd"], FLIP["temp"]
-    lines = _header(f"cell flip of a written 1 at {corner}", corner, temp)
+    old = 0 if value else vdd
+    lines = _header(f"cell flip of a written {value} at {corner}", corner, temp)
     lines += [f".include {STD_CELLS}", ""]
     lines += _cells(variants)
     rise = FLIP_WL_RISE
@@ -212,7 +218,7 @@ def flip_deck(variants, corner):
               f"vone one 0 {vdd}", "vzero zero 0 0", ""]
     vectors = []
     for k, levels in enumerate(variants):
-        lines += [f"xdrive_bl_{k} one 0 0 vdd vdd bl_{k} sky130_fd_sc_hd__buf_4",
+        lines += [f"xdrive_bl_{k} {'one' if value else 'zero'} 0 0 vdd vdd bl_{k} sky130_fd_sc_hd__buf_4",
                   f"xdrive_wl_{k} wl_in 0 0 vdd vdd wl_{k} sky130_fd_sc_hd__buf_2",
                   f"xdrive_lc_{k} one 0 0 vdd vdd lc_{k} sky130_fd_sc_hd__buf_2",
                   f"xdrive_lcb_{k} zero 0 0 vdd vdd lcb_{k} sky130_fd_sc_hd__buf_2",
@@ -221,10 +227,10 @@ def flip_deck(variants, corner):
                   f"clc_{k} lc_{k} 0 {ROW_WIRE}",
                   f"clcb_{k} lcb_{k} 0 {ROW_WIRE}",
                   f"xcell_{k} bl_{k} wl_{k} lc_{k} lcb_{k} q_{k} qb_{k} vdd 0 sram7t_{cell.code(levels)}",
-                  f".ic v(q_{k})=0 v(qb_{k})={vdd} v(xcell_{k}.qr)=0"]
+                  f".ic v(q_{k})={old} v(qb_{k})={vdd - old} v(xcell_{k}.qr)={old}"]
         vectors += [f"v(wl_{k})", f"v(xcell_{k}.qr)"]
     lines.append("")
-    lines += _control([f"tran 5p {FLIP_STOP:g}"], [(f"flip_{corner}.dat", vectors)])
+    lines += _control([f"tran 5p {FLIP_STOP:g}"], [(flip_table_name(corner, value), vectors)])
     return "\n".join(lines)
 
 
@@ -322,10 +328,12 @@ def mean_minus_3sigma(values):
     return float(values.mean() - 3 * values.std(ddof=1))
 
 
-def flip_times(folder, count, corner, vdd=FLIP["vdd"]):
-    """Per variant, time (s) from its wordline's 50% rise to qr's first rise
-    through mid-rail, or the rest of the window where qr never gets there."""
-    wave = load(pathlib.Path(folder) / f"flip_{corner}.dat")
+def flip_times(folder, count, corner, vdd=FLIP["vdd"], value=1):
+    """Per variant, time (s) from its wordline's 50% rise to qr's first
+    crossing of mid-rail towards value, or the rest of the window where qr
+    never gets there."""
+    edge = "rise" if value else "fall"
+    wave = load(pathlib.Path(folder) / flip_table_name(corner, value))
     time = wave["time"]
     result = []
     for k in range(count):
@@ -335,9 +343,10 @@ def flip_times(folder, count, corner, vdd=FLIP["vdd"]):
         start = crossing(time, wl, vdd / 2, "rise")
         if start is None:
             raise MeasureError(f"the wordline of variant {k} never rises")
-        if qr[time <= start].max() > vdd / 2:
-            raise MeasureError(f"qr of variant {k} is high before the wordline")
-        flip = crossing(time, qr, vdd / 2, "rise", start=start)
+        before = qr[time <= start]
+        if (before.max() > vdd / 2) if value else (before.min() < vdd / 2):
+            raise MeasureError(f"qr of variant {k} holds the written {value} before the wordline")
+        flip = crossing(time, qr, vdd / 2, edge, start=start)
         result.append((flip if flip is not None else float(time[-1])) - start)
     return result
 

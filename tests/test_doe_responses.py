@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from doe import benches, design
+from doe import benches, design, spread
 from measure.waveforms import MeasureError
 from tests.wavefile import steps, write
 
@@ -155,16 +155,16 @@ def test_relative_fit_holds_the_small_runs():
 # ----------------------------------------------------------------------------
 # flip of a written 1
 # ----------------------------------------------------------------------------
-def flip_table(path, corner, flips, qr_start=0.0):
-    """Wordline 50% at 0.6 ns; qr of variant k crosses mid-rail at flips[k]
-    ns (None: it stays low)."""
+def flip_table(path, corner, flips, qr_start=0.0, value=1):
+    """Wordline 50% at 0.6 ns; qr of variant k crosses mid-rail towards
+    value at flips[k] ns (None: it stays where it was)."""
     time = np.linspace(0, benches.FLIP_STOP, 701)
     signals = {}
     for k, flip in enumerate(flips):
         signals[f"wl_{k}"] = steps(time, [(0.575 * NS, 1)], VDD)
-        changes = [] if flip is None else [(flip * NS - 0.025 * NS, 1)]
+        changes = [] if flip is None else [(flip * NS - 0.025 * NS, value)]
         signals[f"xcell_{k}.qr"] = steps(time, changes, VDD, start=qr_start)
-    write(path / f"flip_{corner}.dat", time, signals)
+    write(path / benches.flip_table_name(corner, value), time, signals)
 
 
 def test_flip_time_runs_from_the_wordline_to_qr(tmp_path):
@@ -209,3 +209,43 @@ def test_the_access_device_moves_the_simulated_flip(tmp_path):
     times = benches.flip_times(tmp_path, 2, "ss")
     assert 0.05 * NS < times[1] < benches.FLIP_STOP
     assert times[0] > 1.2 * times[1]
+
+
+def test_flip_of_a_written_0_times_qr_falling(tmp_path):
+    flip_table(tmp_path, "ss_mm", [1.1, 0.85, None], qr_start=1.0, value=0)
+    times = benches.flip_times(tmp_path, 3, "ss_mm", value=0)
+    assert times == pytest.approx([0.5 * NS, 0.25 * NS, benches.FLIP_STOP - 0.6 * NS], abs=2e-12)
+    # the written 1's table is another file
+    with pytest.raises(MeasureError):
+        benches.flip_times(tmp_path, 3, "ss_mm")
+
+
+def test_qr_low_ahead_of_a_written_0_fails(tmp_path):
+    flip_table(tmp_path, "ss", [1.1], qr_start=0.0, value=0)
+    with pytest.raises(MeasureError):
+        benches.flip_times(tmp_path, 1, "ss", value=0)
+
+
+def test_flip_deck_drives_the_written_value():
+    one, zero = (benches.flip_deck([(1, 0, 0, 0, 0, 0, 1)], "ss_mm", value) for value in (1, 0))
+    assert "xdrive_bl_0 one " in one and ".ic v(q_0)=0 v(qb_0)=1.62" in one
+    assert "xdrive_bl_0 zero " in zero and ".ic v(q_0)=1.62 v(qb_0)=0" in zero
+    assert ".lib" in zero and " ss_mm" in zero and "flip_ss_mm_0.dat" in zero
+
+
+# ----------------------------------------------------------------------------
+# mismatch spread
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("times, expected", [
+    ([0.8e-9, 1.1e-9, 0.9e-9], (1, 1.1e-9)),
+    ([1.1e-9, 0.8e-9, 0.9e-9], (0, 1.1e-9)),
+])
+def test_spread_takes_the_slowest_sample_in_either_order(times, expected):
+    index, time = spread.slowest(times)
+    assert index == expected[0] and time == pytest.approx(expected[1])
+
+
+@pytest.mark.parametrize("times", [[], [0.8e-9, np.nan]])
+def test_spread_of_missing_or_garbled_times_fails(times):
+    with pytest.raises(MeasureError):
+        spread.slowest(times)
