@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v gb=$(RUN_GB) \
 CONFIG  := signoff/sram16x16.toml
 export TMPDIR := /tmp
 
-.PHONY: all models control doe doe-check doe-full stimulus netlist pytest \
+.PHONY: all models control doe doe-check doe-full doe-spread stimulus netlist pytest \
         signoff pending test function generated crossings decoder-corners
 
 all: control doe
@@ -45,6 +45,11 @@ doe-check:
 
 doe-full:
 	$(PYTHON) -m doe --full --out build/doe-full --workers $(JOBS)
+
+# flip of the committed cell over 40 mismatch samples at ss and sf, for the
+# write timer's length
+doe-spread:
+	$(PYTHON) -m doe.spread --out build/doe-spread
 
 # generated sources, rewritten from their generators
 stimulus:
