@@ -10,9 +10,11 @@
 * sizes
 * ----------------------------------------------------------------------------
 * access
-* Least width and a long channel, so that the read current stays near the
-* bitline's budget. At this length the low-threshold device also passes a
-* higher 1 onto q than at 0.15 um, so the flip of a written 1 is faster.
+* Least width and a long channel to hold the read current down. It is still
+* 44 uA at tt, over the 33 uA that keeps a 22 fF bitline under 1.5 V/ns,
+* because a longer channel slows the flip of a written 1 past its 0.9 ns
+* ceiling at ss. At 0.6 um the low-threshold device also passes a higher 1
+* onto q than at 0.15 um.
 .param cell_w1=0.42 cell_l1=0.6
 
 * inverter A, q to qb
