@@ -12,8 +12,8 @@ SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v gb=$(RUN_GB) \
 CONFIG  := signoff/sram16x16.toml
 export TMPDIR := /tmp
 
-.PHONY: all models control doe doe-check doe-full stimulus netlist pytest \
-        signoff pending test function generated crossings
+.PHONY: all models control doe doe-check doe-full doe-spread stimulus netlist pytest \
+        signoff pending test function generated crossings decoder-corners
 
 all: control doe
 
@@ -45,6 +45,11 @@ doe-check:
 
 doe-full:
 	$(PYTHON) -m doe --full --out build/doe-full --workers $(JOBS)
+
+# flip of the committed cell over 40 mismatch samples at ss and sf, for the
+# write timer's length
+doe-spread:
+	$(PYTHON) -m doe.spread --out build/doe-spread
 
 # generated sources, rewritten from their generators
 stimulus:
@@ -95,3 +100,8 @@ build/crossings/%.log: control generated
 		signoff sim signoff/crossings.toml $* --corner $$corner >> $@ 2>&1 \
 			|| echo "crossings: $* at $$corner exited with an error" >> $@; \
 	done
+
+# decoder bench at the corners that CI leaves out, recorded in the docs
+decoder-corners: control
+	$(PYTHON) -m measure.decoder_corners --config $(CONFIG) --out build/decoder_corners \
+		--doc doc/decoder_corners.rst ff sf fs

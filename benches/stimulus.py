@@ -70,11 +70,13 @@ SEQUENCES = {
     },
     "write": {
         # a 1 over a 0, then a 0 over that 1, in row 5; the slice has one
-        # column and one row stage, so the address pins are left out
+        # cell of one column and one row stage, so the address pins and the
+        # other rows' cells are left out
         "cycles": [("W", 5, 0xFFFF), ("W", 5, 0x0000)],
         "array": {r: (0x0000 if r == 5 else 0x5555) for r in range(WORDS)},
         "stop": 30.0,
         "columns": [0],
+        "rows": [5],
         "pins": ["clk", "rst_n", "cs", "we", "din0"],
     },
     "standby": {"cycles": [], "array": "pattern", "stop": 0.0},
