@@ -98,55 +98,59 @@ The project's tests are run by the command below, which CI (`.ci/run`) also runs
 
 ## 4 Threshold assignment
 
-The seven transistors are the factors of a Taguchi L8(2^7) array. Level 0 is nfet_01v8 or pfet_01v8 and level 1 is nfet_01v8_lvt or pfet_01v8_lvt at the same size, and every pfet of the cell is 0.35 um long at both levels. Each run gives three responses from ngspice on the schematic cell alone. Leakage is the mean current into vdda of both stored values at ff, 1.98 V and 85 C, with the bitline held at vdda through a precharge pfet. Read SNM is mean minus 3 sigma over 20 seeded mismatch samples at tt, 1.62 V and 27 C. Read current is taken at ss and 1.62 V, the weaker of -40 and 85 C, with q storing 0 through the closed loop.
+The seven transistors are the factors of a Taguchi L8(2^7) array. Level 0 is nfet_01v8 or pfet_01v8 and level 1 is nfet_01v8_lvt or pfet_01v8_lvt at the same size. Each run gives four responses from ngspice on the schematic cell alone. Leakage is the mean current into vdda of both stored values at ff, 1.98 V and 85 C, with the bitline held at vdda through a precharge pfet. Read SNM is mean minus 3 sigma over 20 seeded mismatch samples at tt, 1.62 V and 27 C. Read current is taken at ss and 1.62 V, the weaker of -40 and 85 C, with q storing 0 through the closed loop. The flip time is the time for a write of 1 to flip the cell alone, from the wordline's 50% rise to qr crossing mid-rail with the wordline held high and the loop held open, at 1.62 V and -40 C, the worse of sf and ss.
 
-The eight L8 runs alone gave a main-effects fit whose choice missed its confirmation on leakage (below), because each main effect of the L8 is aliased with two-factor interactions, and a low-threshold pfet leaks over a thousand times the whole cell. The L8 was therefore completed by its fold-over, runs 9 to 16 with every level inverted, which frees the main effects from two-factor interactions. The fits are least squares over the 16 runs, with leakage weighted to relative error. The figures below come from `make doe` (`python3 -m doe`, schematic cell), which writes them to build/doe/doe.rst.
+The L8 is completed by its fold-over, runs 9 to 16 with every level inverted, which frees the main effects from two-factor interactions. The fits are least squares over the 16 runs, with leakage weighted to relative error. The flip time spans 0.4 to 2.8 ns over the runs and its factors multiply, so it is fitted to its logarithm: each effect is a factor on the intercept. The figures below come from `make doe` (`python3 -m doe`, schematic cell at the committed sizes), which writes them to build/doe/doe.rst.
 
 The runs are listed below. M1 is the access nfet, M2 and M3 inverter A, M4 and M5 inverter B, and M6 and M7 the loop-cut nfet and pfet.
 
-| Run | M1..M7 | Leakage (pA) | Read SNM (mV) | Read current (uA) |
-|---|---|---|---|---|
-| 1 | 0000000 | 178.9 | 210.7 | 210.1 |
-| 2 | 0001111 | 2.517e+05 | 250.2 | 219.9 |
-| 3 | 0110011 | 1.904e+05 | 194.2 | 215.8 |
-| 4 | 0111100 | 4.422e+05 | 209.9 | 214.1 |
-| 5 | 1010101 | 8379 | 104.6 | 247.6 |
-| 6 | 1011010 | 2.543e+05 | 99.6 | 250.5 |
-| 7 | 1100110 | 1.895e+05 | 240.7 | 255.8 |
-| 8 | 1101001 | 4.349e+05 | 202.2 | 242.7 |
-| 9 | 1111111 | 4.428e+05 | 160.9 | 255.8 |
-| 10 | 1110000 | 1.910e+05 | 124.4 | 242.6 |
-| 11 | 1001100 | 2.523e+05 | 175.8 | 247.7 |
-| 12 | 1000011 | 805.1 | 166.7 | 250.6 |
-| 13 | 0101010 | 4.343e+05 | 260.0 | 215.8 |
-| 14 | 0100101 | 1.889e+05 | 279.7 | 214.1 |
-| 15 | 0011001 | 2.537e+05 | 146.6 | 210.1 |
-| 16 | 0010110 | 7753 | 172.7 | 219.9 |
+| Run | M1..M7 | Leakage (pA) | Read SNM (mV) | Read current (uA) | Flip time (ns) |
+|---|---|---|---|---|---|
+| 1 | 0000000 | 62.82 | 211.8 | 21.21 | 1.982 |
+| 2 | 0001111 | 1.985e+05 | 262.5 | 22.55 | 1.339 |
+| 3 | 0110011 | 1.869e+05 | 216.4 | 22.18 | 1.475 |
+| 4 | 0111100 | 3.853e+05 | 231.3 | 21.56 | 0.9746 |
+| 5 | 1010101 | 1276 | 126.4 | 23.68 | 0.5158 |
+| 6 | 1011010 | 1.997e+05 | 126.3 | 24.37 | 0.3952 |
+| 7 | 1100110 | 1.857e+05 | 271 | 24.78 | 0.8646 |
+| 8 | 1101001 | 3.841e+05 | 215.7 | 23.3 | 0.6246 |
+| 9 | 1111111 | 3.853e+05 | 192.5 | 24.78 | 0.4147 |
+| 10 | 1110000 | 1.869e+05 | 144.4 | 23.3 | 0.5591 |
+| 11 | 1001100 | 1.985e+05 | 189.8 | 23.68 | 0.5799 |
+| 12 | 1000011 | 69.63 | 179.1 | 24.38 | 0.7883 |
+| 13 | 0101010 | 3.84e+05 | 262.2 | 22.18 | 2.018 |
+| 14 | 0100101 | 1.857e+05 | 298.6 | 21.56 | 2.825 |
+| 15 | 0011001 | 1.997e+05 | 151.2 | 21.21 | 0.7709 |
+| 16 | 0010110 | 1269 | 194.7 | 22.55 | 1.101 |
 
-The main effects below give each response as the intercept plus the change of each factor at level 1.
+The main effects below give each response as the intercept plus the change of each factor at level 1, and the flip time as the intercept times each factor at level 1.
 
 | Response | Intercept | M1 | M2 | M3 | M4 | M5 | M6 | M7 |
 |---|---|---|---|---|---|---|---|---|
-| Leakage (pA) | 178.9 | 625.9 | 1.857e+05 | 4625 | 2.487e+05 | 2950 | -0.0376 | 0.2353 |
-| Read SNM (mV) | 210.7 | -56.1 | 43.1 | -71.7 | 1.4 | 23.8 | 11.4 | 1.4 |
-| Read current (uA) | 209.3 | 34.2 | 0.0 | -0.0 | 0.0 | 4.6 | 6.9 | 0.0 |
+| Leakage (pA) | 62.82 | 6.99 | 1.856e+05 | 1184 | 1.984e+05 | 22.52 | 0.008342 | -0.1898 |
+| Read SNM (mV) | 211.2 | -47.95 | 48.78 | -63.44 | -1.367 | 32.46 | 16.93 | 1.378 |
+| Read current (uA) | 21.17 | 2.159 | 3.542e-05 | -0.001782 | -0.0005729 | 0.3779 | 1.035 | 0.0009445 |
+| Flip time (ns) | 2.011 | x0.3982 | x1.219 | x0.5937 | x0.7138 | x0.984 | x1.014 | x0.9939 |
 
-The ILP (scipy.optimize.milp) minimises the fitted leakage under a read SNM of at least 160 mV and a read current of at least 12.22 uA, the current that swings a 25 fF bitline by 0.55 V in 1.5 ns, raised by three sigma of its mismatch (0.75). It chose 0000010: only the loop-cut nfet is low-threshold, because it carries the read current and conducts in hold, so it costs no leakage. The confirming simulation of that cell is below, beside the L8 alone.
+The ILP (scipy.optimize.milp) minimises the fitted leakage under a read SNM of at least 160 mV, a read current of at least 10.76 uA (the current that swings a 22 fF bitline by 0.55 V in 1.5 ns, raised by three sigma of its mismatch, 0.75) and a fitted flip time of at most 0.9 ns, the write budget's first step. It chose 1000001: the access device and the loop-cut pfet are low-threshold. The low-threshold access device passes a higher level to q in a write of 1 and cuts the flip time by a factor of 0.40, while it adds only 7 pA of fitted leakage at its length of 0.6 um. The loop-cut pfet conducts in hold, so its flavour costs no leakage. The confirming simulation of that cell is below, beside the L8 alone.
 
 | Response | Predicted | Simulated | Error | L8 alone: predicted | L8 alone: simulated | L8 alone: error |
 |---|---|---|---|---|---|---|
-| Leakage (pA) | 178.9 | 178.9 | +0.0% | -26.92 | 178.6 | +764% |
-| Read SNM (mV) | 222.1 | 223.0 | +0.4% | 208.3 | 215.9 | +4% |
-| Read current (uA) | 216.1 | 215.8 | -0.1% | 209.0 | 210.1 | +1% |
+| Leakage (pA) | 69.62 | 69.62 | -0.0% | 28.58 | 69.62 | +143.6% |
+| Read SNM (mV) | 164.6 | 177.2 | +7.6% | 161.3 | 177.2 | +9.8% |
+| Read current (uA) | 23.33 | 23.3 | -0.1% | 23.32 | 23.3 | -0.1% |
+| Flip time (ns) | 0.796 | 0.7946 | -0.2% | 0.8094 | 0.7946 | -1.8% |
 
-The L8 alone chose 0000001, which the full factorial below shows to be the true optimum, but its predicted leakage is negative, so its fit fails the 10% confirmation and is not accepted. The full 2^7 factorial (`make doe-full`, schematic cell) finds 0000001 as the true optimum, at 178.6 pA, 215.9 mV and 210.1 uA, against 178.9 pA, 223.0 mV and 215.8 uA for the choice, which is 0.2% above it in leakage and meets both floors.
+The L8 alone chose the same cell, but its leakage fit misses the 10% confirmation, because each main effect of the L8 is aliased with two-factor interactions and a low-threshold pfet in an inverter leaks over a thousand times the whole cell. It does not set the cell. `make doe-full` runs the full 2^7 factorial, which checks the choice against the true optimum.
 
-The ILP has no write response, so the cell's sizes carry the write of a 1. The confirming run writes the chosen cell at 1.62 V and -40 C through a 1.2 ns wordline pulse with 25 fF on the bitline, with the times below from the 50% wordline rise to q and qb within 10% of their new levels.
+The confirming run also writes the chosen cell at 1.62 V and -40 C through the budget's wordline pulse, with the times below from the 50% wordline rise to q and qb within 10% of their new levels.
 
 | Corner | Write of 1 (ns) | Write of 0 (ns) |
 |---|---|---|
-| sf | 1.61 | 1.00 |
-| ss | 1.77 | 0.95 |
+| sf | 1.460 | 0.585 |
+| ss | 1.485 | 0.595 |
+
+Over 40 mismatch samples of the committed cell alone (`make doe-spread`, seed 1), the slowest flip of a write of 1 is 1.037 ns at ss (mean 0.791 ns) and 0.413 ns at sf, and the slowest write of 0 flips in 0.522 ns at ss. The write timer is set to outlast the slowest of these by the budget's 0.3 ns (section 2).
 
 ## 5 Verification
 
