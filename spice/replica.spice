@@ -105,7 +105,7 @@ xd2 rlc_n rlc vss vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.
 * read set, rd_n = ~fired
 * The detector's output is weak, so it sees this small inverter alone.
 xd3 rd_n fired vdd vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xd4 rd_n fired vss vss   sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ stop path
+xd4 rd_n fired vss vss   sky130_fd_pr__nfet_01v8  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ stop path
 
 * write set, wr_n = ~(expire & rlcb & rlc_n)
 xd5 wr_n expire vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -116,7 +116,7 @@ xd9 wn1 rlc_n wn2 vss   sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3
 xd10 wn2 expire vss vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 
 * done = ~(rd_n & wr_n & hold_n), hold_n = ~(done & (pch_b | enm_late))
-xd11 done rd_n vdd vdd   sky130_fd_pr__pfet_01v8  w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ wle nor, flag clear, sae and wire; stop path
+xd11 done rd_n vdd vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ wle nor, flag clear, sae and wire; stop path
 xd12 done wr_n vdd vdd   sky130_fd_pr__pfet_01v8  w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
 xd13 done hold_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xd14 done rd_n dn1 vss   sky130_fd_pr__nfet_01v8  w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58

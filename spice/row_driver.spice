@@ -30,7 +30,7 @@ xm4 wn1 sel vss vss      sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.
 
 * wordline driver
 xm5 wl wl_b vdd vdd      sky130_fd_pr__pfet_01v8  w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 16 access gates and 20 fF of wire
-xm6 wl wl_b vss vss      sky130_fd_pr__nfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ stop path
+xm6 wl wl_b vss vss      sky130_fd_pr__nfet_01v8  w=5     l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ stop path
 
 * loop-cut nand
 xm7 lc_n sel vdd vdd     sky130_fd_pr__pfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   $ two inverter loads, small on lce
@@ -150,5 +150,5 @@ xm2 lead2 lead1 vss vss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.
 xm3 wp1 done vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 17 row gates and wire
 xm4 wle lead2 wp1 vdd    sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xm5 wle lead2 vss vss    sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xm6 wle done vss vss     sky130_fd_pr__nfet_01v8  w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ stop path
+xm6 wle done vss vss     sky130_fd_pr__nfet_01v8  w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ stop path
 .ends wordline_enable
