@@ -73,3 +73,25 @@ def test_bad_cycles_in_either_order_fail():
     for first, second in ((good, bad), (bad, good)):
         results = {"ff": (first, None, 1.0), "sf": (second, None, 1.0)}
         assert decoder_corners.failed(results) == ["ff" if first is bad else "sf"]
+
+
+def test_kept_corner_is_read_without_a_run(tmp_path, monkeypatch):
+    run_folder(tmp_path, "ff", GOOD)
+
+    def no_run(*_arguments, **_options):
+        raise AssertionError("a kept corner must not be rerun")
+
+    monkeypatch.setattr(decoder_corners.subprocess, "Popen", no_run)
+    results = decoder_corners.run_corners("signoff/sram16x16.toml", tmp_path, ["ff"], keep=True)
+    figures, problem, minutes = results["ff"]
+    assert problem is None and figures["wl_from_en_ps"] == 812 and minutes is None
+    assert "not recorded" in decoder_corners.document(results, "signoff/sram16x16.toml", "2026-01-02")
+
+
+def test_failed_run_is_listed(tmp_path, monkeypatch):
+    # a run that leaves no output, as when ngspice stops on an error
+    monkeypatch.setattr(decoder_corners, "command", lambda *_: ["true"])
+    results = decoder_corners.run_corners("signoff/sram16x16.toml", tmp_path, ["sf", "fs"], jobs=2)
+    assert list(results) == ["sf", "fs"]
+    assert all(problem for _, problem, _ in results.values())
+    assert decoder_corners.failed(results) == ["sf", "fs"]
