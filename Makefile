@@ -96,7 +96,10 @@ build/crossings/%.log: control generated
 			|| echo "crossings: $* at $$corner exited with an error" >> $@; \
 	done
 
-# decoder bench at the corners that CI leaves out, recorded in the docs
+# decoder bench at the corners that CI leaves out, recorded in the docs; each
+# run holds under 1 GB, so CORNER_JOBS=3 runs them at once
+CORNER_JOBS ?= 1
+
 decoder-corners: control
 	$(PYTHON) -m measure.decoder_corners --config $(CONFIG) --out build/decoder_corners \
-		--doc doc/decoder_corners.rst ff sf fs
+		--jobs $(CORNER_JOBS) --doc doc/decoder_corners.rst ff sf fs
