@@ -27,7 +27,7 @@
 .subckt column_load bl vdda vss params: cells=15
 
 * access drains
-xaccess bl vss vss vss  sky130_fd_pr__nfet_01v8  w={cells*cell_w1} l={cell_l1}
+xaccess bl vss vss vss  sky130_fd_pr__nfet_01v8_lvt  w={cells*cell_w1} l={cell_l1}
 + ad={0.29*cells*cell_w1} as={0.29*cells*cell_w1} pd={cells*(2*cell_w1+0.58)} ps={cells*(2*cell_w1+0.58)}
 
 * wire

@@ -7,9 +7,10 @@
 * ----------------------------------------------------------------------------
 * Write timer length, as the channel length of its five slow inverters. It
 * sets the time from the replica wordline's rise to lce's fall, which must
-* outlast the slowest cell's flip of qr. At 0.68 um, rwl to lce's fall takes
-* 2.05 ns at ss (1.62 V, -40 C) and the loop closes 2.35 ns after wl's rise.
-.param write_timer_l=0.68
+* outlast the slowest cell's flip of qr. At 0.4 um the loop closes 1.42 to
+* 1.49 ns after wl's 50% rise over 40 samples at ss (1.62 V, -40 C), at
+* least 0.38 ns after the slowest sample's qr crosses mid-rail.
+.param write_timer_l=0.4
 
 .subckt replica wle enm we_q pch_b lce done sae rwl vdd vdda vss
 
