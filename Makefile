@@ -88,7 +88,7 @@ function: control
 # outside CI, one bench a job (make -j5 crossings); the results are kept in
 # doc/crossings.rst
 CROSSINGS         := ss_cold_clow ff_hot_low ff_hot_chigh ss_hot_clow
-CROSSING_BENCHES  := read_snm decoder write read_margin function
+CROSSING_BENCHES  := read_snm sense_trip write read_margin decoder function
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	@cat $^

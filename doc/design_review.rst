@@ -160,7 +160,9 @@ netlists and by running its own benches at single corners.
      - lesser
      - The sense stage conducts only while enabled by the precharge's
        release, so an idle stage has no path from vdd.
-     - The project row retention_current (at most 1 uA at tt).
+     - The project rows retention_current (at most 1 uA at tt) and
+       sense_idle (at most 1 nA from vdd into a disabled stage, input
+       swept from 0 to vdd, at tt).
    * - S5
      - Loads copied by hand drifted from the cell (transistor 7 taken as
        0.42 um against 0.84 um, two write-enable loads that disagreed).
@@ -168,7 +170,8 @@ netlists and by running its own benches at single corners.
      - row_load and column_load, one device a line, widths computed from
        the cell's and the column's size parameters.
      - The decoder, write and read-slice benches and the replica, which
-       include them.
+       include them, and a test that the loads carry the cell's threshold
+       flavours.
    * - S6
      - Clock to wordline took 1.3 ns at tt against a 1.0 ns plan.
      - lesser
@@ -189,7 +192,8 @@ netlists and by running its own benches at single corners.
      - The sense trip within 0.45 V of vdd at tt, a stop path of at most
        0.25 ns, and at most 1.5 V/ns of discharge at tt.
      - bitline_swing and read_energy, with the swing at the detector's trip
-       printed beside them.
+       printed beside them, and the project row sense_trip (at least
+       1.35 V at tt).
    * - S9
      - The loop-cut lines fell on the wordline's own edge and lagged it by
        0.4 ns, so nothing closed the loop before the wordline fell.
