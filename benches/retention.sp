@@ -11,7 +11,8 @@ retention: all 256 bits held at the hold supply, periphery idle
 * The supplies ramp up from zero and the transient starts from uic, since
 * the macro's operating point under the array's .ic is slow to converge.
 * vdda holds at vhold to 15 ns and is back at vdd by 16 ns, ahead of the
-* idle clock edges at 18 and 28 ns.
+* idle clock edge at 18 ns. The run stops at 19 ns, after that edge, since
+* the later edge at 28 ns adds a third of the CPU time and no figure.
 vdd  vdd  0 pwl(0 0 1n {vdd})
 vdda vdda 0 pwl(0 0 1n {vhold} 15n {vhold} 16n {vdd})
 vdrv vdrv 0 pwl(0 0 1n {vdd})
@@ -26,11 +27,11 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 28.5n uic
+tran 20p 19n uic
 wrdata retention_0.dat all
 alterparam flip=1
 reset
-tran 20p 28.5n uic
+tran 20p 19n uic
 wrdata retention_1.dat all
 .endc
 .end
