@@ -45,8 +45,8 @@ xm1 one bl_n vdd vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xm2 one bl_n vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * read of 0 stack
-xm3 held bl_n zero vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063  pd=1.42 ps=0.3  $ beats xm8
-xm4 zero sae vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063  as=0.1218 pd=0.3  ps=1.42
+xm3 held bl_n zero vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ beats xm8, sets the read of 0 delay at ss
+xm4 zero sae vss vss    sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86
 
 * read of 1 stack
 xm5 held_b one s1 vss   sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ beats xm10 within the sample at fs
