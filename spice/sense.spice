@@ -29,50 +29,48 @@ xm7 foot foot vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.063 as=0.121
 .ends sense_stage
 
 * ----------------------------------------------------------------------------
-* sense: stage, latch sampled by sae, output driver
+* sense: stage, latch sampled by sae, output
 * ----------------------------------------------------------------------------
-* The latch is a ratioed pair written by two nfet stacks, so sae drives two
-* small gates and nothing toggles inside the column between reads. The read
-* of 1 stack also passes through en, which closes it when the precharge turns
-* on, ahead of the stage's clamp pulling bl_n back to 0 one inverter later.
-* The read of 0 stack needs no such gate, because bl_n only falls after the
-* sample. rst_n pulls held_b high, so dout is 0 after reset.
+* dout is the latch's own storage node, so no driver stage toggles. A read
+* of 0 pulls dout down through xm3 and xm4 and draws almost nothing from vdd.
+* A read of 1 pulls dout_b down through xm5 to xm7, and xm8 and xm9 then
+* charge dout. sae drives two small gates. The read of 1 stack also passes
+* through en, which closes it when the precharge turns on, one inverter
+* ahead of the stage's clamp pulling bl_n back to 0. rst_n pulls dout_b
+* high, so dout is 0 after reset.
 .subckt sense bl sae en rst_n dout vdd vss
 xstage bl bl_n en vdd vss sense_stage
 
 * data inverter
-xm1 one bl_n vdd vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least load on bl_n
-xm2 one bl_n vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1 one bl_n vdd vdd     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least load on bl_n
+xm2 one bl_n vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * read of 0 stack
-xm3 held bl_n zero vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ beats xm8, sets the read of 0 delay at ss
-xm4 zero sae vss vss    sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86
+xm3 dout bl_n zero vss   sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ discharges the dout load
+xm4 zero sae vss vss     sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86
 
 * read of 1 stack
-xm5 held_b one s1 vss   sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ beats xm10 within the sample at fs
-xm6 s1 sae s2 vss       sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.096  pd=0.3  ps=0.3
-xm7 s2 en vss vss       sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86
-
-* latch pair
-xm8 held held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to xm3 and xm4
-xm9 held held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm10 held_b held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, loses to xm5 to xm7
-xm11 held_b held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only, loses to xm12
+xm5 dout_b one s1 vss    sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ beats xm12 within the sample at fs
+xm6 s1 sae s2 vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.096  pd=0.3  ps=0.3
+xm7 s2 en vss vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86
 
 * read pull-ups
-* The weak xm8 and xm10 alone are too slow to finish a flip before the
-* sample ends. Each stack below helps only in the read that raises its node
-* (one low in a read of 0, bl_n low in a read of 1), so neither fights the
-* write stacks.
-xm15 held_b held u1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126  pd=2.26 ps=0.3  $ sets the read of 0 delay
-xm16 u1 one vdd vdd     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126  as=0.2436 pd=0.3  ps=2.26
-xm17 held held_b u2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063  pd=1.42 ps=0.3  $ completes a read of 1 after en falls
-xm18 u2 bl_n vdd vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063  as=0.1218 pd=0.3  ps=1.42
+* Each conducts only in the read that raises its node (bl_n low in a read
+* of 1, one low in a read of 0), so neither fights a write stack. xm10 and
+* xm11 must raise dout_b before bl_n falls, or xm8 and xm9 restore dout.
+xm8 dout dout_b u1 vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58 ps=0.3  $ charges the dout load
+xm9 u1 bl_n vdd vdd      sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.15   as=0.29   pd=0.3  ps=2.58
+xm10 dout_b dout u2 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063  pd=1.42 ps=0.3  $ dout_b up ahead of bl_n falling
+xm11 u2 one vdd vdd      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063  as=0.1218 pd=0.3  ps=1.42
+
+* keepers
+* dout high is held by xm8 and xm9 whenever bl_n is low, and is left
+* dynamic only while bl_n is high in an access. A static pfet there would
+* fight xm3 and xm4 and add its gate to dout_b.
+xm12 dout_b dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to xm5 to xm7
+xm13 dout_b dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to xm15
+xm14 dout dout_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds dout low
 
 * reset
-xm12 held_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ beats xm11 at fs, 85 C
-
-* output driver
-xm13 dout held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dfxtp input and 10 fF
-xm14 dout held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm15 dout_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ beats xm13 and xm8 at every corner
 .ends sense
