@@ -1,5 +1,5 @@
 * ============================================================================
-* sense.spice  bitline sense stage, latch and output driver
+* sense.spice  bitline sense stage and output latch
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -43,25 +43,25 @@ xstage bl bl_n en vdd vss sense_stage
 
 * data inverter
 xm1 one bl_n vdd vdd     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least load on bl_n
-xm2 one bl_n vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 one bl_n vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least load on bl_n
 
 * read of 0 stack
 xm3 dout bl_n zero vss   sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ discharges the dout load
-xm4 zero sae vss vss     sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86
+xm4 zero sae vss vss     sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86 $ as xm3, small gate on sae
 
 * read of 1 stack
 xm5 dout_b one s1 vss    sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ beats xm12 within the sample at fs
-xm6 s1 sae s2 vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.096  pd=0.3  ps=0.3
-xm7 s2 en vss vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86
+xm6 s1 sae s2 vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.096  pd=0.3  ps=0.3  $ as xm5
+xm7 s2 en vss vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86 $ as xm5
 
 * read pull-ups
 * Each conducts only in the read that raises its node (bl_n low in a read
 * of 1, one low in a read of 0), so neither fights a write stack. xm10 and
 * xm11 must raise dout_b before bl_n falls, or xm8 and xm9 restore dout.
 xm8 dout dout_b u1 vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58 ps=0.3  $ charges the dout load
-xm9 u1 bl_n vdd vdd      sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.15   as=0.29   pd=0.3  ps=2.58
+xm9 u1 bl_n vdd vdd      sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.15   as=0.29   pd=0.3  ps=2.58 $ as xm8
 xm10 dout_b dout u2 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063  pd=1.42 ps=0.3  $ dout_b up ahead of bl_n falling
-xm11 u2 one vdd vdd      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063  as=0.1218 pd=0.3  ps=1.42
+xm11 u2 one vdd vdd      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063  as=0.1218 pd=0.3  ps=1.42 $ least load on one
 
 * keepers
 * dout high is held by xm8 and xm9 whenever bl_n is low, and is left
