@@ -6,6 +6,7 @@ decoder: one wordline for each of 241 writes over all 240 address changes
 .include stimulus/decoder.spice
 .include ../build/control/control_rows.spice
 .include ../spice/column_load.spice
+.include ../spice/precharge_write.spice
 
 * ----------------------------------------------------------------------------
 * row side of the macro

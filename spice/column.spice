@@ -3,11 +3,8 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* bitline wire estimate
-* ----------------------------------------------------------------------------
-.param col_cell_pitch=2.72 col_bl_tail=6.0 col_bl_cap_um=0.16e-15
-
 * bitline capacitance
+* ----------------------------------------------------------------------------
 * Charge drawn over a 1.8 to 1.0 V ramp of bl at tt, every wordline low,
 * gives C_bl (fF) from the size parameters as
 *   16 x (0.644 x cell_w1 + 0.02)            access drains
@@ -15,8 +12,8 @@
 *   + 1.3                                    precharge and write driver
 *   + 2.1                                    sense stage input
 * The sense stage's share is mostly the Miller charge of its pfet near the
-* trip. At ss the drains give 0.71 fF/um, so the 22 fF budget of the read
-* energy holds only with cell_w1 at 0.95 um or less.
+* trip. At the committed cell_w1 of 0.42 um this is about 16 fF, within the
+* read energy's budget of 22 fF.
 
 .subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14 lc15

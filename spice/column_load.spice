@@ -3,19 +3,7 @@
 * ============================================================================
 * One device stands for as many cells or columns as its parameter says, so
 * a slice carries the charge of the array without simulating it. Widths come
-* from the cell's size parameters and the column parameters below.
-
-* ----------------------------------------------------------------------------
-* column sizes (um)
-* ----------------------------------------------------------------------------
-* These copy the devices of the precharge, write driver and sense stage
-* whose gates sit on pch_b, wen and sae, and the column's bitline wire.
-.param col_w_precharge=1.0  col_l_precharge=0.15
-.param col_w_write_n=1.0    col_l_write=0.15
-.param col_w_wen_p=0.84     col_w_wen_n=0.42
-.param col_w_enable_p=0.42  col_w_enable_n=0.42
-.param col_w_clock_p=0.64   col_w_clock_n=0.42
-.param col_bitline_wire=10f
+* from the cell's size parameters and the column's.
 
 * ----------------------------------------------------------------------------
 * column_load  bitline share of unselected cells
@@ -31,7 +19,7 @@ xaccess bl vss vss vss  sky130_fd_pr__nfet_01v8_lvt  w={cells*cell_w1} l={cell_l
 + ad={0.29*cells*cell_w1} as={0.29*cells*cell_w1} pd={cells*(2*cell_w1+0.58)} ps={cells*(2*cell_w1+0.58)}
 
 * wire
-cwire bl vss {col_bitline_wire}
+cwire bl vss {(16*col_cell_pitch+col_bl_tail)*col_bl_cap_um}
 
 .ends column_load
 
@@ -39,39 +27,36 @@ cwire bl vss {col_bitline_wire}
 * column_gate_load  gates of columns on pch_b, wen and sae
 * ----------------------------------------------------------------------------
 * Drains and sources sit on the rails, so only the gate and overlap charge
-* loads each line.
+* loads each line. Precharge and write-driver widths come from the column's
+* parameters. The sense stage's enable inverter (0.42 um) and the latch's
+* enable and sample nfets (0.64 um) are fixed sizes in the sense block, and
+* a test compares them with it.
 .subckt column_gate_load pch_b wen sae vdd vdda vss params: columns=15
 
 * precharge gates
-xprecharge vdda pch_b vdda vdda sky130_fd_pr__pfet_01v8 w={columns*col_w_precharge} l={col_l_precharge}
-+ ad={0.29*columns*col_w_precharge} as={0.29*columns*col_w_precharge}
-+ pd={columns*(2*col_w_precharge+0.58)} ps={columns*(2*col_w_precharge+0.58)}
+xprecharge vdda pch_b vdda vdda sky130_fd_pr__pfet_01v8 w={columns*col_w_pre} l={col_l_pre}
++ ad={0.29*columns*col_w_pre} as={0.29*columns*col_w_pre}
++ pd={columns*(2*col_w_pre+0.58)} ps={columns*(2*col_w_pre+0.58)}
 
-* sense enable inverters
-xenable_p vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8  w={columns*col_w_enable_p} l=0.15
-+ ad={0.29*columns*col_w_enable_p} as={0.29*columns*col_w_enable_p}
-+ pd={columns*(2*col_w_enable_p+0.58)} ps={columns*(2*col_w_enable_p+0.58)}
-xenable_n vss pch_b vss vss sky130_fd_pr__nfet_01v8  w={columns*col_w_enable_n} l=0.15
-+ ad={0.29*columns*col_w_enable_n} as={0.29*columns*col_w_enable_n}
-+ pd={columns*(2*col_w_enable_n+0.58)} ps={columns*(2*col_w_enable_n+0.58)}
+* sense stage enable inverters
+xenable_p vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8  w={columns*0.42} l=0.15
++ ad={0.29*columns*0.42} as={0.29*columns*0.42}
++ pd={columns*(2*0.42+0.58)} ps={columns*(2*0.42+0.58)}
+xenable_n vss pch_b vss vss sky130_fd_pr__nfet_01v8  w={columns*(0.42+0.64)} l=0.15
++ ad={0.29*columns*(0.42+0.64)} as={0.29*columns*(0.42+0.64)}
++ pd={columns*(2*(0.42+0.64)+1.16)} ps={columns*(2*(0.42+0.64)+1.16)}
 
 * write driver enables
-xwrite_n vss wen vss vss    sky130_fd_pr__nfet_01v8  w={columns*col_w_write_n} l={col_l_write}
-+ ad={0.29*columns*col_w_write_n} as={0.29*columns*col_w_write_n}
-+ pd={columns*(2*col_w_write_n+0.58)} ps={columns*(2*col_w_write_n+0.58)}
-xwen_p vdd wen vdd vdd      sky130_fd_pr__pfet_01v8  w={columns*col_w_wen_p} l=0.15
-+ ad={0.29*columns*col_w_wen_p} as={0.29*columns*col_w_wen_p}
-+ pd={columns*(2*col_w_wen_p+0.58)} ps={columns*(2*col_w_wen_p+0.58)}
-xwen_n vss wen vss vss      sky130_fd_pr__nfet_01v8  w={columns*col_w_wen_n} l=0.15
-+ ad={0.29*columns*col_w_wen_n} as={0.29*columns*col_w_wen_n}
-+ pd={columns*(2*col_w_wen_n+0.58)} ps={columns*(2*col_w_wen_n+0.58)}
+xwrite_n vss wen vss vss    sky130_fd_pr__nfet_01v8  w={columns*(col_w_wn+col_w_inv_n)} l={col_l_wn}
++ ad={0.29*columns*(col_w_wn+col_w_inv_n)} as={0.29*columns*(col_w_wn+col_w_inv_n)}
++ pd={columns*(2*(col_w_wn+col_w_inv_n)+1.16)} ps={columns*(2*(col_w_wn+col_w_inv_n)+1.16)}
+xwen_p vdd wen vdd vdd      sky130_fd_pr__pfet_01v8  w={columns*col_w_inv_p} l={col_l_inv}
++ ad={0.29*columns*col_w_inv_p} as={0.29*columns*col_w_inv_p}
++ pd={columns*(2*col_w_inv_p+0.58)} ps={columns*(2*col_w_inv_p+0.58)}
 
-* sense latch clocks, the flop's first inverter
-xclock_p vdd sae vdd vdd    sky130_fd_pr__pfet_01v8_hvt w={columns*col_w_clock_p} l=0.15
-+ ad={0.29*columns*col_w_clock_p} as={0.29*columns*col_w_clock_p}
-+ pd={columns*(2*col_w_clock_p+0.58)} ps={columns*(2*col_w_clock_p+0.58)}
-xclock_n vss sae vss vss    sky130_fd_pr__nfet_01v8  w={columns*col_w_clock_n} l=0.15
-+ ad={0.29*columns*col_w_clock_n} as={0.29*columns*col_w_clock_n}
-+ pd={columns*(2*col_w_clock_n+0.58)} ps={columns*(2*col_w_clock_n+0.58)}
+* latch sample nfets
+xsample vss sae vss vss     sky130_fd_pr__nfet_01v8  w={columns*2*0.64} l=0.15
++ ad={0.29*columns*2*0.64} as={0.29*columns*2*0.64}
++ pd={columns*(4*0.64+1.16)} ps={columns*(4*0.64+1.16)}
 
 .ends column_gate_load

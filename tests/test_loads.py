@@ -37,3 +37,31 @@ def test_load_flavour_is_the_cells(load, name, device):
 def test_missing_device_fails():
     with pytest.raises(LookupError):
         model_of("xother a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n", "xwl")
+
+
+def gate_widths(text, subckt, net):
+    """Widths of the devices in a subcircuit whose gate is on net."""
+    body = text[text.index(f".subckt {subckt} "):]
+    body = body[: body.index(".ends")]
+    widths = []
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("xm") and words[2] == net:
+            widths.append(float(re.search(r"\bw=([0-9.]+)", line).group(1)))
+    return sorted(widths)
+
+
+def test_column_gate_load_matches_the_sense_block():
+    sense = (ROOT / "spice" / "sense.spice").read_text()
+    load = (ROOT / "spice" / "column_load.spice").read_text()
+    assert gate_widths(sense, "sense", "sae") == [0.64, 0.64]
+    assert gate_widths(sense, "sense_stage", "en") == [0.42, 0.42]
+    assert gate_widths(sense, "sense", "en") == [0.64]
+    assert "w={columns*2*0.64}" in load
+    assert "w={columns*0.42}" in load
+    assert "w={columns*(0.42+0.64)}" in load
+
+
+def test_gate_widths_of_a_missing_subcircuit_fail():
+    with pytest.raises(ValueError):
+        gate_widths("* nothing\n", "sense", "sae")
