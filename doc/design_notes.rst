@@ -63,6 +63,34 @@ schematic unless a note says otherwise.
    Transistor 7 was doubled to 0.84 um, which gives 1.78 ns. The ILP's
    choice and its confirmation did not change.
 
+1.8 Linear fit of the flip time
+   With the flip time as a fourth response, its linear fit predicted
+   0.893 ns for the chosen cell, which simulated at 0.790 ns, 11.5% off and
+   outside the 10% confirmation. The runs span 0.4 to 2.8 ns and the
+   factors act as ratios on the time. The flip time is now fitted to its
+   logarithm and the ILP holds the fitted logarithm under log(0.9 ns). The
+   confirmation is within 0.2%.
+
+1.9 Read current of the resized cell
+   The cell was resized for a bitline of at most 22 fF, which it meets at
+   about 16 fF with a 0.42/0.6 um access device. It reads 43.6 uA at tt,
+   32% over the 33 uA that 1.5 V/ns into 22 fF allows. A 1.6 um access
+   length gives 34.7 uA at tt but a flip of 1.31 ns at ss, over the 0.9 ns
+   ceiling, and the flip stays under it only up to about 0.7 um. A weaker
+   read pull-down costs read SNM, which is 128.8 mV at sf against 120 mV,
+   and a low-threshold transistor 3 or 4 leaks 2.7 nA or 198 nA. No size
+   was found that meets both, so the bitline still swings fully in a read
+   (section 4.10).
+
+1.10 Line loads behind the cell's flavours
+   After the DOE chose a low-threshold access device and loop-cut pfet,
+   row_load and column_load still carried the old flavours, and
+   column_load kept its own copies of the column's sizes (a 10 fF wire
+   against 7.92 fF, 1.0 um precharge and write devices against 0.64 um).
+   The loads now take every width from the cell's and the column's
+   parameters, and a test compares their flavours and the sense block's
+   gate sizes with the blocks.
+
 2. Column and replica
 ---------------------
 
@@ -86,6 +114,38 @@ schematic unless a note says otherwise.
    for neither the first cell's 29 fF bitline nor the resized cell's 38 fF.
    Its MIM capacitor was enlarged to 7.9 um a side, which gives 156 fF
    against 142 fF at tt.
+
+2.4 Write timer after the resize
+   With the timer's inverters 0.68 um long, the loop closed 2.35 ns after
+   the wordline's rise at ss and the write took 2.54 to 2.75 ns over 40
+   samples, against 2 ns. The resized cell's slowest flip of qr over 40
+   samples is 1.04 ns alone and 1.11 ns in the write slice, so the timer
+   was shortened to 0.4 um. The write now takes 1.63 to 1.80 ns at ss with
+   the loop closing at least 0.38 ns after the slowest flip.
+
+2.5 Stop path
+   From the detector's output to the wordline's fall took 268 ps at tt,
+   against 250 ps. The detector's output inverter, done's pull-up and the
+   wle and wordline pull-downs were widened, which gives 247 ps and costs
+   21 ps of clock to wordline. From the replica bitline crossing the trip
+   the path is still 450 ps, of which about 200 ps is the detector's own
+   response.
+
+2.6 Sense latch energy
+   The kit's set flop and output inverter in each column took about 86 fJ
+   in a read of 0 that flips them, 1.4 pJ for 16 columns against a
+   0.30 pJ share of the read energy, and its clock alone took 18 fJ. A
+   latch of the project's own, whose storage node is dout and whose sae
+   load is two 0.64 um gates, takes 27 fJ at tt. Its sae to dout is
+   0.50 ns at ss, -40 C, against 0.71 ns for the kit flop.
+
+2.7 Operating point of the read benches
+   Started from .ic with an operating point, read_energy took 607 s of CPU,
+   most of it in the operating point. With the supplies ramped from uic
+   and only the measured cycles simulated, it takes 278 to 400 s with the
+   same figures (5.532 against 5.533 pJ). The retention bench was cut from
+   28.5 to 19 ns, just past the first clock edge after vdda returns, which
+   brought it from 590 to 349 s.
 
 3. Decoder and row drivers
 --------------------------
