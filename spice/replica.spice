@@ -31,13 +31,14 @@ cwire_rlcb rlcb vss 20f
 * ----------------------------------------------------------------------------
 * Two cells hold 0 through the closed loop (qb tied high, loop gate on), so
 * their current takes the path of a data cell's read of 0. C_rbl must be at
-* least 1.4 k C_bl / (1 - 3 sigma_I) = 82 fF for k = 2, C_bl = 22 fF and
-* 3 sigma_I = 0.25.
+* least 1.4 k C_bl / (1 - 3 sigma_I) = 61 fF for k = 2, C_bl = 16.4 fF at ss
+* and 3 sigma_I = 0.25. A 1.8 to 1.0 V ramp of rbl at ss, -40 C gives 63 fF
+* with the 4.5 um capacitor (74 fF at 5 um).
 xcell0 rbl rwl vss vdda rq0 vdda vdda vss sram7t
 xcell1 rbl rwl vss vdda rq1 vdda vdda vss sram7t
 
 xpre rbl pch_b vdda vdda sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ restores rbl within the idle half cycle
-xload rbl vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0   $ with devices and wire, C_rbl
+xload rbl vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ with devices and wire, C_rbl
 cwire_rbl rbl vss 10f    $ estimated wire, as a bitline
 
 * The detector is enabled in reads alone, while the precharge is off, so it
