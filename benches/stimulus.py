@@ -21,7 +21,7 @@ SETUP = 0.5          # ns, inputs change this long before an edge
 EDGE = 0.1           # ns, 0-100% source edge ahead of each driver
 RESET_END = 3.0      # ns, rst_n rises here
 SAMPLE = 9.0         # ns after an edge, where dout is read
-DECODER_PERIOD = 7.5 # ns, decoder bench only
+DECODER_PERIOD = 7.0 # ns, decoder bench only
 
 # Benches that start from .ic and measure one or two accesses ramp their
 # supplies within 1 ns, release the reset once the precharge has restored
@@ -89,7 +89,9 @@ SEQUENCES = {
     },
     "decoder": {
         # writes only, at the shortest period that the slowest corner needs;
-        # the slice has no columns and no din pins
+        # the slice has no columns and no din pins. At ss (1.62 V, -40 C) the
+        # en flop's reset is released 6.44 ns after the clock edge, which
+        # leaves 0.56 ns of the period for its recovery.
         "cycles": [("W", a, 0) for a in CIRCUIT],
         "array": {},
         "period": DECODER_PERIOD,
