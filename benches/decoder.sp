@@ -59,12 +59,10 @@ cwire_en en vss 10f
 * ----------------------------------------------------------------------------
 * bench
 * ----------------------------------------------------------------------------
-* The step is set by the truncation error at trtol=1 (default 7), up to
-* 100 ps between edges, and idle devices are bypassed. Over the first 20
-* accesses at ss and 7.5 ns this moved en to wordline by 0.03%, address to
-* wordline by 0.3% and the largest glitch by 0.01 mV from a 20 ps step, and
-* cut the CPU time from 137 s to 117 s.
-.option bypass=1 trtol=1
+* Devices whose terminals have not moved are bypassed. Over the first 20
+* accesses at ss with a 20 ps step this moved no figure by more than 0.13%
+* and cut the CPU time from 137 s to 123 s.
+.option bypass=1
 
 vdd  vdd  0 {vdd}
 vdda vdda 0 {vdd}
@@ -76,7 +74,7 @@ xmem clk rst_n cs we addr0 addr1 addr2 addr3 vdd vdda 0 decoder_slice
 save v(xmem.wl0) v(xmem.wl1) v(xmem.wl2) v(xmem.wl3) v(xmem.wl4) v(xmem.wl5) v(xmem.wl6) v(xmem.wl7)
 + v(xmem.wl8) v(xmem.wl9) v(xmem.wl10) v(xmem.wl11) v(xmem.wl12) v(xmem.wl13) v(xmem.wl14) v(xmem.wl15)
 + v(xmem.en) v(xmem.addr_q0) v(xmem.addr_q1) v(xmem.addr_q2) v(xmem.addr_q3)
-tran 20p 1697n 0 100p
+tran 20p 1697n
 set wr_singlescale
 set wr_vecnames
 wrdata decoder.dat v(xmem.wl0) v(xmem.wl1) v(xmem.wl2) v(xmem.wl3) v(xmem.wl4) v(xmem.wl5) v(xmem.wl6) v(xmem.wl7)
