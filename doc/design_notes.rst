@@ -171,10 +171,19 @@ schematic unless a note says otherwise.
    1.6 mV at tt and 1.1 mV at ss with 500 ps of skew.
 
 3.4 Decoder bench run time
-   A forced 50 ps step made the 241-access decoder bench take about
-   100 minutes. With a 500 ps maximum step it takes 38 to 39 minutes at tt
-   and ss, which is over sign-off's default 30-minute limit, so the bench
-   has a limit of its own and runs at tt and ss only.
+   A forced 50 ps step made the first cut's 241-access decoder bench take
+   about 100 minutes, and a 500 ps largest step 38 to 39 minutes. A step
+   that coarse moves edges by far more than 1%, so the second cut's bench
+   runs the row side alone with one-device line loads at a 20 ps step. It
+   took 28.5 CPU minutes at tt at a 7.5 ns period. A 50 ps step halved
+   that but moved the wordline delays by 1.4 and 1.8% and the largest
+   glitch by 26%. The period was cut to 7.0 ns, which still leaves 0.56 ns
+   for the en flop's reset recovery at ss, and devices whose terminals
+   have not moved are bypassed, which moved no figure by more than 0.13%.
+   The bench now takes about 23 CPU minutes a corner, over the plan's
+   8 minutes for one run. Device evaluation is 80% of it, about 1,400
+   Newton iterations an access on some 920 transistors, so no step or
+   period that keeps the 1% rule brings it to the budget.
 
 4. Whole macro
 --------------
