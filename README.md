@@ -49,38 +49,53 @@ Every block is one hand-written SPICE subcircuit in `spice/`, except the control
 |---|---|---|
 | sram7t | spice/sram7t.spice | bit cell |
 | precharge_write | spice/precharge_write.spice | precharge pfet on vdda and write driver, bl = din |
-| sense | spice/sense.spice | skewed-inverter sense stage, latch on the rising edge of sae, cleared by rst_n |
+| sense | spice/sense.spice | sense stage enabled while the precharge is off, latch sampled by sae whose storage node is dout, cleared by rst_n |
 | column | spice/column.spice | 16 cells, precharge_write, sense, bitline wire |
-| decoder | spice/decoder.spice, spice/row_driver.spice | predecoders, row gates, matched en delay, wordline and loop-cut drivers |
-| replica | spice/replica.spice | replica wordline, replica bitline and detector, write timer, done and sae |
+| decoder | spice/decoder.spice, spice/row_driver.spice | predecoders, two-input row gates on the wordline-enable line (wle) and the loop-cut enable line (lce), matched en delay, wordline and loop-cut drivers |
+| replica | spice/replica.spice | replica row gate on wle, replica bitline of two cells and detector, write timer driving lce, done and sae |
+| row_load, column_load | spice/row_load.spice, spice/column_load.spice | one-device loads of a row's lines, of a bitline and of the column lines, for the slices and the replica |
 | control | rtl/control.sv | clock-gated registers, access flag, precharge and write-driver release |
 
 ## 2 Results
 
-The figures below come from the whole sign-off run that CI makes (`signoff run signoff/sram16x16.toml`, in `make test`), on the schematics of every block with estimated wire loads, since the column is not drawn yet. Rows marked unmet are listed in `signoff/pending` with their figures. The figures of the threshold experiment are in section 4.
+The figures below come from the whole sign-off run that CI makes (`signoff run signoff/sram16x16.toml`, in `make test`), run by `.ci/run` on a clean clone of commit 0afd03b. Every figure is from the schematic of every block with estimated wire loads, since the column is not drawn yet. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
+
+The specification's rows are listed below.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, write and read back a pattern | 0 bit errors | 0 | tt | schematic | met |
-| function, the same at every corner | 0 bit errors | 0 at tt, ss, ff and fs; no figure at sf, whose run passed its 75-minute limit | tt, ss, ff, sf, fs | schematic | open at sf |
-| read_access, address to data | at most 5 ns | 4.19 ns at -40 C, 4.00 ns at 85 C | ss, 1.62 V | schematic (the specification asks for the extracted column) | met on the schematic |
-| read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 168.7 mV at ff; tt 226.0, ss 277.4, sf 199.6, fs 246.8 | every corner, 1.62 V | schematic cell | met |
-| write_time, each of 40 samples | at most 2 ns | 3.82 ns worst, 2.36 ns least | ss, 1.62 V, -40 C | schematic | unmet |
-| standby_leakage, per bit | at most 1 nA | 0.225 nA (all zeros; 0.143 nA all ones) | ff, 1.98 V, 85 C | schematic | met |
-| read_energy, one read of zeros | at most 2 pJ | 11.8 pJ | tt | schematic | unmet |
-| model_agreement | at most 10% | not built | every corner | model | open |
+| function, the same at every corner | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | schematic | met |
+| read_access, address to data | at most 5 ns | 5.41 ns at -40 C, 5.28 ns at 85 C (clock to wordline 2.46 ns at -40 C) | ss, 1.62 V | schematic (the specification asks for the extracted column) | unmet |
+| read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 128.8 mV at sf; tt 168.9, ss 197.7, ff 137.1, fs 192.4 | every corner, 1.62 V | schematic cell | met |
+| write_time, each of 40 samples | at most 2 ns | 1.80 ns worst, 1.63 ns least | ss, 1.62 V, -40 C | schematic slice with the bitline load of the other 15 cells | met |
+| standby_leakage, per bit | at most 1 nA | 0.110 nA (all zeros; 0.034 nA all ones) | ff, 1.98 V, 85 C | schematic | met |
+| read_energy, one read of zeros | at most 2 pJ | 4.48 pJ | tt | schematic | unmet |
 | retention (stretch), bits lost at 1.0 V | 0 | 0 | tt | schematic | met |
+| model_agreement | at most 10% | not built | every corner | model | open |
 | logic_bench, logic_reset | 0 | not built | | | open |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | slack at least 0, no violation | not built | | | open |
-| access_order, last wordline fall to precharge on | at least 0 ps | 173 ps at ff, 251 ps at tt, 292 ps at fs, 445 ps at ss; no figure at sf | every corner | schematic | open at sf |
-| reset_dout, dout bits not 0 after reset | 0 | 0 at tt, ss, ff and fs; no figure at sf | every corner | schematic | open at sf |
-| decoder_rows, bad accesses over all 240 address changes | 0 | 0 (largest unselected wordline 3.9 mV at tt, 3.5 mV at ss) | tt, ss | schematic | met |
-| write_sf, incomplete writes of 40 samples | 0 | 0 in every sample | sf, 1.62 V, -40 C | schematic | met |
+
+The project's own rows are listed below.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| access_order, last wordline fall to precharge on | at least 0 ps | 205 ps at ff, 299 at tt, 352 at fs, 492 at sf, 528 at ss | every corner | schematic | met |
+| reset_dout, dout bits not 0 after reset | 0 | 0 at every corner | every corner | schematic | met |
+| decoder_rows, bad accesses over all 240 address changes | 0 | 0 | tt, ss | schematic row side | met |
+| write_sf, incomplete writes of 40 samples | 0 | 0 in every sample | sf, 1.62 V, -40 C | schematic slice | met |
+| write_order, wordline fall minus loop-cut close | at least 1 ps | 692 ps least of 40 samples | ss, 1.62 V, -40 C | schematic slice | met |
+| read_margin, weakest data bitline past the trip at sae | at least 1 mV | 1298 mV least of 40 samples | ss, 1.62 V, -40 C | schematic read slice | met |
+| bitline_swing, largest data bitline swing at the wordline's fall | at most 1200 mV | 1802 mV (906 mV at the detector's trip) | tt | schematic | unmet |
 | read_energy_swing, bitlines past the sense trip | at least 16 | 16 | tt | schematic | met |
+| retention_current, vdd current on the hold supply | at most 1 uA | 0.196 uA | tt | schematic | met |
+| retention_done, clock edges after vdda returns with done high | 0 | 0 | tt | schematic | met |
+| sense_trip, sense stage trip | at least 1.35 V | 1.453 V | tt | schematic | met |
+| sense_idle, vdd current of a disabled sense stage | at most 1 nA | 0.019 nA | tt | schematic | met |
 
-The read access bench also prints the weakest data bitline's margin past the sense trip when sae rises: 992 mV for a read of 0 and 657 mV for a read of 1 at -40 C, 1133 and 518 mV at 85 C. The retention bench prints the current from vdd with the array on 1.0 V, 65.8 uA at tt, nearly all of it the sense stages' crowbar current with their bitlines at the hold supply. In the energy read every bitline swings 1.83 V, and 9.4 pJ of the 11.8 pJ is drawn from vdd.
+Read access misses its limit because clock to wordline takes 2.46 ns at ss against the plan's 1.3 ns, and the resized cell, whose read current at ss is 23 uA against the first cut's 216 uA, lengthens wordline to sae. The first cut met read access at 4.19 ns with the larger cell, which missed the write time by far. Read energy and the bitline swing miss because the resized cell still discharges its 16 fF bitline at 2.7 V/ns at tt, so every bitline swings fully, and because the wle line, the row stage, the replica and the line buffers draw about 1.8 pJ from vdd (signoff/pending gives the breakdown). The runs at the crossings between the specification's corners are in `doc/crossings.rst`, and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`.
 
-The last whole CI run, `.ci/run` on a fresh clone of commit 4adaea8, took 89 minutes on this machine's 8 cores and ended in SIGNOFF FAIL. The only items that failed without a pending row were function, access_order and reset_dout at sf, whose run had not finished after 75 minutes. Those three rows have been listed since. With eight simulations sharing the machine, the whole-macro function bench took about 20 minutes at tt, ff and fs, about 35 minutes at ss, and over 75 minutes at sf. The decoder bench took about 40 minutes a corner, and each of the write bench's 80 mismatch samples about 2.5 minutes. That is well over the 30 minutes that CI aims at.
+The last whole CI run, `.ci/run` on a clean clone of commit 0afd03b with an empty HOME, took 51.8 minutes on this machine's 8 cores and 206 minutes of CPU time (user 12232 s, system 146 s, from /usr/bin/time -v), while other simulations shared the machine. It ended in SIGNOFF FAIL.
 
 ## 3 Use
 
@@ -164,7 +179,16 @@ The configuration adds the rows below to the specification's.
 | reset_dout | function.reset_errors | 0 | all | dout reads 0 after reset |
 | decoder_rows | decoder.bad_cycles | 0 | tt, ss | exactly the addressed wordline rises in 241 writes over all 240 address changes, with the control's own en |
 | write_sf | write.failures | 0 | sf, 40 samples | every write of 1 and of 0 completes at sf, 1.62 V and -40 C |
+| write_order | write.order_ps | at least 1 ps | ss, 40 samples | the loop closes before the wordline falls |
+| read_margin | read_margin.margin_mv | at least 1 mV | ss, 40 samples | the weakest data bitline is past the sense trip when sae rises, on a read slice |
+| bitline_swing | read_energy.swing_mv | at most 1200 mV | tt | the data bitlines stop short of a full swing |
 | read_energy_swing | read_energy.bitlines_tripped | at least 16 | tt | every bitline of the energy read passes the sense trip |
+| retention_current | retention.vdd_current_ua | at most 1 uA | tt | the periphery and replica draw no crowbar current with the array on the hold supply |
+| retention_done | retention.done_high | 0 | tt | done is low at the clock edges after vdda returns |
+| sense_trip | sense_trip.trip_v | at least 1.35 V | tt | the sense trip sits within 0.45 V of vdd |
+| sense_idle | sense_trip.idle_na | at most 1 nA | tt | a disabled sense stage has no path from vdd |
+
+The write and read-margin benches are slices: one cell of column 0 with the bitline share of the other 15 cells (column_load), the row's wordline and loop-cut loads (row_load) and the other columns' gates (column_gate_load), driven by the control's own cells, the decoder's row stage, the replica and the write timer. Every load is one device a line with its width computed from the cell's and the column's size parameters.
 
 One planted fault, `tests/faults/write_driver_inverted.patch`, gates the write driver's data stacks with din instead of its complement, so that a write drives every bitline to the complement of din, and must fail the row function_tt.
 
