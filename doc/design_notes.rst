@@ -262,3 +262,25 @@ schematic unless a note says otherwise.
    way to a latch of the project's own. A 40 ps largest step halved the
    transient's time but moved the access order by 2.5%, so the function
    bench keeps 20 ps.
+
+4.10 Read energy of the second cut
+   With the wle line, the resized cell and the sense latch of 2.6, the
+   energy read took 4.48 pJ at tt against the specification's 2 pJ (CI run
+   of commit 0afd03b), down from 11.8 pJ. Slices with each block on its own
+   supply put 0.76 pJ in the wle line and the addressed row stage, 0.66 pJ
+   in the replica, its detector, timer and sae driver, 0.34 pJ in the en,
+   wen and pch_b buffers with the columns' gates, and 0.90 pJ in the 16
+   sense stages and latches, each several times its share of the plan's
+   1.86 pJ. Every bitline still swings fully (1.80 V at tt), see 1.9. The
+   row is still open.
+
+4.11 Read access after the resize
+   The first cut met read access at 4.19 ns with a cell that read 216 uA
+   at ss. The resized cell reads 23 uA there, and read access at ss became
+   5.41 ns at -40 C and 5.28 ns at 85 C, against 5 ns. Clock to wordline
+   takes 2.46 ns of it, against 1.3 ns in the plan. The replica bitline,
+   sized for a 22 fF bitline, was cut to the rule's 63 fF for the resized
+   cell's 16.4 fF (a 4.5 um capacitor in place of 5 um), which gives
+   5.26 ns at -40 C; a 3.5 um capacitor gave 5.00 ns but would break the
+   rule. The row is still open, and clock to wordline is the part to
+   shorten.
