@@ -111,6 +111,8 @@ The project's tests are run by the command below, which CI (`.ci/run`) also runs
 
 `make doe-full` runs the full 2^7 factorial of the cell responses, which checks the experiment's choice against the true optimum.
 
+Three more targets run outside CI. `make doe-spread` simulates 40 mismatch samples of the committed cell alone at ss and sf and gives the slowest flip, from which the write timer is set. `make decoder-corners` runs the decoder bench at ff, sf and fs and writes `doc/decoder_corners.rst`. `make -j5 crossings` runs each block's shortest bench at the crossings between the specification's corners, whose results are kept in `doc/crossings.rst`.
+
 ## 4 Threshold assignment
 
 The seven transistors are the factors of a Taguchi L8(2^7) array. Level 0 is nfet_01v8 or pfet_01v8 and level 1 is nfet_01v8_lvt or pfet_01v8_lvt at the same size. Each run gives four responses from ngspice on the schematic cell alone. Leakage is the mean current into vdda of both stored values at ff, 1.98 V and 85 C, with the bitline held at vdda through a precharge pfet. Read SNM is mean minus 3 sigma over 20 seeded mismatch samples at tt, 1.62 V and 27 C. Read current is taken at ss and 1.62 V, the weaker of -40 and 85 C, with q storing 0 through the closed loop. The flip time is the time for a write of 1 to flip the cell alone, from the wordline's 50% rise to qr crossing mid-rail with the wordline held high and the loop held open, at 1.62 V and -40 C, the worse of sf and ss.
