@@ -58,7 +58,7 @@ Every block is one hand-written SPICE subcircuit in `spice/`, except the control
 
 ## 2 Results
 
-The figures below come from the whole sign-off run that CI makes (`signoff run signoff/sram16x16.toml`, in `make test`), run by `.ci/run` on a clean clone of commit 0afd03b. Every figure is from the schematic of every block with estimated wire loads, since the column is not drawn yet. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
+The figures below come from the whole sign-off run that CI makes (`signoff run signoff/sram16x16.toml`, in `make test`), run by `.ci/run` on a clean clone of commit a59b6e8. Every figure is from the schematic of every block with estimated wire loads, since the column is not drawn yet. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
 
 The specification's rows are listed below.
 
@@ -66,11 +66,11 @@ The specification's rows are listed below.
 |---|---|---|---|---|---|
 | function_tt, write and read back a pattern | 0 bit errors | 0 | tt | schematic | met |
 | function, the same at every corner | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | schematic | met |
-| read_access, address to data | at most 5 ns | 5.41 ns at -40 C, 5.28 ns at 85 C (clock to wordline 2.46 ns at -40 C) | ss, 1.62 V | schematic (the specification asks for the extracted column) | unmet |
+| read_access, address to data | at most 5 ns | 5.26 ns at -40 C, 5.12 ns at 85 C (clock to wordline 2.46 ns at -40 C) | ss, 1.62 V | schematic (the specification asks for the extracted column) | unmet |
 | read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 128.8 mV at sf; tt 168.9, ss 197.7, ff 137.1, fs 192.4 | every corner, 1.62 V | schematic cell | met |
 | write_time, each of 40 samples | at most 2 ns | 1.80 ns worst, 1.63 ns least | ss, 1.62 V, -40 C | schematic slice with the bitline load of the other 15 cells | met |
 | standby_leakage, per bit | at most 1 nA | 0.110 nA (all zeros; 0.034 nA all ones) | ff, 1.98 V, 85 C | schematic | met |
-| read_energy, one read of zeros | at most 2 pJ | 4.48 pJ | tt | schematic | unmet |
+| read_energy, one read of zeros | at most 2 pJ | 4.45 pJ | tt | schematic | unmet |
 | retention (stretch), bits lost at 1.0 V | 0 | 0 | tt | schematic | met |
 | model_agreement | at most 10% | not built | every corner | model | open |
 | logic_bench, logic_reset | 0 | not built | | | open |
@@ -80,22 +80,22 @@ The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| access_order, last wordline fall to precharge on | at least 0 ps | 205 ps at ff, 299 at tt, 352 at fs, 492 at sf, 528 at ss | every corner | schematic | met |
+| access_order, last wordline fall to precharge on | at least 0 ps | 205 ps at ff, 301 at tt, 353 at fs, 492 at sf, 529 at ss | every corner | schematic | met |
 | reset_dout, dout bits not 0 after reset | 0 | 0 at every corner | every corner | schematic | met |
 | decoder_rows, bad accesses over all 240 address changes | 0 | 0 | tt, ss | schematic row side | met |
 | write_sf, incomplete writes of 40 samples | 0 | 0 in every sample | sf, 1.62 V, -40 C | schematic slice | met |
 | write_order, wordline fall minus loop-cut close | at least 1 ps | 692 ps least of 40 samples | ss, 1.62 V, -40 C | schematic slice | met |
-| read_margin, weakest data bitline past the trip at sae | at least 1 mV | 1298 mV least of 40 samples | ss, 1.62 V, -40 C | schematic read slice | met |
-| bitline_swing, largest data bitline swing at the wordline's fall | at most 1200 mV | 1802 mV (906 mV at the detector's trip) | tt | schematic | unmet |
+| read_margin, weakest data bitline past the trip at sae | at least 1 mV | 1285 mV least of 40 samples | ss, 1.62 V, -40 C | schematic read slice | met |
+| bitline_swing, largest data bitline swing at the wordline's fall | at most 1200 mV | 1773 mV (802 mV at the detector's trip) | tt | schematic | unmet |
 | read_energy_swing, bitlines past the sense trip | at least 16 | 16 | tt | schematic | met |
-| retention_current, vdd current on the hold supply | at most 1 uA | 0.196 uA | tt | schematic | met |
+| retention_current, vdd current on the hold supply | at most 1 uA | 0.198 uA | tt | schematic | met |
 | retention_done, clock edges after vdda returns with done high | 0 | 0 | tt | schematic | met |
 | sense_trip, sense stage trip | at least 1.35 V | 1.453 V | tt | schematic | met |
 | sense_idle, vdd current of a disabled sense stage | at most 1 nA | 0.019 nA | tt | schematic | met |
 
 Read access misses its limit because clock to wordline takes 2.46 ns at ss against the plan's 1.3 ns, and the resized cell, whose read current at ss is 23 uA against the first cut's 216 uA, lengthens wordline to sae. The first cut met read access at 4.19 ns with the larger cell, which missed the write time by far. Read energy and the bitline swing miss because the resized cell still discharges its 16 fF bitline at 2.7 V/ns at tt, so every bitline swings fully, and because the wle line, the row stage, the replica and the line buffers draw about 1.8 pJ from vdd (signoff/pending gives the breakdown). The runs at the crossings between the specification's corners are in `doc/crossings.rst`, and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`.
 
-The last whole CI run, `.ci/run` on a clean clone of commit 0afd03b with an empty HOME, took 51.8 minutes on this machine's 8 cores and 206 minutes of CPU time (user 12232 s, system 146 s, from /usr/bin/time -v), while other simulations shared the machine. It ended in SIGNOFF FAIL.
+The last whole CI run, `.ci/run` on a clean clone of commit a59b6e8 with an empty HOME and no other simulation on the machine, took 48.8 minutes on this machine's 8 cores and 184 minutes of CPU time (user 10920 s, system 134 s, from /usr/bin/time -v), and ended in SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted fault was caught. Both times are over the 30 minutes and 150 CPU minutes that CI aims at. signoff ran five simulations at once, as the free memory allows. The five whole-macro function runs took about 13 minutes side by side, and the two decoder runs about 23 minutes each. Each whole-macro run spends 4 to 5 minutes in ngspice's expansion of the kit's per-instance model bins before its first time point (design notes 3.4 and 4.9). On a machine of two cores the same CPU time would need at least 92 minutes, within CI's hard limit of 120; that estimate was not run.
 
 ## 3 Use
 
