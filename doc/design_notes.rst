@@ -281,6 +281,6 @@ schematic unless a note says otherwise.
    takes 2.46 ns of it, against 1.3 ns in the plan. The replica bitline,
    sized for a 22 fF bitline, was cut to the rule's 63 fF for the resized
    cell's 16.4 fF (a 4.5 um capacitor in place of 5 um), which gives
-   5.26 ns at -40 C; a 3.5 um capacitor gave 5.00 ns but would break the
-   rule. The row is still open, and clock to wordline is the part to
+   5.26 ns at -40 C and 5.12 ns at 85 C (CI run of commit a59b6e8); a
+   3.5 um capacitor gave 5.00 ns at -40 C but would break the rule. The row is still open, and clock to wordline is the part to
    shorten.
