@@ -153,6 +153,21 @@ def _pulse(name, node, rise, fall, high, low, start_high=False):
             f"{fall:.4g} {b} {fall + e:.4g} {a})")
 
 
+def _driven_cell(tag, levels, data, lc, lcb, old, vdd):
+    """One cell variant with its own bl, wl, lc and lcb buffers and line
+    loads, starting from q at old."""
+    return [f"xdrive_bl_{tag} {data} 0 0 vdd vdd bl_{tag} sky130_fd_sc_hd__buf_4",
+            f"xdrive_wl_{tag} wl_in 0 0 vdd vdd wl_{tag} sky130_fd_sc_hd__buf_2",
+            f"xdrive_lc_{tag} {lc} 0 0 vdd vdd lc_{tag} sky130_fd_sc_hd__buf_2",
+            f"xdrive_lcb_{tag} {lcb} 0 0 vdd vdd lcb_{tag} sky130_fd_sc_hd__buf_2",
+            f"cbl_{tag} bl_{tag} 0 {BITLINE_WIRE}",
+            f"cwl_{tag} wl_{tag} 0 {ROW_WIRE}",
+            f"clc_{tag} lc_{tag} 0 {ROW_WIRE}",
+            f"clcb_{tag} lcb_{tag} 0 {ROW_WIRE}",
+            f"xcell_{tag} bl_{tag} wl_{tag} lc_{tag} lcb_{tag} q_{tag} qb_{tag} vdd 0 sram7t_{cell.code(levels)}",
+            f".ic v(q_{tag})={old} v(qb_{tag})={vdd - old} v(xcell_{tag}.qr)={old}"]
+
+
 def write_deck(variants, corner):
     """A write of 1 over 0 and of 0 over 1 into each variant.
 
@@ -178,17 +193,7 @@ def write_deck(variants, corner):
             tag = f"{k}_{value}"
             old = 0 if value else vdd
             data = "one" if value else "zero"
-            lines += [f"xdrive_bl_{tag} {data} 0 0 vdd vdd bl_{tag} sky130_fd_sc_hd__buf_4",
-                      f"xdrive_wl_{tag} wl_in 0 0 vdd vdd wl_{tag} sky130_fd_sc_hd__buf_2",
-                      f"xdrive_lc_{tag} lc_in 0 0 vdd vdd lc_{tag} sky130_fd_sc_hd__buf_2",
-                      f"xdrive_lcb_{tag} lcb_in 0 0 vdd vdd lcb_{tag} sky130_fd_sc_hd__buf_2",
-                      f"cbl_{tag} bl_{tag} 0 {BITLINE_WIRE}",
-                      f"cwl_{tag} wl_{tag} 0 {ROW_WIRE}",
-                      f"clc_{tag} lc_{tag} 0 {ROW_WIRE}",
-                      f"clcb_{tag} lcb_{tag} 0 {ROW_WIRE}",
-                      f"xcell_{tag} bl_{tag} wl_{tag} lc_{tag} lcb_{tag} q_{tag} qb_{tag} vdd 0 "
-                      f"sram7t_{cell.code(levels)}",
-                      f".ic v(q_{tag})={old} v(qb_{tag})={vdd - old} v(xcell_{tag}.qr)={old}"]
+            lines += _driven_cell(tag, levels, data, "lc_in", "lcb_in", old, vdd)
             vectors += [f"v(q_{tag})", f"v(qb_{tag})"]
     lines.append("")
     lines += _control([f"tran 5p {WRITE_STOP:g}"], [(f"write_{corner}.dat", vectors)])
@@ -218,16 +223,7 @@ def flip_deck(variants, corner, value=1):
               f"vone one 0 {vdd}", "vzero zero 0 0", ""]
     vectors = []
     for k, levels in enumerate(variants):
-        lines += [f"xdrive_bl_{k} {'one' if value else 'zero'} 0 0 vdd vdd bl_{k} sky130_fd_sc_hd__buf_4",
-                  f"xdrive_wl_{k} wl_in 0 0 vdd vdd wl_{k} sky130_fd_sc_hd__buf_2",
-                  f"xdrive_lc_{k} one 0 0 vdd vdd lc_{k} sky130_fd_sc_hd__buf_2",
-                  f"xdrive_lcb_{k} zero 0 0 vdd vdd lcb_{k} sky130_fd_sc_hd__buf_2",
-                  f"cbl_{k} bl_{k} 0 {BITLINE_WIRE}",
-                  f"cwl_{k} wl_{k} 0 {ROW_WIRE}",
-                  f"clc_{k} lc_{k} 0 {ROW_WIRE}",
-                  f"clcb_{k} lcb_{k} 0 {ROW_WIRE}",
-                  f"xcell_{k} bl_{k} wl_{k} lc_{k} lcb_{k} q_{k} qb_{k} vdd 0 sram7t_{cell.code(levels)}",
-                  f".ic v(q_{k})={old} v(qb_{k})={vdd - old} v(xcell_{k}.qr)={old}"]
+        lines += _driven_cell(k, levels, "one" if value else "zero", "one", "zero", old, vdd)
         vectors += [f"v(wl_{k})", f"v(xcell_{k}.qr)"]
     lines.append("")
     lines += _control([f"tran 5p {FLIP_STOP:g}"], [(flip_table_name(corner, value), vectors)])
