@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from measure.waveforms import MeasureError, crossing, expectations, load, main, value_at
+from measure.waveforms import MeasureError, crossing, expectations, integral, load, main, value_at
 
 BITS = 16
 ROW = 10
@@ -14,13 +14,8 @@ def energy(wave, start, stop, vdd):
     """Energy drawn from vdd and vdda between start and stop, in joules.
     ngspice gives a source's current flowing into its positive terminal, so
     current drawn by the macro is negative."""
-    time = wave["time"]
-    inside = (time >= start) & (time <= stop)
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError("the energy window lies outside the waveform")
-    grid = np.concatenate(([start], time[inside], [stop]))
-    drawn = -(np.interp(grid, time, wave["i(vdd)"]) + np.interp(grid, time, wave["i(vdda)"]))
-    return float(np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2) * vdd)
+    drawn = -(wave["i(vdd)"] + wave["i(vdda)"])
+    return integral(wave["time"], drawn, start, stop, "energy window") * vdd
 
 
 def swing(wave, start, stop, vdd):

@@ -2,9 +2,7 @@
 # measure/retention.py  bits lost, vdd current and done on the hold supply
 # ============================================================================
 
-import numpy as np
-
-from measure.waveforms import MeasureError, crossing, load, main, value_at
+from measure.waveforms import MeasureError, crossing, integral, load, main, value_at
 
 WORDS = 16
 BITS = 16
@@ -36,13 +34,7 @@ def vdd_current(wave, start=HOLD_WINDOW[0], stop=HOLD_WINDOW[1]):
     current = wave.get("i(vdd)", wave.get("vdd#branch"))
     if current is None:
         raise MeasureError("no vdd current in the waveform")
-    time = wave["time"]
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError("the hold window lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    drawn = -np.interp(grid, time, current)
-    return float(np.sum(np.diff(grid) * (drawn[1:] + drawn[:-1]) / 2) / (stop - start))
+    return -integral(wave["time"], current, start, stop, "hold window") / (stop - start)
 
 
 def done_at_edges(wave, vdd):

@@ -67,6 +67,17 @@ def value_at(time, values, at):
     return float(np.interp(at, time, values))
 
 
+def integral(time, values, start, stop, what="window"):
+    """Trapezoidal integral of values over time from start to stop, with the
+    waveform interpolated at both ends."""
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the {what} lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (level[1:] + level[:-1]) / 2))
+
+
 def crossing(time, values, level, edge, start=None, stop=None):
     """First crossing of level after start (and before stop), interpolated.
     edge is 'rise' or 'fall'; returns None where there is none."""
