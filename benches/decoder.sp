@@ -22,7 +22,7 @@ xbuf_en en_c vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_wen wen_c vss vss vdd vdd wen sky130_fd_sc_hd__buf_8
 xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8
 
-xdecoder addr_q0 addr_q1 addr_q2 addr_q3 en done lce enm wle
+xdecoder addr_q0 addr_q1 addr_q2 addr_q3 en done we_q lce enm wle
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14 lc15
 + lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lcb7 lcb8 lcb9 lcb10 lcb11 lcb12 lcb13 lcb14 lcb15

@@ -37,7 +37,7 @@ xbuf_wen wen_c vss vss vdd vdd wen sky130_fd_sc_hd__buf_8
 xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8
 
 * decoder row 5, its select settled high
-xenable en done enm wle vdd vss wordline_enable
+xenable en done we_q enm wle vdd vss wordline_enable
 xrow5 vdd wle lce wl5 lc5 lcb5 vdd vss row_stage
 xother_rows wle lce vdd vss row_gate_load
 

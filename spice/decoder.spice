@@ -2,7 +2,7 @@
 * decoder.spice  4-to-16 row decoder, wordline-enable line and row drivers
 * ============================================================================
 
-.subckt decoder addr_q0 addr_q1 addr_q2 addr_q3 en done lce enm wle
+.subckt decoder addr_q0 addr_q1 addr_q2 addr_q3 en done we_q lce enm wle
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14 lc15
 + lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lcb7 lcb8 lcb9 lcb10 lcb11 lcb12 lcb13 lcb14 lcb15
@@ -55,7 +55,7 @@ xs15 lo3_n hi3_n sel15 vdd vss row_select
 * ----------------------------------------------------------------------------
 * wordline enable
 * ----------------------------------------------------------------------------
-xenable en done enm wle vdd vss wordline_enable
+xenable en done we_q enm wle vdd vss wordline_enable
 
 * ----------------------------------------------------------------------------
 * rows

@@ -38,7 +38,7 @@ xcell0 rbl rwl vss vdda rq0 vdda vdda vss sram7t
 xcell1 rbl rwl vss vdda rq1 vdda vdda vss sram7t
 
 xpre rbl pch_b vdda vdda sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ restores rbl within the idle half cycle
-xload rbl vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ with devices and wire, C_rbl
+xload rbl vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4   $ with devices and wire, C_rbl
 cwire_rbl rbl vss 10f    $ estimated wire, as a bitline
 
 * The detector is enabled in reads alone, while the precharge is off, so it
@@ -50,7 +50,7 @@ xe4 ep1 we_q vdd vdd     sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.
 xe5 sense_en pch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xe6 sense_en we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-xdetect rbl fired sense_en vdd vss sense_stage
+xdetect rbl fired sense_en vdd vss replica_detector
 
 * ----------------------------------------------------------------------------
 * write timer
@@ -144,8 +144,30 @@ xh7 enm_late late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xh8 enm_late late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
-* sae
+* sae = fired & ~we_q
 * ----------------------------------------------------------------------------
-xsae we_q done vss vss vdd vdd sae sky130_fd_sc_hd__and2b_4   $ 16 latch clocks and wire
+* Taken from rd_n rather than done, two stages sooner. Both fall together
+* when the precharge turns the detector off.
+xs1 sp1 we_q vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 16 latch clocks and wire
+xs2 sae rd_n sp1 vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xs3 sae rd_n vss vss     sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xs4 sae we_q vss vss     sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends replica
+
+* ----------------------------------------------------------------------------
+* replica_detector  sense stage of the replica bitline
+* ----------------------------------------------------------------------------
+* The data columns' stage with four times the pull-up and twice the
+* pull-down width, so its trip stays within 30 mV of the stage's at tt and
+* ss while its output, which starts the stop path, rises about twice as
+* fast. The extra gate on rbl is taken out of the capacitor.
+.subckt replica_detector in out en vdd vss
+xm1 en_b en vdd vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gates
+xm2 en_b en vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 head en_b vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ drops little under xm5's current
+xm4 out en_b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, idle only
+xm5 out in head vdd  sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ charges rd_n's gate soon after the trip
+xm6 out in foot vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=0.3 $ keeps the stage's trip against xm5
+xm7 foot foot vss vss sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.126 as=0.2436 pd=0.3 ps=2.26 $ second threshold
+.ends replica_detector

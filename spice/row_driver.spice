@@ -26,10 +26,10 @@ xm2 wl_b wle vdd vdd     sky130_fd_pr__pfet_01v8  w={row_w_enable_p} l={row_l_en
 + ad={0.29*row_w_enable_p} as={0.29*row_w_enable_p} pd={2*row_w_enable_p+0.58} ps={2*row_w_enable_p+0.58}   $ stop path, rises wl_b
 xm3 wl_b wle wn1 vss     sky130_fd_pr__nfet_01v8  w={row_w_enable_n} l={row_l_enable}
 + ad={0.29*row_w_enable_n} as={0.29*row_w_enable_n} pd={2*row_w_enable_n+0.58} ps={2*row_w_enable_n+0.58}
-xm4 wn1 sel vss vss      sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
+xm4 wn1 sel vss vss      sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1   
 
 * wordline driver
-xm5 wl wl_b vdd vdd      sky130_fd_pr__pfet_01v8  w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 16 access gates and 20 fF of wire
+xm5 wl wl_b vdd vdd      sky130_fd_pr__pfet_01v8  w=5     l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 16 access gates and 20 fF of wire
 xm6 wl wl_b vss vss      sky130_fd_pr__nfet_01v8  w=5     l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ stop path
 
 * loop-cut nand
@@ -135,20 +135,28 @@ cwire_s enm vss 2f   $ estimated wire
 .ends en_delay
 
 * ----------------------------------------------------------------------------
-* wordline_enable  wle = enm & ~done, three stages behind enm
+* wordline_enable  wle = enm & ~done, one stage behind enm in a read
 * ----------------------------------------------------------------------------
-* The three inverters past the matched delay let lce, which the replica
-* makes from enm in two stages, open the loop before the wordline rises.
-.subckt wordline_enable en done enm wle vdd vss
+* In a write, lead2 also waits on lead1, two inverters behind enm, so lce,
+* which the replica makes from enm in two stages, opens the loop before the
+* wordline rises. A read has no loop to open and skips the wait.
+.subckt wordline_enable en done we_q enm wle vdd vss
 xdelay en enm vdd vss en_delay
 xlead0 enm lead0 vdd vss enable_buffer
 xlead1 lead0 lead1 vdd vss enable_buffer
-xm1 lead2 lead1 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ wle nor inputs
-xm2 lead2 lead1 vss vss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86
+xwrite we_q we_n vdd vss enable_buffer
+
+* lead2 = ~(enm & (we_n | lead1))
+xm1 lead2 enm vdd vdd    sky130_fd_pr__pfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ wle nor inputs
+xm2 lead2 we_n lp1 vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xm3 lp1 lead1 vdd vdd    sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xm4 lead2 enm ln1 vss    sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ two in series, starts the wordline
+xm5 ln1 we_n vss vss     sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
+xm6 ln1 lead1 vss vss    sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 
 * wle nor
-xm3 wp1 done vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 17 row gates and wire
-xm4 wle lead2 wp1 vdd    sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xm5 wle lead2 vss vss    sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xm6 wle done vss vss     sky130_fd_pr__nfet_01v8  w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ stop path
+xm7 wp1 done vdd vdd     sky130_fd_pr__pfet_01v8  w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 17 row gates and wire
+xm8 wle lead2 wp1 vdd    sky130_fd_pr__pfet_01v8  w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
+xm9 wle lead2 vss vss    sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xm10 wle done vss vss    sky130_fd_pr__nfet_01v8  w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ stop path
 .ends wordline_enable

@@ -41,7 +41,7 @@ def netlist():
         "xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8",
         "",
         "* decoder",
-        f"xdecoder {bus('addr_q', 4)} en done lce enm wle",
+        f"xdecoder {bus('addr_q', 4)} en done we_q lce enm wle",
         f"+ {bus('wl', WORDS)}",
         f"+ {bus('lc', WORDS)}",
         f"+ {bus('lcb', WORDS)}",
