@@ -147,6 +147,25 @@ schematic unless a note says otherwise.
    28.5 to 19 ns, just past the first clock edge after vdda returns, which
    brought it from 590 to 349 s.
 
+2.8 Replica detector response
+   The replica's detector, a copy of the data columns' sense stage, took
+   0.66 ns at ss, 1.62 V, -40 C (0.21 ns at tt) from the replica bitline
+   passing 0.45 V below vdd to its output's 50% rise, and rbl was down to
+   0.51 V when it fired (read slice). Its 0.42 um header and 0.84 um
+   pull-up charge the next gate slowly from a trip close to the pfet's
+   threshold. The detector is now a subcircuit of the replica with four
+   times the pull-up and twice the pull-down width, whose trip with its
+   input on its output is 1.463 V at tt and 1.285 V at ss, against the data
+   stage's 1.453 V and 1.311 V. It fires 0.23 ns sooner at ss. Its gate
+   adds about 8 fF to rbl, so the capacitor went from 4.5 to 4.4 um, which
+   keeps the replica wordline to rbl at 1.0 V at 0.71 ns at ss.
+
+2.9 sae behind done
+   sae came from done through the kit's and2b_4, four stages after the
+   detector. It is now a nor of rd_n and we_q, two stages after it, which
+   brings sae 0.2 ns sooner at ss. sae and done still fall together when
+   the precharge turns the detector off.
+
 3. Decoder and row drivers
 --------------------------
 
@@ -184,6 +203,19 @@ schematic unless a note says otherwise.
    8 minutes for one run. Device evaluation is 80% of it, about 1,400
    Newton iterations an access on some 920 transistors, so no step or
    period that keeps the 1% rule brings it to the budget.
+
+3.5 Wordline enable in a read
+   The three inverters between enm and the wle nor, which let lce open the
+   loop ahead of the wordline in a write, cost 0.25 ns of clock to
+   wordline in a read at ss, where no loop is opened. lead2 is now
+   ~(enm & (~we_q | lead1)), so a read waits one gate and a write two
+   inverters more. With the wle nor's pull-ups at 6 um and the wordline
+   pull-up at 5 um, clock to wordline at ss, -40 C fell from 2.46 to
+   2.22 ns (whole macro). In a write at ss the loop now opens 180 ps ahead
+   of the wordline's rise, against 340 ps before. A wider wle input on the
+   row gate (2.5 um in place of 1.5 um) took 24 ps off the stop path but
+   delayed the wordline's rise as much, so it moved the read slice's swing
+   by 16 mV and was not kept.
 
 4. Whole macro
 --------------
@@ -282,5 +314,17 @@ schematic unless a note says otherwise.
    sized for a 22 fF bitline, was cut to the rule's 63 fF for the resized
    cell's 16.4 fF (a 4.5 um capacitor in place of 5 um), which gives
    5.26 ns at -40 C and 5.12 ns at 85 C (CI run of commit a59b6e8); a
-   3.5 um capacitor gave 5.00 ns at -40 C but would break the rule. The row is still open, and clock to wordline is the part to
-   shorten.
+   3.5 um capacitor gave 5.00 ns at -40 C but would break the rule. The
+   row stayed open until the changes of 4.12.
+
+4.12 Read access after the read path changes
+   With the detector of 2.8, sae of 2.9 and the wordline enable of 3.5,
+   read access at ss, 1.62 V is 4.60 ns at -40 C and 4.42 ns at 85 C
+   (signoff sim read_access, schematic), against 5.26 and 5.12 ns, and
+   the row is met. The bitline swing at tt fell from 1773 to 1686 mV and
+   the read energy from 4.45 to 4.44 pJ (signoff sim read_energy), both
+   still open. The replica reaches the detector's trip when the data
+   bitline has swung 771 mV, and the detector and the five stages of the
+   stop path take about 0.5 ns more at 2.5 V/ns, so the 1.2 V swing needs
+   either the plan's 1.5 V/ns cell or a stop of under 0.2 ns from the
+   trip.

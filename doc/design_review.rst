@@ -55,10 +55,12 @@ The findings of the first review are listed below.
      - k replica cells on one bitline's load fired sae before a data
        bitline reached the sense trip.
      - serious
-     - The detector is a copy of the sense stage's skewed inverter, and
-       C_rbl is at least 1.4 k C_bl / (1 - 3 sigma_I).
-     - Rows function_tt and function, and the zero_margin_mv figure of the
-       read_access bench. The 40-sample margin run at ss is not built yet.
+     - The detector is the sense stage's skewed inverter, widened so that
+       its trip stays within 30 mV of the stage's at tt and ss, and C_rbl
+       is at least 1.4 k C_bl / (1 - 3 sigma_I).
+     - Rows function_tt and function, the project row read_margin (40
+       samples at ss on a read slice), and the zero_margin_mv figure of
+       the read_access bench.
    * - R5
      - The DOE's nominal responses could not see the low-threshold devices'
        spread or the loop devices' share of the read current.
