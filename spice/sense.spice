@@ -50,9 +50,9 @@ xm3 dout bl_n zero vss   sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.09
 xm4 zero sae vss vss     sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86 $ as xm3, small gate on sae
 
 * read of 1 stack
-xm5 dout_b one s1 vss    sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.096  pd=1.86 ps=0.3  $ beats xm12 within the sample at fs
-xm6 s1 sae s2 vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.096  pd=0.3  ps=0.3  $ as xm5
-xm7 s2 en vss vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86 $ as xm5
+xm5 dout_b one s1 vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063  pd=1.42 ps=0.3  $ least load on one
+xm6 s1 sae s2 vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.096  pd=0.3  ps=0.3  $ with xm7, beats xm12 within the sample at ss
+xm7 s2 en vss vss        sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096  as=0.1856 pd=0.3  ps=1.86 $ as xm6
 
 * read pull-ups
 * Each conducts only in the read that raises its node (bl_n low in a read
@@ -66,8 +66,10 @@ xm11 u2 one vdd vdd      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063  as=0.12
 * keepers
 * dout high is held by xm8 and xm9 whenever bl_n is low, and is left
 * dynamic only while bl_n is high in an access. A static pfet there would
-* fight xm3 and xm4 and add its gate to dout_b.
-xm12 dout_b dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to xm5 to xm7
+* fight xm3 and xm4 and add its gate to dout_b. xm12 is only as long as it
+* must be to lose to xm5 to xm7, since it also raises dout_b in a read of 0
+* and so widens the margin to bl_n's fall.
+xm12 dout_b dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loses to xm5 to xm7, helps xm10 and xm11
 xm13 dout_b dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to xm15
 xm14 dout dout_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds dout low
 
