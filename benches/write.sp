@@ -79,7 +79,10 @@ xmem clk rst_n cs we din0 dout0 vdd vdda 0 write_slice
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 30n
+* A 30 ps largest step moved t_write_ns by at most 0.39% and order_ps by at
+* most 0.29% in samples 1 to 3 at ss and at sf, and took 26% fewer Newton
+* iterations. At 40 ps sample 1 at sf moved 0.93%, so the step stays at 30 ps.
+tran 20p 30n 0 30p
 wrdata write.dat v(xmem.wl5) v(xmem.lc5) v(xmem.lcb5) v(xmem.xcol0.q5) v(xmem.xcol0.qb5) v(xmem.xcol0.x5.qr)
 .endc
 .end
