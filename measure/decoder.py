@@ -91,12 +91,20 @@ def figures(wave, cycles, edges, period, vdd):
             "wl_from_en_ps": from_enable * 1e12, "wl_from_addr_ps": from_address * 1e12}
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, stimulus="decoder"):
+    """stimulus names the expectations, decoder or one of its halves."""
     wave = load(folder / "decoder.dat")
-    expected = expectations("decoder")
+    expected = expectations(stimulus)
+    if "period_ns" not in expected or "cycles" not in expected:
+        raise MeasureError(f"the expectations of {stimulus} hold no accesses")
     edges = [e * 1e-9 for e in expected["edges_ns"]]
     return figures(wave, expected["cycles"], edges, expected["period_ns"] * 1e-9, vdd)
 
 
 if __name__ == "__main__":
-    main(measure)
+    import sys
+
+    if len(sys.argv) > 2 or not all(name.startswith("decoder") for name in sys.argv[1:]):
+        sys.exit(f"usage: python3 -m measure.decoder [decoder|decoder_first|decoder_second], not {sys.argv[1:]}")
+    chosen = sys.argv[1] if len(sys.argv) > 1 else "decoder"
+    main(lambda folder, vdd: measure(folder, vdd, chosen))

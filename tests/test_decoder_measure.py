@@ -161,3 +161,25 @@ def test_script_exits_non_zero_without_data(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "bad_cycles" not in result.stdout
+
+
+def test_unknown_stimulus_fails(tmp_path):
+    bench_wave(tmp_path, {3: [0], 12: [1]})
+    with pytest.raises(MeasureError):
+        decoder.measure(tmp_path, VDD, "decoder_none")
+
+
+def test_stimulus_without_accesses_fails(tmp_path):
+    bench_wave(tmp_path, {3: [0], 12: [1]})
+    with pytest.raises(MeasureError):
+        decoder.measure(tmp_path, VDD, "standby")
+
+
+@pytest.mark.parametrize("arguments", [["decoder_none"], ["function"], ["decoder", "decoder_first"]])
+def test_script_refuses_a_wrong_stimulus(tmp_path, arguments):
+    bench_wave(tmp_path, {3: [0], 12: [1]})
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)}
+    result = subprocess.run([sys.executable, "-m", "measure.decoder", *arguments], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
