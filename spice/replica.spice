@@ -5,12 +5,6 @@
 * ----------------------------------------------------------------------------
 * sizes (um)
 * ----------------------------------------------------------------------------
-* Write timer length, as the channel length of its five slow inverters. It
-* sets the time from the replica wordline's rise to lce's fall, which must
-* outlast the slowest cell's flip of qr. At 0.4 um the loop closes 1.42 to
-* 1.49 ns after wl's 50% rise over 40 samples at ss (1.62 V, -40 C), at
-* least 0.38 ns after the slowest sample's qr crosses mid-rail.
-.param write_timer_l=0.4
 
 .subckt replica wle enm we_q pch_b lce done sae rwl vdd vdda vss
 
@@ -55,23 +49,27 @@ xdetect rbl fired sense_en vdd vss replica_detector
 * ----------------------------------------------------------------------------
 * write timer
 * ----------------------------------------------------------------------------
-* Five inverters after rwl set the time the cell is given to flip qr
-* before lce falls. Each is long-channel only on the side that switches as
-* the timer runs, so the chain resets within a few gate delays once rwl
+* Five inverters after rwl set the time the cell is given to flip qr before
+* lce falls. The 0.4 um length of their slow devices sets the time from
+* rwl's rise to lce's fall, which must outlast the slowest cell's flip of
+* qr. At 0.4 um the loop closes 1.42 to 1.49 ns after wl's 50% rise over 40
+* samples at ss (1.62 V, -40 C), at least 0.38 ns after the slowest sample's
+* qr crosses mid-rail. Each is long-channel only on the side that switches
+* as the timer runs, so the chain resets within a few gate delays once rwl
 * falls. The chain is gated by we_q, so it stays quiet in a read.
 xt1 timer0 rwl vdd vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt2 timer0 we_q vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt3 timer0 rwl tn1 vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt4 tn1 we_q vss vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
-xt5 timer1 timer0 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt5 timer1 timer0 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l=0.4 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt6 timer1 timer0 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt7 timer2 timer1 vdd vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xt8 timer2 timer1 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xt9 timer3 timer2 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt8 timer2 timer1 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.4 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt9 timer3 timer2 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l=0.4 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt10 timer3 timer2 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt11 timer4 timer3 vdd vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xt12 timer4 timer3 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xt13 timer5 timer4 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l={write_timer_l} ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt12 timer4 timer3 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.4 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt13 timer5 timer4 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l=0.4 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt14 timer5 timer4 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt15 expire_b timer5 vdd vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ sharp edge into the lce nand
 xt16 expire_b timer5 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  

@@ -6,7 +6,8 @@
 * sizes (um)
 * ----------------------------------------------------------------------------
 * Enable inputs of a row gate. 17 of them sit on wle, which switches every
-* access, so they are small; the pfet ends the wordline.
+* access, so they are small; the pfet ends the wordline. row_stage carries
+* these sizes as numbers and row_gate_load as expressions (see sram7t.spice).
 .param row_w_enable_p=1.5 row_w_enable_n=0.84 row_l_enable=0.15
 
 * Loop-cut enable inputs. lce switches in writes alone, so its pfet is wide
@@ -22,10 +23,8 @@
 
 * wordline nand, wle nearest the output since it arrives last
 xm1 wl_b sel vdd vdd     sky130_fd_pr__pfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   $ one inverter load, small on wle
-xm2 wl_b wle vdd vdd     sky130_fd_pr__pfet_01v8  w={row_w_enable_p} l={row_l_enable}
-+ ad={0.29*row_w_enable_p} as={0.29*row_w_enable_p} pd={2*row_w_enable_p+0.58} ps={2*row_w_enable_p+0.58}   $ stop path, rises wl_b
-xm3 wl_b wle wn1 vss     sky130_fd_pr__nfet_01v8  w={row_w_enable_n} l={row_l_enable}
-+ ad={0.29*row_w_enable_n} as={0.29*row_w_enable_n} pd={2*row_w_enable_n+0.58} ps={2*row_w_enable_n+0.58}
+xm2 wl_b wle vdd vdd     sky130_fd_pr__pfet_01v8  w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58   $ stop path, rises wl_b
+xm3 wl_b wle wn1 vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm4 wn1 sel vss vss      sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1   
 
 * wordline driver
@@ -34,10 +33,8 @@ xm6 wl wl_b vss vss      sky130_fd_pr__nfet_01v8  w=5     l=0.15 ad=1.45   as=1.
 
 * loop-cut nand
 xm7 lc_n sel vdd vdd     sky130_fd_pr__pfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   $ two inverter loads, small on lce
-xm8 lc_n lce vdd vdd     sky130_fd_pr__pfet_01v8  w={row_w_cut_p} l={row_l_cut}
-+ ad={0.29*row_w_cut_p} as={0.29*row_w_cut_p} pd={2*row_w_cut_p+0.58} ps={2*row_w_cut_p+0.58}   $ closes the loop
-xm9 lc_n lce cn1 vss     sky130_fd_pr__nfet_01v8  w={row_w_cut_n} l={row_l_cut}
-+ ad={0.29*row_w_cut_n} as={0.29*row_w_cut_n} pd={2*row_w_cut_n+0.58} ps={2*row_w_cut_n+0.58}
+xm8 lc_n lce vdd vdd     sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ closes the loop
+xm9 lc_n lce cn1 vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xm10 cn1 sel vss vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26  
 
 * lc driver

@@ -1,10 +1,13 @@
 * ============================================================================
 * sram7t.spice  single-ended 7T bit cell
 * ============================================================================
-* Sizes are global parameters in um, so that the load subcircuits of the rows
-* and columns follow them. The threshold flavour of each device comes from
-* the Taguchi L8 experiment with its fold-over and the ILP (python3 -m doe),
-* written in by doe.cell.set_flavours.
+* Sizes are global parameters in um, so that the load subcircuits of the
+* rows and columns follow them. The device lines carry the same sizes as
+* numbers, because an expression on a kit device line makes ngspice's
+* expansion of the whole macro grow with the square of its instance count. A
+* test holds the numbers equal to the parameters. The threshold flavour of
+* each device comes from the Taguchi L8 experiment with its fold-over and
+* the ILP (python3 -m doe), written in by doe.cell.set_flavours.
 
 * ----------------------------------------------------------------------------
 * sizes
@@ -42,18 +45,18 @@
 .subckt sram7t bl wl lc lcb q qb vdda vss
 
 * access
-xm1 bl wl q vss     sky130_fd_pr__nfet_01v8_lvt w={cell_w1} l={cell_l1} ad={cell_w1*0.29} as={cell_w1*0.29} pd={2*cell_w1+0.58} ps={2*cell_w1+0.58}
+xm1 bl wl q vss     sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * inverter A, q to qb
-xm2 qb q vdda vdda  sky130_fd_pr__pfet_01v8 w={cell_w2} l={cell_l2} ad={cell_w2*0.29} as={cell_w2*0.29} pd={2*cell_w2+0.58} ps={2*cell_w2+0.58}
-xm3 qb q vss vss    sky130_fd_pr__nfet_01v8 w={cell_w3} l={cell_l3} ad={cell_w3*0.29} as={cell_w3*0.29} pd={2*cell_w3+0.58} ps={2*cell_w3+0.58}
+xm2 qb q vdda vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 qb q vss vss    sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * inverter B, qb to qr
-xm4 qr qb vdda vdda sky130_fd_pr__pfet_01v8 w={cell_w4} l={cell_l4} ad={cell_w4*0.29} as={cell_w4*0.29} pd={2*cell_w4+0.58} ps={2*cell_w4+0.58}
-xm5 qr qb vss vss   sky130_fd_pr__nfet_01v8 w={cell_w5} l={cell_l5} ad={cell_w5*0.29} as={cell_w5*0.29} pd={2*cell_w5+0.58} ps={2*cell_w5+0.58}
+xm4 qr qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm5 qr qb vss vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loop-cut gate, qr to q
-xm6 qr lcb q vss    sky130_fd_pr__nfet_01v8 w={cell_w6} l={cell_l6} ad={cell_w6*0.29} as={cell_w6*0.29} pd={2*cell_w6+0.58} ps={2*cell_w6+0.58}
-xm7 qr lc q vdda    sky130_fd_pr__pfet_01v8_lvt w={cell_w7} l={cell_l7} ad={cell_w7*0.29} as={cell_w7*0.29} pd={2*cell_w7+0.58} ps={2*cell_w7+0.58}
+xm6 qr lcb q vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm7 qr lc q vdda    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sram7t
