@@ -50,6 +50,7 @@ def address_circuit(count=WORDS, start=0):
 
 
 CIRCUIT = address_circuit()
+HALF = (len(CIRCUIT) - 1) // 2
 
 SEQUENCES = {
     "function": {
@@ -74,7 +75,9 @@ SEQUENCES = {
         # other rows' cells are left out
         "cycles": [("W", 5, 0xFFFF), ("W", 5, 0x0000)],
         "array": {r: (0x0000 if r == 5 else 0x5555) for r in range(WORDS)},
-        "stop": 30.0,
+        "reset_end": SHORT_RESET_END,
+        "first_edge": SHORT_FIRST_EDGE,
+        "stop": SHORT_FIRST_EDGE + 2 * PERIOD,
         "columns": [0],
         "rows": [5],
         "pins": ["clk", "rst_n", "cs", "we", "din0"],
@@ -96,6 +99,25 @@ SEQUENCES = {
         "array": {},
         "period": DECODER_PERIOD,
         "stop": FIRST_EDGE + DECODER_PERIOD * len(CIRCUIT),
+        "columns": [],
+        "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
+    },
+    # the address circuit in two halves that run side by side; the second
+    # starts from reset at the first half's last address, so together they
+    # hold every ordered address change
+    "decoder_first": {
+        "cycles": [("W", a, 0) for a in CIRCUIT[:HALF + 1]],
+        "array": {},
+        "period": DECODER_PERIOD,
+        "stop": FIRST_EDGE + DECODER_PERIOD * (HALF + 1),
+        "columns": [],
+        "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
+    },
+    "decoder_second": {
+        "cycles": [("W", a, 0) for a in CIRCUIT[HALF:]],
+        "array": {},
+        "period": DECODER_PERIOD,
+        "stop": FIRST_EDGE + DECODER_PERIOD * (len(CIRCUIT) - HALF),
         "columns": [],
         "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
     },
