@@ -34,7 +34,7 @@ xsa    bl sae pch_b rst_n dout vdd vss sense
 xcontrol clk rst_n cs we din0 done rwl en_c wen_c we_q pch_b_c din_q0 vdd vss control_write
 xbuf_en en_c vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_wen wen_c vss vss vdd vdd wen sky130_fd_sc_hd__buf_8
-xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8
+xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_4
 
 * decoder row 5, its select settled high
 xenable en done we_q enm wle vdd vss wordline_enable
@@ -82,7 +82,7 @@ set wr_vecnames
 * A 30 ps largest step moved t_write_ns by at most 0.39% and order_ps by at
 * most 0.29% in samples 1 to 3 at ss and at sf, and took 26% fewer Newton
 * iterations. At 40 ps sample 1 at sf moved 0.93%, so the step stays at 30 ps.
-tran 20p 30n 0 30p
+tran 20p 24n 0 30p
 wrdata write.dat v(xmem.wl5) v(xmem.lc5) v(xmem.lcb5) v(xmem.xcol0.q5) v(xmem.xcol0.qb5) v(xmem.xcol0.x5.qr)
 .endc
 .end
