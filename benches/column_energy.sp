@@ -40,7 +40,7 @@ xsa bl sae pch_b rst_n dout vdd_sense vss sense
 xcontrol clk rst_n cs we vss done rwl en_c wen_c we_q pch_b_c din_q0 vdd_control vss control_write
 xbuf_en en_c vss vss vdd_en vdd_en en sky130_fd_sc_hd__buf_2
 xbuf_wen wen_c vss vss vdd_wen vdd_wen wen sky130_fd_sc_hd__buf_8
-xbuf_pch pch_b_c vss vss vdd_pch_b vdd_pch_b pch_b sky130_fd_sc_hd__buf_8
+xbuf_pch pch_b_c vss vss vdd_pch_b vdd_pch_b pch_b sky130_fd_sc_hd__buf_4
 
 * rows 5 and 10
 xenable en done enm wle vdd_rows vss wordline_enable

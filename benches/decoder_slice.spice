@@ -18,7 +18,7 @@ xcontrol clk rst_n cs we addr0 addr1 addr2 addr3 done rwl en_c wen_c we_q pch_b_
 + addr_q0 addr_q1 addr_q2 addr_q3 vdd vss control_rows
 xbuf_en en_c vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_wen wen_c vss vss vdd vdd wen sky130_fd_sc_hd__buf_8
-xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8
+xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_4
 
 xdecoder addr_q0 addr_q1 addr_q2 addr_q3 en done we_q lce enm wle
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -35,7 +35,7 @@ xsa bl sae pch_b rst_n dout vdd vss sense
 xcontrol clk rst_n cs we vss done rwl en_c wen_c we_q pch_b_c din_q0 vdd vss control_write
 xbuf_en en_c vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_wen wen_c vss vss vdd vdd wen sky130_fd_sc_hd__buf_8
-xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8
+xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_4
 
 * decoder row 5, its select settled high
 xenable en done we_q enm wle vdd vss wordline_enable

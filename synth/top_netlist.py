@@ -38,7 +38,7 @@ def netlist():
         "* control output buffers",
         "xbuf_en en_c vss vss vdd vdd en sky130_fd_sc_hd__buf_2",
         "xbuf_wen wen_c vss vss vdd vdd wen sky130_fd_sc_hd__buf_8",
-        "xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_8",
+        "xbuf_pch pch_b_c vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_4",
         "",
         "* decoder",
         f"xdecoder {bus('addr_q', 4)} en done we_q lce enm wle",
