@@ -85,21 +85,20 @@ function: control
 	$(PYTHON) -m measure.function --show build/signoff/sram16x16.sim.function/spec/function/tt
 
 # each block's shortest bench at the corners between the specification's,
-# outside CI, one bench a job (make -j5 crossings); the results are kept in
-# doc/crossings.rst
+# outside CI, one bench and corner a job (make -j8 crossings); the results are
+# kept in doc/crossings.rst
 CROSSINGS         := ss_cold_clow ff_hot_low ff_hot_chigh ss_hot_clow
 CROSSING_BENCHES  := read_snm sense_trip write read_margin decoder function
+CROSSING_RUNS     := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).log))
 
-crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+crossings: $(CROSSING_RUNS)
 	@cat $^
 
 build/crossings/%.log: control generated
 	mkdir -p build/crossings
-	rm -f $@
-	for corner in $(CROSSINGS); do \
-		signoff sim signoff/crossings.toml $* --corner $$corner >> $@ 2>&1 \
-			|| echo "crossings: $* at $$corner exited with an error" >> $@; \
-	done
+	signoff sim signoff/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+		-j 1 --out build/crossings/$* > $@ 2>&1 \
+		|| echo "crossings: $(word 1,$(subst -, ,$*)) at $(word 2,$(subst -, ,$*)) exited with an error" >> $@
 
 # decoder bench at the corners that CI leaves out, recorded in the docs; each
 # run holds under 1 GB, so CORNER_JOBS=3 runs them at once
