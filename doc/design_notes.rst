@@ -166,6 +166,22 @@ schematic unless a note says otherwise.
    brings sae 0.2 ns sooner at ss. sae and done still fall together when
    the precharge turns the detector off.
 
+2.10 Latch race at the end of a read of 0
+   In a read of 0 after a read of 1 the latch must raise dout_b before the
+   stage's clamp pulls bl_n low at the precharge, or xm8 and xm9 restore
+   dout to 1. Six mismatch samples at fs on the read slice left 4 to 45 ps
+   between the two. xm5 was narrowed from 0.64 to 0.42 um and keeper xm12
+   shortened from 0.7 to 0.5 um, which gives 23 to 64 ps and 53.2 fJ a
+   column in place of 55.3 fJ, with sae to dout at 0.53 ns at ss. The
+   sooner sae of 2.9 widens the gap again.
+
+2.11 pch_b buffer
+   The column energy bench, which puts each column block and control
+   buffer on a supply of its own, gives 297 fJ a read at tt for the pch_b
+   line with the kit's buf_8. buf_4 saves 61 fJ of the whole read energy
+   and moves pch_b's edges by 6 and 14 ps at tt, with no change in the
+   write time at ss, so pch_b is driven by buf_4.
+
 3. Decoder and row drivers
 --------------------------
 
@@ -216,6 +232,16 @@ schematic unless a note says otherwise.
    row gate (2.5 um in place of 1.5 um) took 24 ps off the stop path but
    delayed the wordline's rise as much, so it moved the read slice's swing
    by 16 mV and was not kept.
+
+3.6 Decoder bench in halves
+   No largest step above 20 ps keeps the decoder bench's figures within
+   1%. Over its first 20 accesses 30 ps moved the timing figures by 0.52%
+   but the largest glitch by 8%. The address circuit is therefore run as
+   two benches of 121 accesses each, both from reset, the second starting
+   at the first's last address, so that together they hold all 240
+   changes. At tt and ss the first half gives exactly the whole bench's
+   figures and the second's shared changes agree within 0.02 ps. CPU time
+   is the same, and the two halves run side by side in about 12 minutes.
 
 4. Whole macro
 --------------
@@ -285,13 +311,12 @@ schematic unless a note says otherwise.
    took 12 minutes at tt and at sf on a shared machine, against 5.5 minutes
    alone earlier. ngspice's own counts (rusage) put 262 s in subcircuit
    and parameter expansion and 120 s in parsing, before the first time
-   point. The kit's continuous models give each of the 4436 transistor
-   instances its own copy of every model bin, and the expansion time grows
-   with the square of the instance count: 256 bit cells alone took 64 s
-   and 512 took 254 s. Its memory traffic also slows every other run on
-   the machine. Removing transistors from the whole-macro netlist is the
-   only fix within the design, so the kit flop in each sense latch gives
-   way to a latch of the project's own. A 40 ps largest step halved the
+   point. The expansion time grew with the square of the instance count
+   (256 bit cells alone took 64 s and 512 took 254 s), and the kit's
+   per-instance model bins were taken for its cause, so the kit flop in
+   each sense latch gave way to a latch of the project's own. The cause
+   was found later in the project's own netlists (4.13). A 40 ps largest
+   step halved the
    transient's time but moved the access order by 2.5%, so the function
    bench keeps 20 ps.
 
@@ -328,3 +353,17 @@ schematic unless a note says otherwise.
    stop path take about 0.5 ns more at 2.5 V/ns, so the 1.2 V swing needs
    either the plan's 1.5 V/ns cell or a stop of under 0.2 ns from the
    trip.
+
+4.13 Expressions on kit device lines
+   The slow expansion of 4.9 comes from the project's netlists, not the
+   kit. Any {} expression on a line that calls a kit transistor, even
+   w={0.42}, makes ngspice's expansion grow with the square of the number
+   of such lines, while numbers alone do not: 256 cells with expression
+   sizes took 73 s to set up and the same cells with numbers under 2 s.
+   The macro had about 1,950 such lines in the cell, the precharge and
+   write driver, the row stage's enable inputs and the write timer. With
+   numbers there, and the parameters kept for the load subcircuits, the
+   function bench at tt takes 13 s to set up in place of 189 s, 320 s of
+   CPU in place of 607 s, and 2.80 GB in place of 3.21 GB, with the same
+   figures. A test holds the numbers equal to their parameters. Mismatch
+   samples now draw differently, so sampled figures moved once.

@@ -112,7 +112,8 @@ The findings of the first review are listed below.
      - The function bench raises only 4 of the 16 wordlines.
      - lesser
      - A decoder bench over all 240 address changes.
-     - The project row decoder_rows, at tt and ss.
+     - The project rows decoder_rows_first and decoder_rows_second, at tt
+       and ss.
 
 The review of the first cut and of the plan's changes for the second cut
 added the findings below. They were found by reading the first cut's
@@ -223,8 +224,9 @@ netlists and by running its own benches at single corners.
      - Loads of 256 cell instances and 40 whole-macro margin runs would
        break the CPU budget.
      - lesser
-     - One device a line, the decoder bench at a shorter period, and the
-       read margin on a read slice.
+     - One device a line, the decoder bench at a shorter period and in two
+       halves that run side by side, the read margin on a read slice, and
+       sizes as numbers on kit device lines.
      - The CI time recorded in the README.
    * - S13
      - The replica fits its energy budget only for k of 2 or less.
@@ -242,8 +244,8 @@ netlists and by running its own benches at single corners.
        row in a write.
      - lesser
      - The flag and addr_q keep one gated clock in the control.
-     - The project row decoder_rows, 241 writes over all 240 address
-       changes.
+     - The project rows decoder_rows_first and decoder_rows_second, whose
+       halves of the address circuit hold all 240 address changes.
 
 The first design review's second pass added the two cases below.
 
@@ -263,9 +265,9 @@ The first design review's second pass added the two cases below.
      - serious
      - The last stage sees en through a delay on its rise alone, built as
        a copy of the path from addr_q to the row select.
-     - The project row decoder_rows, 241 writes over all 240 address
-       changes with the control's own en, at tt and ss. The other corners
-       are not run yet, because each run takes about 40 minutes.
+     - The project rows decoder_rows_first and decoder_rows_second, all
+       240 address changes with the control's own en, at tt and ss, and
+       make decoder-corners (doc/decoder_corners.rst) at ff, sf and fs.
    * - R14
      - A write of 1 has its least margin at sf, -40 C, where no mismatch
        run looked.
