@@ -13,9 +13,10 @@ The specification's corners pair the slow transistors with the cold end and
 the fast transistors with the hot end and the highest supply. Each block's
 shortest bench was also run once, nominal and without mismatch, at the
 crossings that the specification's ranges allow, which are listed below.
-They are defined in signoff/crossings.toml and run by ``make crossings``
+They are defined in signoff/crossings.toml and run by ``make -j8 crossings``
 (``signoff sim signoff/crossings.toml BENCH --corner CORNER`` for each bench
-and corner, logs in build/crossings/). These runs are outside CI.
+and corner, logs in build/crossings/). These runs are outside CI. The
+figures below come from the run on commit e6eca8c.
 
 .. list-table::
    :header-rows: 1
@@ -76,35 +77,35 @@ are copied from the runs' logs.
      - 3.247
      - 0.053
    * - Write slice, write time (ns)
-     - 1.70
-     - 1.15
-     - 0.84
-     - 1.65
+     - 1.66
+     - 1.13
+     - 0.83
+     - 1.63
    * - Write slice, failed writes
      - 0
      - 0
      - 0
      - 0
    * - Write slice, wordline fall minus loop close (ps)
-     - 716
-     - 485
-     - 359
-     - 652
+     - 743
+     - 507
+     - 377
+     - 678
    * - Read slice, weakest bitline past the trip at sae (mV)
-     - 1325
-     - 1211
-     - 1394
-     - 1250
+     - 1195
+     - 973
+     - 1106
+     - 1045
    * - Decoder, bad accesses of 241
      - 0
      - 0
      - 0
      - 0
    * - Decoder, en to wordline (ps)
-     - 1688
-     - 1089
-     - 809
-     - 1541
+     - 1570
+     - 1028
+     - 759
+     - 1452
    * - Whole macro, bit errors
      - 0
      - 0
@@ -116,10 +117,10 @@ are copied from the runs' logs.
      - 0
      - 0
    * - Whole macro, last wordline fall to precharge on (ps)
-     - 530
-     - 281
-     - 204
-     - 512
+     - 514
+     - 272
+     - 199
+     - 481
 
 No block failed or missed at the crossings. Every write completed, every
 bit of the whole macro was written and read back, and the read slice's
