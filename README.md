@@ -58,7 +58,7 @@ Every block is one hand-written SPICE subcircuit in `spice/`, except the control
 
 ## 2 Results
 
-The figures below come from the whole sign-off run that CI makes (`signoff run signoff/sram16x16.toml`, in `make test`), run by `.ci/run` on a clean clone of commit a59b6e8. Every figure is from the schematic of every block with estimated wire loads, since the column is not drawn yet. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
+The figures below come from the whole sign-off run that CI makes (`signoff run signoff/sram16x16.toml`, in `make test`), run by `.ci/run` on a clean clone of commit 90bdced. Every figure is from the schematic of every block with estimated wire loads, since the column is not drawn yet. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
 
 The specification's rows are listed below.
 
@@ -66,11 +66,11 @@ The specification's rows are listed below.
 |---|---|---|---|---|---|
 | function_tt, write and read back a pattern | 0 bit errors | 0 | tt | schematic | met |
 | function, the same at every corner | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | schematic | met |
-| read_access, address to data | at most 5 ns | 5.26 ns at -40 C, 5.12 ns at 85 C (clock to wordline 2.46 ns at -40 C) | ss, 1.62 V | schematic (the specification asks for the extracted column) | unmet |
-| read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 128.8 mV at sf; tt 168.9, ss 197.7, ff 137.1, fs 192.4 | every corner, 1.62 V | schematic cell | met |
-| write_time, each of 40 samples | at most 2 ns | 1.80 ns worst, 1.63 ns least | ss, 1.62 V, -40 C | schematic slice with the bitline load of the other 15 cells | met |
+| read_access, address to data | at most 5 ns | 4.60 ns at -40 C, 4.44 ns at 85 C (clock to wordline 2.22 ns at -40 C) | ss, 1.62 V | schematic (the specification asks for the extracted column) | met on the schematic |
+| read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 126.7 mV at sf; tt 167.2, ss 197.2, ff 135.4, fs 191.6 | every corner, 1.62 V | schematic cell | met |
+| write_time, each of 40 samples | at most 2 ns | 1.73 ns worst, 1.60 ns least | ss, 1.62 V, -40 C | schematic slice with the bitline load of the other 15 cells | met |
 | standby_leakage, per bit | at most 1 nA | 0.110 nA (all zeros; 0.034 nA all ones) | ff, 1.98 V, 85 C | schematic | met |
-| read_energy, one read of zeros | at most 2 pJ | 4.45 pJ | tt | schematic | unmet |
+| read_energy, one read of zeros | at most 2 pJ | 4.35 pJ | tt | schematic | unmet |
 | retention (stretch), bits lost at 1.0 V | 0 | 0 | tt | schematic | met |
 | model_agreement | at most 10% | not built | every corner | model | open |
 | logic_bench, logic_reset | 0 | not built | | | open |
@@ -80,22 +80,22 @@ The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| access_order, last wordline fall to precharge on | at least 0 ps | 205 ps at ff, 301 at tt, 353 at fs, 492 at sf, 529 at ss | every corner | schematic | met |
+| access_order, last wordline fall to precharge on | at least 0 ps | 199 ps at ff, 285 at tt, 330 at fs, 481 at sf, 514 at ss | every corner | schematic | met |
 | reset_dout, dout bits not 0 after reset | 0 | 0 at every corner | every corner | schematic | met |
-| decoder_rows, bad accesses over all 240 address changes | 0 | 0 | tt, ss | schematic row side | met |
+| decoder_rows_first, decoder_rows_second, bad accesses over all 240 address changes | 0 | 0 in both halves | tt, ss | schematic row side | met |
 | write_sf, incomplete writes of 40 samples | 0 | 0 in every sample | sf, 1.62 V, -40 C | schematic slice | met |
-| write_order, wordline fall minus loop-cut close | at least 1 ps | 692 ps least of 40 samples | ss, 1.62 V, -40 C | schematic slice | met |
-| read_margin, weakest data bitline past the trip at sae | at least 1 mV | 1285 mV least of 40 samples | ss, 1.62 V, -40 C | schematic read slice | met |
-| bitline_swing, largest data bitline swing at the wordline's fall | at most 1200 mV | 1773 mV (802 mV at the detector's trip) | tt | schematic | unmet |
+| write_order, wordline fall minus loop-cut close | at least 1 ps | 709 ps least of 40 samples | ss, 1.62 V, -40 C | schematic slice | met |
+| read_margin, weakest data bitline past the trip at sae | at least 1 mV | 1161 mV least of 40 samples | ss, 1.62 V, -40 C | schematic read slice | met |
+| bitline_swing, largest data bitline swing at the wordline's fall | at most 1200 mV | 1683 mV (769 mV at the detector's trip) | tt | schematic | unmet |
 | read_energy_swing, bitlines past the sense trip | at least 16 | 16 | tt | schematic | met |
-| retention_current, vdd current on the hold supply | at most 1 uA | 0.198 uA | tt | schematic | met |
+| retention_current, vdd current on the hold supply | at most 1 uA | 0.184 uA | tt | schematic | met |
 | retention_done, clock edges after vdda returns with done high | 0 | 0 | tt | schematic | met |
 | sense_trip, sense stage trip | at least 1.35 V | 1.453 V | tt | schematic | met |
 | sense_idle, vdd current of a disabled sense stage | at most 1 nA | 0.019 nA | tt | schematic | met |
 
-Read access misses its limit because clock to wordline takes 2.46 ns at ss against the plan's 1.3 ns, and the resized cell, whose read current at ss is 23 uA against the first cut's 216 uA, lengthens wordline to sae. The first cut met read access at 4.19 ns with the larger cell, which missed the write time by far. Read energy and the bitline swing miss because the resized cell still discharges its 16 fF bitline at 2.7 V/ns at tt, so every bitline swings fully, and because the wle line, the row stage, the replica and the line buffers draw about 1.8 pJ from vdd (signoff/pending gives the breakdown). The runs at the crossings between the specification's corners are in `doc/crossings.rst`, and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`.
+Read access is met on the schematic since the replica has a detector of its own, sae comes from the detector two stages sooner, and a read no longer waits on the loop-cut lead in front of the wordline enable (design notes 2.8, 2.9, 3.5 and 4.12); the specification holds it to the extracted column, which is not drawn yet. Read energy and the bitline swing miss because the resized cell still discharges its 16 fF bitline at 2.5 to 2.7 V/ns at tt, so the data bitline has swung about 0.77 V when the replica reaches the detector's trip and goes on for about 0.5 ns of detector and stop path, and because the wle line, the row stage, the replica, the sense stages and the line buffers each draw several times their share of the plan's budget (signoff/pending gives the breakdown). The runs at the crossings between the specification's corners are in `doc/crossings.rst`, and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`.
 
-The last whole CI run, `.ci/run` on a clean clone of commit a59b6e8 with an empty HOME and no other simulation on the machine, took 48.8 minutes on this machine's 8 cores and 184 minutes of CPU time (user 10920 s, system 134 s, from /usr/bin/time -v), and ended in SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted fault was caught. Both times are over the 30 minutes and 150 CPU minutes that CI aims at. signoff ran five simulations at once, as the free memory allows. The five whole-macro function runs took about 13 minutes side by side, and the two decoder runs about 23 minutes each. Each whole-macro run spends 4 to 5 minutes in ngspice's expansion of the kit's per-instance model bins before its first time point (design notes 3.4 and 4.9). On a machine of two cores the same CPU time would need at least 92 minutes, within CI's hard limit of 120; that estimate was not run.
+The last whole CI run, `.ci/run` on a clean clone of commit 90bdced with an empty HOME and no other simulation on the machine, took 25.2 minutes on this machine's 8 cores and 124.5 minutes of CPU time (user 7362 s, system 108 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and ended in SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted fault was caught. signoff ran five simulations at once, as the free memory allows (a whole-macro run now holds 2.8 GB). The sign-off's rows took 1343 s and the planted fault 81 s. The five whole-macro function runs took 6.4 minutes side by side and each half of the decoder bench about 10 minutes at each of tt and ss. The longest single run was the standby bench at ff, 13.6 minutes, which with the 40 read-margin samples after it ends the sign-off. On a machine of two cores the same CPU time would need at least 62 minutes, within CI's hard limit of 120; that estimate was not run.
 
 ## 3 Use
 
@@ -179,7 +179,7 @@ The configuration adds the rows below to the specification's.
 |---|---|---|---|---|
 | access_order | function.wl_to_precharge_ps | at least 0 ps | all | the last wordline falls before the precharge turns on |
 | reset_dout | function.reset_errors | 0 | all | dout reads 0 after reset |
-| decoder_rows | decoder.bad_cycles | 0 | tt, ss | exactly the addressed wordline rises in 241 writes over all 240 address changes, with the control's own en |
+| decoder_rows_first, decoder_rows_second | decoder_first.bad_cycles, decoder_second.bad_cycles | 0 | tt, ss | exactly the addressed wordline rises in every write over all 240 address changes, with the control's own en; the address circuit runs in two halves side by side, the second from reset at the first's last address |
 | write_sf | write.failures | 0 | sf, 40 samples | every write of 1 and of 0 completes at sf, 1.62 V and -40 C |
 | write_order | write.order_ps | at least 1 ps | ss, 40 samples | the loop closes before the wordline falls |
 | read_margin | read_margin.margin_mv | at least 1 mV | ss, 40 samples | the weakest data bitline is past the sense trip when sae rises, on a read slice |
@@ -190,8 +190,8 @@ The configuration adds the rows below to the specification's.
 | sense_trip | sense_trip.trip_v | at least 1.35 V | tt | the sense trip sits within 0.45 V of vdd |
 | sense_idle | sense_trip.idle_na | at most 1 nA | tt | a disabled sense stage has no path from vdd |
 
-The write and read-margin benches are slices: one cell of column 0 with the bitline share of the other 15 cells (column_load), the row's wordline and loop-cut loads (row_load) and the other columns' gates (column_gate_load), driven by the control's own cells, the decoder's row stage, the replica and the write timer. Every load is one device a line with its width computed from the cell's and the column's size parameters.
+The write and read-margin benches are slices: one cell of column 0 with the bitline share of the other 15 cells (column_load), the row's wordline and loop-cut loads (row_load) and the other columns' gates (column_gate_load), driven by the control's own cells, the decoder's row stage, the replica and the write timer. Every load is one device a line with its width computed from the cell's and the column's size parameters. The cell, the precharge and write driver and the row stage carry the same sizes as numbers on their device lines, because a parameter expression on a kit device line makes ngspice's expansion of the whole macro grow with the square of its instance count (design notes 4.13); a test holds the numbers equal to the parameters.
 
-One planted fault, `tests/faults/write_driver_inverted.patch`, gates the write driver's data stacks with din instead of its complement, so that a write drives every bitline to the complement of din, and must fail the row function_tt.
+One planted fault, `tests/faults/write_driver_inverted.patch`, gates the write driver's data stacks with din instead of its complement, so that a write drives every bitline to the complement of din, and must fail the row write_sf, in which every write of the write slice then fails.
 
 The review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`. The design failures met while building are in `doc/design_notes.rst`. What is not met or not built yet is listed in `signoff/pending`.
