@@ -52,6 +52,18 @@ def address_circuit(count=WORDS, start=0):
 CIRCUIT = address_circuit()
 HALF = (len(CIRCUIT) - 1) // 2
 
+def decoder_writes(addresses):
+    """The decoder bench's writes over a run of addresses."""
+    return {
+        "cycles": [("W", a, 0) for a in addresses],
+        "array": {},
+        "period": DECODER_PERIOD,
+        "stop": FIRST_EDGE + DECODER_PERIOD * len(addresses),
+        "columns": [],
+        "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
+    }
+
+
 SEQUENCES = {
     "function": {
         "cycles": [("W", a, w) for a, w in PATTERN] + [("R", a, 0) for a, _ in PATTERN],
@@ -90,37 +102,16 @@ SEQUENCES = {
         "first_edge": 18.0,
         "stop": 30.0,
     },
-    "decoder": {
-        # writes only, at the shortest period that the slowest corner needs;
-        # the slice has no columns and no din pins. At ss (1.62 V, -40 C) the
-        # en flop's reset is released 6.44 ns after the clock edge, which
-        # leaves 0.56 ns of the period for its recovery.
-        "cycles": [("W", a, 0) for a in CIRCUIT],
-        "array": {},
-        "period": DECODER_PERIOD,
-        "stop": FIRST_EDGE + DECODER_PERIOD * len(CIRCUIT),
-        "columns": [],
-        "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
-    },
+    # writes only, at the shortest period that the slowest corner needs; the
+    # slice has no columns and no din pins. At ss (1.62 V, -40 C) the en
+    # flop's reset is released 6.44 ns after the clock edge, which leaves
+    # 0.56 ns of the period for its recovery.
+    "decoder": decoder_writes(CIRCUIT),
     # the address circuit in two halves that run side by side; the second
     # starts from reset at the first half's last address, so together they
     # hold every ordered address change
-    "decoder_first": {
-        "cycles": [("W", a, 0) for a in CIRCUIT[:HALF + 1]],
-        "array": {},
-        "period": DECODER_PERIOD,
-        "stop": FIRST_EDGE + DECODER_PERIOD * (HALF + 1),
-        "columns": [],
-        "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
-    },
-    "decoder_second": {
-        "cycles": [("W", a, 0) for a in CIRCUIT[HALF:]],
-        "array": {},
-        "period": DECODER_PERIOD,
-        "stop": FIRST_EDGE + DECODER_PERIOD * (len(CIRCUIT) - HALF),
-        "columns": [],
-        "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
-    },
+    "decoder_first": decoder_writes(CIRCUIT[:HALF + 1]),
+    "decoder_second": decoder_writes(CIRCUIT[HALF:]),
     "read_energy": {
         # a read of all ones, then the measured read of all zeros, whose
         # cycle runs from its address change for one period
