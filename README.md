@@ -95,7 +95,7 @@ The project's own rows are listed below.
 
 Read access is met on the schematic since the replica has a detector of its own, sae comes from the detector two stages sooner, and a read no longer waits on the loop-cut lead in front of the wordline enable (design notes 2.8, 2.9, 3.5 and 4.12); the specification holds it to the extracted column, which is not drawn yet. Read energy and the bitline swing miss because the resized cell still discharges its 16 fF bitline at 2.5 to 2.7 V/ns at tt, so the data bitline has swung about 0.77 V when the replica reaches the detector's trip and goes on for about 0.5 ns of detector and stop path, and because the wle line, the row stage, the replica, the sense stages and the line buffers each draw several times their share of the plan's budget (signoff/pending gives the breakdown). The runs at the crossings between the specification's corners are in `doc/crossings.rst`, and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`.
 
-The last whole CI run, `.ci/run` on a clean clone of commit 90bdced with an empty HOME and no other simulation on the machine, took 25.2 minutes on this machine's 8 cores and 124.5 minutes of CPU time (user 7362 s, system 108 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and ended in SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted fault was caught. signoff ran five simulations at once, as the free memory allows (a whole-macro run now holds 2.8 GB). The sign-off's rows took 1343 s and the planted fault 81 s. The five whole-macro function runs took 6.4 minutes side by side and each half of the decoder bench about 10 minutes at each of tt and ss. The longest single run was the standby bench at ff, 13.6 minutes, which with the 40 read-margin samples after it ends the sign-off. A second run on commit 4550f14, which changed only this file, signoff/pending and a comment, took 25.7 minutes and 127.0 CPU minutes and gave the same figures. On a machine of two cores the same CPU time would need at least 62 minutes, within CI's hard limit of 120; that estimate was not run.
+The last whole CI run, `.ci/run` on a clean clone of commit 90bdced with an empty HOME and no other simulation on the machine, took 25.2 minutes on this machine's 8 cores and 124.5 minutes of CPU time (user 7362 s, system 108 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and ended in SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted fault was caught. signoff ran five simulations at once, as the free memory allows (a whole-macro run now holds 2.8 GB). The sign-off's rows took 1343 s and the planted fault 81 s. The five whole-macro function runs took 6.4 minutes side by side and each half of the decoder bench about 10 minutes at each of tt and ss. The longest single run was the standby bench at ff, 13.6 minutes, which with the 40 read-margin samples after it ends the sign-off. A second run on commit 4550f14, which changed only this file, signoff/pending and a comment, took 25.7 minutes and 127.0 CPU minutes and gave the same figures, and a third on commit f568ced, whose stimulus generator types byte-identical files, took 26.0 minutes and 128.1 CPU minutes (user 7578 s, system 109 s) with the same figures and verdict. On a machine of two cores the same CPU time would need at least 62 minutes, within CI's hard limit of 120; that estimate was not run.
 
 ## 3 Use
 
