@@ -10,12 +10,16 @@ RUN_GB  := 4
 SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v gb=$(RUN_GB) \
 	'/^MemAvailable:/ {n = int($$2 / (gb * 1048576)); if (n > cores) n = cores; if (n < 1) n = 1; print n}' /proc/meminfo)
 CONFIG  := signoff/sram16x16.toml
+COLUMN  := signoff/column.toml
+# the kit's Python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export TMPDIR := /tmp
 
 .PHONY: all models control doe doe-check doe-full doe-spread stimulus netlist pytest \
-        signoff pending test function generated crossings decoder-corners
+        signoff pending test function generated crossings decoder-corners layout loads \
+        layout-picture
 
-all: control doe
+all: control layout loads doe
 
 # ----------------------------------------------------------------------------
 # build
@@ -36,6 +40,24 @@ build/control/control_write.spice: build/control/control.spice synth/control_con
 
 build/control/control_rows.spice: build/control/control.spice synth/control_cone.py
 	$(PYTHON) synth/control_cone.py $< $@ control_rows en wen we_q pch_b addr_q0 addr_q1 addr_q2 addr_q3
+
+# drawn column, and the wire loads that the slices take from its extraction
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/column.py $@
+
+loads: build/layout/column_loads.spice
+
+build/layout/column_loads.spice: build/layout/column.gds spice/column.spice spice/sram7t.spice \
+		spice/precharge_write.spice spice/sense.spice measure/extracted_loads.py
+	signoff extract $(COLUMN) column
+	$(PYTHON) -m measure.extracted_loads build/extracted/column.spice $@
+
+# picture of the drawn column, committed
+layout-picture: build/layout/column.gds
+	$(KLAYOUT_PYTHON) doc/column_layout.py $< doc/column_layout.png
 
 doe:
 	$(PYTHON) -m doe --out build/doe --workers $(JOBS)
@@ -70,17 +92,24 @@ generated:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: control generated
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+# The column's own sign-off is light (DRC, LVS, extraction and three short
+# runs), so it runs beside the macro's, and its report follows the macro's.
+signoff: control generated layout loads
+	mkdir -p build
+	signoff run -j 2 $(COLUMN) > build/signoff_column.log 2>&1 & column=$$!; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); macro=$$?; \
+	wait $$column; column_status=$$?; \
+	cat build/signoff_column.log; \
+	[ $$macro -eq 0 ] && [ $$column_status -eq 0 ]
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: control generated doe doe-check pytest signoff pending
+test: control generated layout loads doe doe-check pytest signoff pending
 
 # whole-macro write and read back at the typical corner
-function: control
+function: control layout loads
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) -m measure.function --show build/signoff/sram16x16.sim.function/spec/function/tt
 
@@ -94,7 +123,7 @@ CROSSING_RUNS     := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROS
 crossings: $(CROSSING_RUNS)
 	@cat $^
 
-build/crossings/%.log: control generated
+build/crossings/%.log: control generated layout loads
 	mkdir -p build/crossings
 	signoff sim signoff/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
 		-j 1 --out build/crossings/$* > $@ 2>&1 \
@@ -104,6 +133,6 @@ build/crossings/%.log: control generated
 # run holds under 1 GB, so CORNER_JOBS=3 runs them at once
 CORNER_JOBS ?= 1
 
-decoder-corners: control
+decoder-corners: control layout loads
 	$(PYTHON) -m measure.decoder_corners --config $(CONFIG) --out build/decoder_corners \
 		--jobs $(CORNER_JOBS) --doc doc/decoder_corners.rst ff sf fs

@@ -7,6 +7,7 @@ column_energy: read of 0 after a read of 1 on one column, each block on its own 
 .include ../spice/row_driver.spice
 .include ../spice/row_load.spice
 .include ../spice/column_load.spice
+.include ../build/layout/column_loads.spice
 .include ../spice/precharge_write.spice
 .include ../spice/sense.spice
 
@@ -14,13 +15,14 @@ column_energy: read of 0 after a read of 1 on one column, each block on its own 
 * data column
 * ----------------------------------------------------------------------------
 * Row 5 stores 1 and row 10 stores 0, with the other 14 cells' access drains
-* and the bitline wire as one load. The sense block, the write driver, the
+* and the drawn column's bitline wire as the load. The sense block, the write driver, the
 * precharge and the cells each draw from a supply of their own.
 .subckt energy_column wl5 lc5 lcb5 wl10 lc10 lcb10 pch_b wen din sae rst_n dout
 + vdd_sense vdd_write vdda_precharge vdda_cells vss
 x5  bl wl5 lc5 lcb5 q5 qb5 vdda_cells vss sram7t
 x10 bl wl10 lc10 lcb10 q10 qb10 vdda_cells vss sram7t
 xunselected bl vdda_cells vss column_load cells=14
+cwire bl vss {col_wire_bl}
 xpw bl pch_b wen din vdd_write vdda_precharge vss precharge_write
 xsa bl sae pch_b rst_n dout vdd_sense vss sense
 .ends energy_column
@@ -43,7 +45,7 @@ xbuf_wen wen_c vss vss vdd_wen vdd_wen wen sky130_fd_sc_hd__buf_8
 xbuf_pch pch_b_c vss vss vdd_pch_b vdd_pch_b pch_b sky130_fd_sc_hd__buf_4
 
 * rows 5 and 10
-xenable en done enm wle vdd_rows vss wordline_enable
+xenable en done we_q enm wle vdd_rows vss wordline_enable
 xrow5 sel5 wle lce wl5 lc5 lcb5 vdd_rows vss row_stage
 xrow10 sel10 wle lce wl10 lc10 lcb10 vdd_rows vss row_stage
 xother_rows wle lce vdd_rows vss row_gate_load
@@ -58,21 +60,24 @@ xcol0 wl5 lc5 lcb5 wl10 lc10 lcb10 pch_b wen din_q0 sae rst_n dout0
 + vdd_sense vdd_write vdda_precharge vdda_cells vss energy_column
 xcolumns pch_b wen sae vdd_control vdda_cells vss column_gate_load
 
-* estimated wire, as in the decoder and the top level
+* estimated wire of the decoder and control
 cw_wle wle vss 10f
 cw_lce lce vss 10f
 cw_enm enm vss 10f
-cw_wl5 wl5 vss 20f
-cw_lc5 lc5 vss 20f
-cw_lcb5 lcb5 vss 20f
-cw_wl10 wl10 vss 20f
-cw_lc10 lc10 vss 20f
-cw_lcb10 lcb10 vss 20f
 cwire_done done vss 20f
 cwire_en en vss 10f
-cwire_pch_b pch_b vss 20f
-cwire_wen wen vss 20f
-cwire_sae sae vss 20f
+
+* rows 5 and 10 and the column lines in the 16 drawn columns, from the
+* column's extraction
+cwire_pch_b pch_b vss {16*col_wire_pch_b}
+cwire_wen   wen   vss {16*col_wire_wen}
+cwire_sae   sae   vss {16*col_wire_sae}
+cw_wl5      wl5   vss {16*col_wire_wl}
+cw_lc5      lc5   vss {16*col_wire_lc}
+cw_lcb5     lcb5  vss {16*col_wire_lcb}
+cw_wl10     wl10  vss {16*col_wire_wl}
+cw_lc10     lc10  vss {16*col_wire_lc}
+cw_lcb10    lcb10 vss {16*col_wire_lcb}
 .ends energy_slice
 
 * ----------------------------------------------------------------------------

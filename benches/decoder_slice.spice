@@ -4,6 +4,7 @@
 
 .include ../build/control/control_rows.spice
 .include ../spice/column_load.spice
+.include ../build/layout/column_loads.spice
 .include ../spice/precharge_write.spice
 
 * ----------------------------------------------------------------------------
@@ -47,10 +48,60 @@ xrow14 wl14 lc14 lcb14 vdda vss row_load cells=16
 xrow15 wl15 lc15 lcb15 vdda vss row_load cells=16
 xcolumns pch_b wen sae vdd vdda vss column_gate_load columns=16
 
-* estimated wire across the columns, as in the top level
-cwire_pch_b pch_b vss 20f
-cwire_wen wen vss 20f
-cwire_sae sae vss 20f
+* wire of the 16 drawn columns, from the column's extraction
+cwire_pch_b pch_b vss {16*col_wire_pch_b}
+cwire_wen   wen   vss {16*col_wire_wen}
+cwire_sae   sae   vss {16*col_wire_sae}
+cw_wl0   wl0    vss {16*col_wire_wl}
+cw_lc0   lc0    vss {16*col_wire_lc}
+cw_lcb0  lcb0   vss {16*col_wire_lcb}
+cw_wl1   wl1    vss {16*col_wire_wl}
+cw_lc1   lc1    vss {16*col_wire_lc}
+cw_lcb1  lcb1   vss {16*col_wire_lcb}
+cw_wl2   wl2    vss {16*col_wire_wl}
+cw_lc2   lc2    vss {16*col_wire_lc}
+cw_lcb2  lcb2   vss {16*col_wire_lcb}
+cw_wl3   wl3    vss {16*col_wire_wl}
+cw_lc3   lc3    vss {16*col_wire_lc}
+cw_lcb3  lcb3   vss {16*col_wire_lcb}
+cw_wl4   wl4    vss {16*col_wire_wl}
+cw_lc4   lc4    vss {16*col_wire_lc}
+cw_lcb4  lcb4   vss {16*col_wire_lcb}
+cw_wl5   wl5    vss {16*col_wire_wl}
+cw_lc5   lc5    vss {16*col_wire_lc}
+cw_lcb5  lcb5   vss {16*col_wire_lcb}
+cw_wl6   wl6    vss {16*col_wire_wl}
+cw_lc6   lc6    vss {16*col_wire_lc}
+cw_lcb6  lcb6   vss {16*col_wire_lcb}
+cw_wl7   wl7    vss {16*col_wire_wl}
+cw_lc7   lc7    vss {16*col_wire_lc}
+cw_lcb7  lcb7   vss {16*col_wire_lcb}
+cw_wl8   wl8    vss {16*col_wire_wl}
+cw_lc8   lc8    vss {16*col_wire_lc}
+cw_lcb8  lcb8   vss {16*col_wire_lcb}
+cw_wl9   wl9    vss {16*col_wire_wl}
+cw_lc9   lc9    vss {16*col_wire_lc}
+cw_lcb9  lcb9   vss {16*col_wire_lcb}
+cw_wl10  wl10   vss {16*col_wire_wl}
+cw_lc10  lc10   vss {16*col_wire_lc}
+cw_lcb10 lcb10  vss {16*col_wire_lcb}
+cw_wl11  wl11   vss {16*col_wire_wl}
+cw_lc11  lc11   vss {16*col_wire_lc}
+cw_lcb11 lcb11  vss {16*col_wire_lcb}
+cw_wl12  wl12   vss {16*col_wire_wl}
+cw_lc12  lc12   vss {16*col_wire_lc}
+cw_lcb12 lcb12  vss {16*col_wire_lcb}
+cw_wl13  wl13   vss {16*col_wire_wl}
+cw_lc13  lc13   vss {16*col_wire_lc}
+cw_lcb13 lcb13  vss {16*col_wire_lcb}
+cw_wl14  wl14   vss {16*col_wire_wl}
+cw_lc14  lc14   vss {16*col_wire_lc}
+cw_lcb14 lcb14  vss {16*col_wire_lcb}
+cw_wl15  wl15   vss {16*col_wire_wl}
+cw_lc15  lc15   vss {16*col_wire_lc}
+cw_lcb15 lcb15  vss {16*col_wire_lcb}
+
+* estimated wire, as in the top level
 cwire_done done vss 10f
 cwire_en en vss 10f
 .ends decoder_slice

@@ -8,6 +8,7 @@ read_margin: data bitline past the sense trip when sae rises, read slice
 .include ../spice/row_driver.spice
 .include ../spice/row_load.spice
 .include ../spice/column_load.spice
+.include ../build/layout/column_loads.spice
 .include ../spice/precharge_write.spice
 .include ../spice/sense.spice
 
@@ -15,11 +16,12 @@ read_margin: data bitline past the sense trip when sae rises, read slice
 * data column
 * ----------------------------------------------------------------------------
 * Row 5's cell on its bitline, with the other 15 cells' access drains and
-* the bitline wire as one load. Node names follow the column's, so the
-* stimulus reaches the cell as it would in the macro.
+* the drawn column's bitline wire as the load. Node names follow the
+* column's, so the stimulus reaches the cell as it would in the macro.
 .subckt read_column wl5 lc5 lcb5 pch_b wen din sae rst_n dout vdd vdda vss
 x5  bl wl5 lc5 lcb5 q5 qb5 vdda vss sram7t
 xunselected bl vdda vss column_load cells=15
+cwire bl vss {col_wire_bl}
 xpw bl pch_b wen din vdd vdda vss precharge_write
 xsa bl sae pch_b rst_n dout vdd vss sense
 .ends read_column
@@ -50,18 +52,21 @@ xcol0 wl5 lc5 lcb5 pch_b wen din_q0 sae rst_n dout0 vdd vdda vss read_column
 xrow_load wl5 lc5 lcb5 vdda vss row_load
 xcolumns pch_b wen sae vdd vdda vss column_gate_load
 
-* estimated wire, as in the decoder and the top level
+* estimated wire of the decoder and control
 cw_wle wle vss 10f
 cw_lce lce vss 10f
 cw_enm enm vss 10f
-cw_wl5 wl5 vss 20f
-cw_lc5 lc5 vss 20f
-cw_lcb5 lcb5 vss 20f
 cwire_done done vss 20f
 cwire_en en vss 10f
-cwire_pch_b pch_b vss 20f
-cwire_wen wen vss 20f
-cwire_sae sae vss 20f
+
+* row 5's and the column lines' wire in the 16 drawn columns, from the
+* column's extraction
+cwire_pch_b pch_b vss {16*col_wire_pch_b}
+cwire_wen   wen   vss {16*col_wire_wen}
+cwire_sae   sae   vss {16*col_wire_sae}
+cw_wl5      wl5   vss {16*col_wire_wl}
+cw_lc5      lc5   vss {16*col_wire_lc}
+cw_lcb5     lcb5  vss {16*col_wire_lcb}
 .ends read_slice
 
 * ----------------------------------------------------------------------------

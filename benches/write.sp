@@ -7,17 +7,20 @@ write: wordline rise to restored loop, one cell on the macro's own row, timer an
 .include ../build/control/control_write.spice
 .include ../spice/row_driver.spice
 .include ../spice/column_load.spice
+.include ../build/layout/column_loads.spice
 .include ../spice/precharge_write.spice
 .include ../spice/sense.spice
 
 * ----------------------------------------------------------------------------
 * column 0 with one cell
 * ----------------------------------------------------------------------------
-* The parts of the column subcircuit, with the 15 idle cells as their
-* bitline load, so that the sample runs stay short.
+* The parts of the column subcircuit, with the 15 idle cells and the drawn
+* column's bitline wire as the bitline load, so that the sample runs stay
+* short.
 .subckt write_column wl lc lcb pch_b wen din sae rst_n dout vdd vdda vss
 x5     bl wl lc lcb q5 qb5 vdda vss sram7t
 xother bl vdda vss column_load
+cwire  bl vss {col_wire_bl}
 xpw    bl pch_b wen din vdd vdda vss precharge_write
 xsa    bl sae pch_b rst_n dout vdd vss sense
 .ends write_column
@@ -51,18 +54,21 @@ xcol0 wl5 lc5 lcb5 pch_b wen din_q0 sae rst_n dout0 vdd vdda vss write_column
 xrow_load wl5 lc5 lcb5 vdda vss row_load
 xcolumns pch_b wen sae vdd vdda vss column_gate_load
 
-* estimated wire, as in the decoder and the top level
+* estimated wire of the decoder and control
 cw_wle wle vss 10f
 cw_lce lce vss 10f
 cw_enm enm vss 10f
-cw_wl5 wl5 vss 20f
-cw_lc5 lc5 vss 20f
-cw_lcb5 lcb5 vss 20f
 cwire_done done vss 20f
 cwire_en en vss 10f
-cwire_pch_b pch_b vss 20f
-cwire_wen wen vss 20f
-cwire_sae sae vss 20f
+
+* row 5's and the column lines' wire in the 16 drawn columns, from the
+* column's extraction
+cwire_pch_b pch_b vss {16*col_wire_pch_b}
+cwire_wen   wen   vss {16*col_wire_wen}
+cwire_sae   sae   vss {16*col_wire_sae}
+cw_wl5      wl5   vss {16*col_wire_wl}
+cw_lc5      lc5   vss {16*col_wire_lc}
+cw_lcb5     lcb5  vss {16*col_wire_lcb}
 .ends write_slice
 
 * ----------------------------------------------------------------------------

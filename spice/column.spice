@@ -2,19 +2,8 @@
 * column.spice  16 cells on one bitline, precharge, write and sense
 * ============================================================================
 
-* ----------------------------------------------------------------------------
-* bitline capacitance
-* ----------------------------------------------------------------------------
-* Charge drawn over a 1.8 to 1.0 V ramp of bl at tt, every wordline low,
-* gives C_bl (fF) from the size parameters as
-*   16 x (0.644 x cell_w1 + 0.02)            access drains
-*   + (16 x col_cell_pitch + col_bl_tail) x 0.16   wire
-*   + 1.3                                    precharge and write driver
-*   + 2.1                                    sense stage input
-* The sense stage's share is mostly the Miller charge of its pfet near the
-* trip. At the committed cell_w1 of 0.42 um this is about 16 fF, within the
-* read energy's budget of 22 fF.
-
+* The bitline's and the lines' wire comes from the drawn column's extraction,
+* so the schematic carries none.
 .subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14 lc15
 + lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lcb7 lcb8 lcb9 lcb10 lcb11 lcb12 lcb13 lcb14 lcb15
@@ -41,12 +30,5 @@ x15 bl wl15 lc15 lcb15 q15 qb15 vdda vss sram7t
 * periphery
 xpw   bl pch_b wen din vdd vdda vss precharge_write
 xsa   bl sae pch_b rst_n dout vdd vss sense   $ enabled while precharge is off
-
-* bitline wire
-* The bitline is met1, 0.14 um wide, over 16 cells of 2.72 um pitch and
-* 6 um more to the periphery. From the kit's extraction rules (area to
-* local interconnect and substrate, fringe, and sidewall to the rails
-* beside it) it is taken at 0.16 fF/um.
-cwire bl vss {(16*col_cell_pitch+col_bl_tail)*col_bl_cap_um}
 
 .ends column

@@ -10,16 +10,13 @@
 * ----------------------------------------------------------------------------
 * The access devices of the cells left out, gate on a low wordline and
 * source on vss. Their drains and overlap load bl, and their leakage is that
-* of cells storing 0, the worst case for a read of 1. The wire is the whole
-* bitline's, so a slice holds it here and not in its own cells.
+* of cells storing 0, the worst case for a read of 1. The bitline's wire is
+* the drawn column's, which each slice takes from its extraction.
 .subckt column_load bl vdda vss params: cells=15
 
 * access drains
 xaccess bl vss vss vss  sky130_fd_pr__nfet_01v8_lvt  w={cells*cell_w1} l={cell_l1}
 + ad={0.29*cells*cell_w1} as={0.29*cells*cell_w1} pd={cells*(2*cell_w1+0.58)} ps={cells*(2*cell_w1+0.58)}
-
-* wire
-cwire bl vss {(16*col_cell_pitch+col_bl_tail)*col_bl_cap_um}
 
 .ends column_load
 

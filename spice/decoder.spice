@@ -122,54 +122,6 @@ cw_s13 sel13 vss 2f
 cw_s14 sel14 vss 2f
 cw_s15 sel15 vss 2f
 
-* row lines across 16 columns, about 80 um each
-cw_wl0 wl0 vss 20f
-cw_wl1 wl1 vss 20f
-cw_wl2 wl2 vss 20f
-cw_wl3 wl3 vss 20f
-cw_wl4 wl4 vss 20f
-cw_wl5 wl5 vss 20f
-cw_wl6 wl6 vss 20f
-cw_wl7 wl7 vss 20f
-cw_wl8 wl8 vss 20f
-cw_wl9 wl9 vss 20f
-cw_wl10 wl10 vss 20f
-cw_wl11 wl11 vss 20f
-cw_wl12 wl12 vss 20f
-cw_wl13 wl13 vss 20f
-cw_wl14 wl14 vss 20f
-cw_wl15 wl15 vss 20f
-cw_lc0 lc0 vss 20f
-cw_lc1 lc1 vss 20f
-cw_lc2 lc2 vss 20f
-cw_lc3 lc3 vss 20f
-cw_lc4 lc4 vss 20f
-cw_lc5 lc5 vss 20f
-cw_lc6 lc6 vss 20f
-cw_lc7 lc7 vss 20f
-cw_lc8 lc8 vss 20f
-cw_lc9 lc9 vss 20f
-cw_lc10 lc10 vss 20f
-cw_lc11 lc11 vss 20f
-cw_lc12 lc12 vss 20f
-cw_lc13 lc13 vss 20f
-cw_lc14 lc14 vss 20f
-cw_lc15 lc15 vss 20f
-cw_lcb0 lcb0 vss 20f
-cw_lcb1 lcb1 vss 20f
-cw_lcb2 lcb2 vss 20f
-cw_lcb3 lcb3 vss 20f
-cw_lcb4 lcb4 vss 20f
-cw_lcb5 lcb5 vss 20f
-cw_lcb6 lcb6 vss 20f
-cw_lcb7 lcb7 vss 20f
-cw_lcb8 lcb8 vss 20f
-cw_lcb9 lcb9 vss 20f
-cw_lcb10 lcb10 vss 20f
-cw_lcb11 lcb11 vss 20f
-cw_lcb12 lcb12 vss 20f
-cw_lcb13 lcb13 vss 20f
-cw_lcb14 lcb14 vss 20f
-cw_lcb15 lcb15 vss 20f
+* The row lines' wire across the array is in the drawn columns' extraction.
 
 .ends decoder

@@ -15,9 +15,6 @@
 * data and enable inverters
 .param col_w_inv_p=0.42 col_w_inv_n=0.42 col_l_inv=0.15
 
-* bitline wire estimate: cell pitch, tail to the periphery, capacitance a um
-.param col_cell_pitch=2.72 col_bl_tail=6.0 col_bl_cap_um=0.16e-15
-
 * ----------------------------------------------------------------------------
 * precharge and write driver
 * ----------------------------------------------------------------------------

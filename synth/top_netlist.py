@@ -7,8 +7,9 @@ replica and 16 columns. ``python3 synth/top_netlist.py > spice/sram16x16.spice``
 WORDS = 16
 BITS = 16
 
-# estimated wire across the 16 columns, about 80 um of met1 or met2 each
-WIRE_FF = {"pch_b": 20, "wen": 20, "sae": 20, "done": 10, "en": 10}
+# estimated wire from the control and replica to the array's edge; pch_b,
+# wen and sae across the columns are in the drawn columns' extraction
+WIRE_FF = {"done": 10, "en": 10}
 
 
 def bus(name, width):
@@ -59,7 +60,7 @@ def netlist():
             f"+ {bus('lcb', WORDS)}",
             f"+ pch_b wen din_q{bit} sae rst_n dout{bit} vdd vdda vss column",
         ]
-    lines += ["", "* estimated wire across the columns"]
+    lines += ["", "* estimated wire to the array"]
     for net, farads in WIRE_FF.items():
         lines.append(f"cwire_{net} {net} vss {farads}f")
     lines += ["", ".ends sram16x16", ""]
