@@ -56,6 +56,11 @@ STUB_BL    = (2.35, 2.65)
 STUB_VDDA  = (4.40, 4.70)
 STUB_DIN   = (1.445, 1.745)
 STUB_EN    = (3.85, 4.15)
+STUB_VDD   = (4.40, 4.70)
+TRACK_BLN  = (0.74, 1.00)
+TRACK_DOUT = (2.025, 2.285)
+TRACK_DB   = (2.825, 3.085)
+STEP       = 0.46    # between met1 levels in a gate channel
 
 
 # ----------------------------------------------------------------------------
@@ -172,6 +177,24 @@ def centre(strip):
 
 def li_column(cell, strip, y1, y2):
     box(cell, "li", strip[0], y1, strip[1], y2)
+
+
+def strip_to_track(cell, strip, y, track):
+    """mcon on a li strip and a via on a met2 track, joined on met1."""
+    x_li, x_track = centre(strip), centre(track)
+    square(cell, "mcon", x_li, y, CUT)
+    square(cell, "via", x_track, y, VIA_CUT)
+    box(cell, "met1", min(x_li - 0.145, x_track - 0.13), y - 0.16,
+        max(x_li + 0.145, x_track + 0.13), y + 0.16)
+    box(cell, "met2", track[0], y - 0.16, track[1], y + 0.16)
+
+
+def jumper(cell, x1, x2, y):
+    box(cell, "li", x1, y - 0.085, x2, y + 0.085)
+
+
+def met1_run(cell, x1, x2, y):
+    box(cell, "met1", x1 - 0.145, y - LINE / 2, x2 + 0.145, y + LINE / 2)
 
 
 def tap_row(cell, y_top, x1=0.2, x2=WIDTH - 0.2):
@@ -322,6 +345,281 @@ def draw_precharge_write(layout):
 
 
 # ----------------------------------------------------------------------------
+# sense stage and latch
+# ----------------------------------------------------------------------------
+def sense_stage_body(cell):
+    """Skewed inverter on bl with its enable, from y = 0 down."""
+
+    # vdd tap along the top edge
+    vdd_tap = -0.18
+    y_vdd = tap_row(cell, vdd_tap)
+    box(cell, "met1", 0.0, y_vdd - RAIL / 2, WIDTH, 0.0)
+
+    # pfets
+    y_p = vdd_tap - TAP_HEIGHT - 0.27
+    en_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
+    head_p = island(cell, 1.355, y_p, 0.42, [0.15], "top")
+    skew = island(cell, 2.355, y_p, 0.84, [0.35], "top")
+    box(cell, "lvtn", skew["x"][0] - 0.1, skew["y"][0] - 0.18,
+        skew["x"][1] + 0.1, skew["y"][1] + 0.18)
+
+    y_1 = skew["y"][0] - 0.36
+    y_2 = y_1 - STEP
+    y_3 = y_2 - STEP
+    y_4 = y_3 - STEP
+    y_n = y_4 - 0.36
+
+    # nfets
+    en_n = island(cell, 0.355, y_n, 0.42, [0.15], "top")
+    out_n = island(cell, 1.355, y_n, 0.42, [0.15], "top")
+    input_n = island(cell, 2.355, y_n, 0.42, [0.15], "top")
+    foot_n = island(cell, 3.355, y_n, 0.42, [0.15], "top")
+
+    for gate in (en_p["gates"][0], head_p["gates"][0]):
+        box(cell, "poly", gate[0], y_n, gate[1], y_p)
+
+    # bl on the shared input gate
+    gate = skew["gates"][0]
+    box(cell, "poly", gate[0], y_1 - 0.165, gate[1], skew["y"][0])
+    gate_pad(cell, input_n["gates"][0], y_n, y_1)
+    x = gate[0] + 0.065 + CUT / 2
+    square(cell, "licon", x, y_1, CUT)
+    box(cell, "li", x - 0.085, y_1 - 0.165, x + 0.085, y_1 + 0.165)
+    strip_to_track(cell, (x - 0.085, x + 0.085), y_1, STUB_BL)
+    box(cell, "met2", STUB_BL[0], y_1, STUB_BL[1], 0.0)
+
+    # out
+    li_column(cell, skew["right"], y_2 - 0.1, skew["li_y"][1])
+    li_column(cell, out_n["right"], y_2 + 0.1, out_n["li_y"][0])
+    jumper(cell, out_n["right"][0], input_n["left"][1], input_n["mid"])
+    mcon(cell, centre(skew["right"]), y_2)
+    mcon(cell, centre(out_n["right"]), y_2)
+    via(cell, centre(TRACK_BLN), y_2)
+    met1_run(cell, centre(TRACK_BLN), centre(skew["right"]), y_2)
+
+    # en_b
+    li_column(cell, en_p["right"], en_n["li_y"][1], en_p["li_y"][0])
+    x = gate_pad(cell, head_p["gates"][0], y_n, y_3, -PAD_SHIFT)
+    jumper(cell, en_p["right"][0], x + 0.085, y_3)
+
+    # en
+    x = gate_pad(cell, en_p["gates"][0], y_n, y_4, -PAD_SHIFT)
+    mcon(cell, x, y_4)
+    met1_run(cell, x, centre(STUB_EN), y_4)
+    via(cell, centre(STUB_EN), y_4)
+    box(cell, "met2", STUB_EN[0], y_4, STUB_EN[1], 0.0)
+
+    # head and foot
+    jumper(cell, head_p["right"][0], skew["left"][1], head_p["mid"])
+    jumper(cell, input_n["right"][0], foot_n["left"][1], foot_n["mid"])
+    x = gate_pad(cell, foot_n["gates"][0], y_n, y_4, -PAD_SHIFT)
+    li_column(cell, foot_n["left"], y_4, foot_n["li_y"][1])
+    box(cell, "npc", 0.0, y_4 - 0.185, WIDTH, y_1 + 0.185)
+
+    # sources
+    for device in (en_p, head_p):
+        li_column(cell, device["left"], y_vdd, device["li_y"][1])
+    vss_tap = y_n - 0.42 - 0.27
+    y_vss = tap_row(cell, vss_tap)
+    for device in (en_n, out_n):
+        li_column(cell, device["left"], device["li_y"][0], y_vss)
+    li_column(cell, foot_n["right"], foot_n["li_y"][0], y_vss)
+
+    # wells and implants
+    nsdm_edge = vdd_tap - TAP_HEIGHT - 0.135
+    psdm_edge = vss_tap + 0.135
+    box(cell, "nwell", 0.0, y_2, WIDTH, 0.0)
+    box(cell, "nsdm", 0.0, nsdm_edge, WIDTH, 0.0)
+    box(cell, "psdm", 0.0, y_2, WIDTH, nsdm_edge)
+    box(cell, "nsdm", 0.0, psdm_edge, WIDTH, y_2)
+
+    return {"vdd": y_vdd, "vss": y_vss, "vss_tap": vss_tap, "psdm_edge": psdm_edge,
+            "bl_n": y_2, "en": y_4}
+
+
+def latch_body(cell, stage):
+    """Read stacks, keepers and reset below the stage."""
+
+    # vss tap of the latch beside the stage's
+    vss_tap = stage["vss_tap"] - TAP_HEIGHT - 0.29
+    y_vss = tap_row(cell, vss_tap)
+    box(cell, "met1", 0.0, y_vss - RAIL / 2, WIDTH, stage["vss"] + RAIL / 2)
+
+    # first pair, nfets above the channel
+    y_n = vss_tap - TAP_HEIGHT - 0.27 - 0.64
+    inv_n = island(cell, 0.355, y_n, 0.42, [0.15], "bottom")
+    zero_n = island(cell, 1.355, y_n, 0.64, [0.15, 0.15], "bottom")
+    one_n = island(cell, 2.715, y_n, 0.42, [0.15], "bottom")
+    enable_n = island(cell, 3.715, y_n, 0.64, [0.15, 0.15], "bottom")
+
+    y_sae = y_n - 0.36
+    y_one = y_sae - STEP
+    y_mid = y_one - STEP
+    y_dout = y_mid - STEP
+    y_db = y_dout - STEP
+    y_p = y_db - 0.36
+
+    inv_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
+    up_p = island(cell, 1.355, y_p, 1.00, [0.15, 0.15], "top")
+    back_p = island(cell, 2.715, y_p, 0.42, [0.15, 0.15], "top")
+
+    for gate in (inv_n["gates"][0], zero_n["gates"][1], one_n["gates"][0]):
+        box(cell, "poly", gate[0], y_p, gate[1], y_n)
+
+    # sae
+    line(cell, y_sae)
+    for gate in (zero_n["gates"][0], enable_n["gates"][0]):
+        x = gate_pad(cell, gate, y_n, y_sae, -PAD_SHIFT)
+        mcon(cell, x, y_sae)
+
+    # en
+    x = gate_pad(cell, enable_n["gates"][1], y_n, y_one)
+    mcon(cell, x, y_one)
+    met1_run(cell, centre(STUB_EN), x, y_one)
+    via(cell, centre(STUB_EN), y_one)
+    box(cell, "met2", STUB_EN[0], y_one, STUB_EN[1], stage["en"])
+
+    # one
+    li_column(cell, inv_n["right"], inv_p["li_y"][0], inv_n["li_y"][1])
+    x = gate_pad(cell, one_n["gates"][0], y_n, y_one)
+    mcon(cell, x, y_one)
+    mcon(cell, centre(inv_n["right"]), y_one)
+    met1_run(cell, centre(inv_n["right"]), x, y_one)
+
+    # bl_n
+    x1 = gate_pad(cell, inv_n["gates"][0], y_n, y_mid, -PAD_SHIFT)
+    x2 = gate_pad(cell, zero_n["gates"][1], y_n, y_mid)
+    mcon(cell, x1, y_mid)
+    mcon(cell, x2, y_mid)
+    via(cell, centre(TRACK_BLN), y_mid)
+    met1_run(cell, x1, x2, y_mid)
+    box(cell, "met2", TRACK_BLN[0], y_mid, TRACK_BLN[1], stage["bl_n"])
+
+    # dout
+    strip_to_track(cell, zero_n["right"], zero_n["mid"], TRACK_DOUT)
+    strip_to_track(cell, up_p["left"], up_p["mid"], TRACK_DOUT)
+    x = gate_pad(cell, back_p["gates"][1], y_p, y_dout, PAD_SHIFT)
+    mcon(cell, x, y_dout)
+    via(cell, centre(TRACK_DOUT), y_dout)
+    met1_run(cell, centre(TRACK_DOUT), x, y_dout)
+
+    # dout_b
+    strip_to_track(cell, one_n["left"], one_n["mid"], TRACK_DB)
+    strip_to_track(cell, back_p["right"], back_p["mid"], TRACK_DB)
+    x = gate_pad(cell, up_p["gates"][0], y_p, y_db, -PAD_SHIFT)
+    mcon(cell, x, y_db)
+    via(cell, centre(TRACK_DB), y_db)
+    met1_run(cell, x, centre(TRACK_DB), y_db)
+
+    # s1
+    jumper(cell, one_n["right"][0], enable_n["left"][1], one_n["mid"])
+    box(cell, "npc", 0.0, y_db - 0.185, WIDTH, y_sae + 0.185)
+
+    # sources of the first pair
+    for device in (inv_n, zero_n):
+        li_column(cell, device["left"], device["li_y"][1], y_vss)
+    li_column(cell, enable_n["right"], enable_n["li_y"][1], y_vss)
+
+    vdd_tap = up_p["y"][0] - 0.27
+    y_vdd = tap_row(cell, vdd_tap)
+    rail(cell, y_vdd)
+    li_column(cell, inv_p["left"], y_vdd, inv_p["li_y"][1])
+    li_column(cell, up_p["right"], y_vdd, up_p["li_y"][1])
+    li_column(cell, back_p["left"], y_vdd, back_p["li_y"][1])
+
+    # second pair, pfets above the channel
+    y_p2 = vdd_tap - TAP_HEIGHT - 0.27 - 1.00
+    reset_p = island(cell, 0.355, y_p2, 1.00, [0.15], "bottom")
+    keep_p = island(cell, 2.00, y_p2, 0.42, [0.50], "bottom")
+
+    y_rst = y_p2 - 0.36
+    y_db2 = y_rst - STEP
+    y_dout2 = y_db2 - STEP
+    y_n2 = y_dout2 - 0.36
+
+    hold_n = island(cell, 0.355, y_n2, 0.42, [0.15], "top")
+    keep_n = island(cell, 1.80, y_n2, 0.42, [0.70], "top")
+
+    # rst_n
+    line(cell, y_rst)
+    x = gate_pad(cell, reset_p["gates"][0], y_p2, y_rst, -PAD_SHIFT)
+    mcon(cell, x, y_rst)
+
+    # dout_b
+    li_column(cell, reset_p["right"], y_dout2, reset_p["li_y"][0])
+    gate_pad(cell, hold_n["gates"][0], y_n2, y_dout2, PAD_SHIFT)
+    li_column(cell, keep_p["right"], keep_n["li_y"][1], keep_p["li_y"][0])
+    mcon(cell, centre(reset_p["right"]), y_db2)
+    mcon(cell, centre(keep_p["right"]), y_db2)
+    via(cell, centre(TRACK_DB), y_db2)
+    met1_run(cell, centre(reset_p["right"]), centre(TRACK_DB), y_db2)
+    box(cell, "met2", TRACK_DB[0], y_db2, TRACK_DB[1], one_n["mid"])
+
+    # dout
+    box(cell, "poly", keep_n["gates"][0][0], y_n2, keep_n["gates"][0][1], y_p2 - ENDCAP)
+    box(cell, "poly", keep_p["gates"][0][0], y_n2, keep_p["gates"][0][1], y_p2)
+    x = keep_p["gates"][0][0] + 0.085
+    square(cell, "licon", x, y_dout2, CUT)
+    box(cell, "li", x - 0.085, y_dout2 - 0.165, x + 0.085, y_dout2 + 0.165)
+    mcon(cell, x, y_dout2)
+    via(cell, centre(TRACK_DOUT), y_dout2)
+    met1_run(cell, centre(TRACK_DOUT), x, y_dout2)
+    strip_to_track(cell, hold_n["right"], hold_n["mid"], TRACK_DOUT)
+    box(cell, "npc", 0.0, y_dout2 - 0.185, WIDTH, y_rst + 0.185)
+
+    # sources of the second pair
+    li_column(cell, reset_p["left"], reset_p["li_y"][0], y_vdd)
+    li_column(cell, keep_p["left"], keep_p["li_y"][0], y_vdd)
+    bottom_tap = y_n2 - 0.42 - 0.27
+    y_vss2 = tap_row(cell, bottom_tap)
+    rail(cell, y_vss2)
+    li_column(cell, hold_n["left"], hold_n["li_y"][0], y_vss2)
+    li_column(cell, keep_n["left"], keep_n["li_y"][0], y_vss2)
+    bottom = bottom_tap - TAP_HEIGHT - 0.34
+
+    # wells and implants
+    top_edge = stage["psdm_edge"]
+    box(cell, "psdm", 0.0, vss_tap - TAP_HEIGHT - 0.135, WIDTH, top_edge)
+    box(cell, "nsdm", 0.0, y_mid, WIDTH, vss_tap - TAP_HEIGHT - 0.135)
+    box(cell, "nwell", 0.0, y_db2, WIDTH, y_mid)
+    box(cell, "psdm", 0.0, vdd_tap + 0.135, WIDTH, y_mid)
+    box(cell, "nsdm", 0.0, vdd_tap - TAP_HEIGHT - 0.135, WIDTH, vdd_tap + 0.135)
+    box(cell, "psdm", 0.0, y_db2, WIDTH, vdd_tap - TAP_HEIGHT - 0.135)
+    box(cell, "nsdm", 0.0, bottom_tap + 0.135, WIDTH, y_db2)
+    box(cell, "psdm", 0.0, bottom_tap - TAP_HEIGHT - 0.125, WIDTH, bottom_tap + 0.135)
+
+    # supply straps and the dout stub
+    box(cell, "met2", TRACK_DOUT[0], bottom, TRACK_DOUT[1], zero_n["mid"])
+    box(cell, "met2", STUB_VSS[0], y_vss2, STUB_VSS[1], 0.0)
+    for y in (stage["vss"], y_vss, y_vss2):
+        via(cell, centre(STUB_VSS), y)
+    box(cell, "met2", STUB_VDD[0], y_vdd, STUB_VDD[1], 0.0)
+    for y in (stage["vdd"], y_vdd):
+        via(cell, centre(STUB_VDD), y)
+
+    return -bottom, {"sae": y_sae, "rst_n": y_rst, "vdd": y_vdd, "vss": y_vss2}
+
+
+def label_sense(cell, height, stage, lines):
+    label(cell, "met1", "vdd", 0.05, -0.25, 0.25, -0.05)
+    for name in ("sae", "rst_n", "vss"):
+        y = lines[name]
+        label(cell, "met1", name, 0.05, y - 0.1, 0.25, y + 0.1)
+    label(cell, "met2", "bl", STUB_BL[0] + 0.05, -0.25, STUB_BL[1] - 0.05, -0.05)
+    label(cell, "met2", "en", STUB_EN[0] + 0.05, -0.25, STUB_EN[1] - 0.05, -0.05)
+    label(cell, "met2", "dout", TRACK_DOUT[0] + 0.03, -height + 0.05,
+          TRACK_DOUT[1] - 0.03, -height + 0.25)
+
+
+def draw_sense(layout):
+    cell = layout.create_cell("sense")
+    stage = sense_stage_body(cell)
+    height, lines = latch_body(cell, stage)
+    label_sense(cell, height, stage, lines)
+    return cell
+
+
+# ----------------------------------------------------------------------------
 # main
 # ----------------------------------------------------------------------------
 def new_layout():
@@ -336,3 +634,6 @@ if __name__ == "__main__":
     layout = new_layout()
     draw_precharge_write(layout)
     layout.write(os.path.join(folder, "precharge_write.gds"))
+    layout = new_layout()
+    draw_sense(layout)
+    layout.write(os.path.join(folder, "sense.gds"))
