@@ -54,6 +54,7 @@ RAIL       = 0.34    # supply rail across the column
 STUB_VSS   = (0.30, 0.60)
 STUB_BL    = (2.35, 2.65)
 STUB_VDDA  = (4.40, 4.70)
+SEAM_BAR   = (-0.50, -0.20)
 STUB_DIN   = (1.445, 1.745)
 STUB_EN    = (3.85, 4.15)
 STUB_VDD   = (4.40, 4.70)
@@ -222,7 +223,7 @@ def line(cell, y):
 # ----------------------------------------------------------------------------
 # precharge and write driver
 # ----------------------------------------------------------------------------
-def precharge_write_body(cell):
+def precharge_write_body(cell, seam):
     """Draws precharge_write from y = 0 down; returns its height and lines."""
 
     # precharge pfet in the vdda well
@@ -314,11 +315,12 @@ def precharge_write_body(cell):
     box(cell, "nsdm", 0.0, bottom, WIDTH, vdd_tap + 0.135)
 
     # met2 stubs and straps
-    box(cell, "met2", STUB_BL[0], bottom, STUB_BL[1], 0.0)
-    box(cell, "met2", STUB_VSS[0], bottom, STUB_VSS[1], 0.0)
+    box(cell, "met2", STUB_BL[0], bottom, STUB_BL[1], SEAM_BAR[1])
+    box(cell, "met2", STUB_VSS[0], bottom, STUB_VSS[1], SEAM_BAR[1])
     via(cell, centre(STUB_VSS), y_vss)
-    box(cell, "met2", STUB_VDDA[0], y_vdda - 0.16, STUB_VDDA[1], 0.0)
+    box(cell, "met2", STUB_VDDA[0], y_vdda - 0.16, STUB_VDDA[1], SEAM_BAR[1])
     via(cell, centre(STUB_VDDA), y_vdda)
+    seam_stubs(cell, seam)
     box(cell, "met2", STUB_EN[0], bottom, STUB_EN[1], y_pch + 0.16)
     via(cell, centre(STUB_EN), y_pch)
     box(cell, "met2", STUB_DIN[0], bottom, STUB_DIN[1], din_y + 0.16)
@@ -327,21 +329,39 @@ def precharge_write_body(cell):
     return -bottom, lines
 
 
-def label_precharge_write(cell, height, lines):
+def seam_stubs(cell, seam):
+    """met2 from each internal track up to the array's stub at y = 0."""
+    spans = []
+    for internal, external in ((STUB_VSS, seam["vss"]), (STUB_BL, seam["bl"]),
+                               (STUB_VDDA, seam["vdda"])):
+        x1, x2 = min(internal[0], external[0]), max(internal[1], external[1])
+        box(cell, "met2", x1, SEAM_BAR[0], x2, SEAM_BAR[1])
+        box(cell, "met2", external[0], SEAM_BAR[0], external[1], 0.0)
+        spans.append((x1, x2))
+    for (_, right), (left, _) in zip(spans, spans[1:]):
+        if left - right < 0.14:
+            raise ValueError("seam stubs too close for the jog: %r" % (spans,))
+
+
+def label_precharge_write(cell, height, lines, seam):
     for name in ("pch_b", "wen", "vdda", "vss"):
         y = lines[name]
         label(cell, "met1", name, 0.05, y - 0.1, 0.25, y + 0.1)
     label(cell, "met1", "vdd", 0.05, -height + 0.05, 0.25, -height + 0.25)
-    label(cell, "met2", "bl", STUB_BL[0] + 0.05, -0.25, STUB_BL[1] - 0.05, -0.05)
+    bl = seam["bl"]
+    label(cell, "met2", "bl", bl[0] + 0.05, -0.15, bl[1] - 0.05, -0.02)
     label(cell, "met2", "din", STUB_DIN[0] + 0.05, -height + 0.05,
           STUB_DIN[1] - 0.05, -height + 0.25)
 
 
-def draw_precharge_write(layout):
+def draw_precharge_write(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA,
+                         labels=True):
     cell = layout.create_cell("precharge_write")
-    height, lines = precharge_write_body(cell)
-    label_precharge_write(cell, height, lines)
-    return cell
+    seam = {"bl": bl_x, "vss": vss_x, "vdda": vdda_x}
+    height, lines = precharge_write_body(cell, seam)
+    if labels:
+        label_precharge_write(cell, height, lines, seam)
+    return cell, height, lines
 
 
 # ----------------------------------------------------------------------------
@@ -611,12 +631,61 @@ def label_sense(cell, height, stage, lines):
           TRACK_DOUT[1] - 0.03, -height + 0.25)
 
 
-def draw_sense(layout):
+def draw_sense(layout, labels=True):
     cell = layout.create_cell("sense")
     stage = sense_stage_body(cell)
     height, lines = latch_body(cell, stage)
-    label_sense(cell, height, stage, lines)
-    return cell
+    if labels:
+        label_sense(cell, height, stage, lines)
+    return cell, height, lines
+
+
+# ----------------------------------------------------------------------------
+# periphery and abutment test
+# ----------------------------------------------------------------------------
+def draw_periphery(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA, labels=True):
+    top = layout.create_cell("periphery")
+    driver, driver_height, driver_lines = draw_precharge_write(
+        layout, bl_x, vss_x, vdda_x, labels=False)
+    sense, sense_height, sense_lines = draw_sense(layout, labels=False)
+    top.insert(db.CellInstArray(driver.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, -um(driver_height))))
+    height = driver_height + sense_height
+
+    # din passes the sense on its own track
+    box(top, "met2", STUB_DIN[0], -height, STUB_DIN[1], -driver_height)
+
+    lines = dict(driver_lines)
+    lines["vdd"] = -driver_height
+    for name in ("sae", "rst_n"):
+        lines[name] = sense_lines[name] - driver_height
+    lines["vdd_latch"] = sense_lines["vdd"] - driver_height
+    lines["vss_bottom"] = sense_lines["vss"] - driver_height
+    if labels:
+        label_periphery(top, height, lines, bl_x)
+    return top, height, lines
+
+
+def label_periphery(cell, height, lines, bl_x, x=0.0, suffix=""):
+    for name in ("pch_b", "wen", "sae", "rst_n", "vdda", "vss"):
+        y = lines[name]
+        label(cell, "met1", name, x + 0.05, y - 0.1, x + 0.25, y + 0.1)
+    y = lines["vdd"]
+    label(cell, "met1", "vdd", x + 0.05, y - 0.1, x + 0.25, y + 0.1)
+    for name, track, y1, y2 in (
+            ("bl", bl_x, -0.15, -0.02),
+            ("din", STUB_DIN, -height + 0.05, -height + 0.25),
+            ("dout", TRACK_DOUT, -height + 0.05, -height + 0.25)):
+        label(cell, "met2", name + suffix, x + track[0] + 0.03, y1, x + track[1] - 0.03, y2)
+
+
+def draw_abutment(layout):
+    pair = layout.create_cell("periphery_pair")
+    single, height, lines = draw_periphery(layout, labels=False)
+    for k in range(2):
+        pair.insert(db.CellInstArray(single.cell_index(), db.Trans(um(k * WIDTH), 0)))
+        label_periphery(pair, height, lines, STUB_BL, k * WIDTH, "_%d" % k)
+    return pair
 
 
 # ----------------------------------------------------------------------------
@@ -631,9 +700,8 @@ def new_layout():
 if __name__ == "__main__":
     folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
     os.makedirs(folder, exist_ok=True)
-    layout = new_layout()
-    draw_precharge_write(layout)
-    layout.write(os.path.join(folder, "precharge_write.gds"))
-    layout = new_layout()
-    draw_sense(layout)
-    layout.write(os.path.join(folder, "sense.gds"))
+    for name, draw in (("precharge_write", draw_precharge_write), ("sense", draw_sense),
+                       ("periphery", draw_periphery), ("periphery_pair", draw_abutment)):
+        layout = new_layout()
+        draw(layout)
+        layout.write(os.path.join(folder, name + ".gds"))
