@@ -21,7 +21,9 @@
 * ----------------------------------------------------------------------------
 * precharge and write driver
 * ----------------------------------------------------------------------------
-* Diffusions are 0.29 um long at a contact and 0.15 um between stacked gates.
+* Diffusions are 0.29 um long at a contact. Between stacked gates they are
+* 0.21 um long, the least poly spacing, and each device takes half of that
+* node, as Magic's extraction does.
 * Sizes are numbers here and parameters above, for the column's loads (see
 * sram7t.spice).
 .subckt precharge_write bl pch_b wen din vdd vdda vss
@@ -43,12 +45,12 @@ xm5 wen_b wen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * Both stacks are gated by din_b, so bl follows din. The enable devices sit
 * next to bl to keep the data node's charge off the bitline.
 xm6 bl wen pd1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-+ ad=0.1856 as=0.096 pd=1.86 ps=0.3
++ ad=0.1856 as=0.0672 pd=1.86 ps=0.85
 xm7 pd1 din_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-+ ad=0.096 as=0.1856 pd=0.3 ps=1.86
++ ad=0.0672 as=0.1856 pd=0.85 ps=1.86
 xm8 bl wen_b pu1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.126 pd=2.26 ps=0.3
++ ad=0.2436 as=0.0882 pd=2.26 ps=1.05
 xm9 pu1 din_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.126 as=0.2436 pd=0.3 ps=2.26
++ ad=0.0882 as=0.2436 pd=1.05 ps=2.26
 
 .ends precharge_write
