@@ -326,7 +326,7 @@ def precharge_write_body(cell, seam):
     box(cell, "met2", STUB_DIN[0], bottom, STUB_DIN[1], din_y + 0.16)
 
     lines = {"pch_b": y_pch, "wen": y_1, "vdda": y_vdda, "vss": y_vss, "vdd": y_vdd}
-    return -bottom, lines
+    return round(-bottom, 3), lines
 
 
 def seam_stubs(cell, seam):
@@ -617,7 +617,7 @@ def latch_body(cell, stage):
     for y in (stage["vdd"], y_vdd):
         via(cell, centre(STUB_VDD), y)
 
-    return -bottom, {"sae": y_sae, "rst_n": y_rst, "vdd": y_vdd, "vss": y_vss2}
+    return round(-bottom, 3), {"sae": y_sae, "rst_n": y_rst, "vdd": y_vdd, "vss": y_vss2}
 
 
 def label_sense(cell, height, stage, lines):
@@ -650,7 +650,7 @@ def draw_periphery(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA, label
     sense, sense_height, sense_lines = draw_sense(layout, labels=False)
     top.insert(db.CellInstArray(driver.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, -um(driver_height))))
-    height = driver_height + sense_height
+    height = round(driver_height + sense_height, 3)
 
     # din passes the sense on its own track
     box(top, "met2", STUB_DIN[0], -height, STUB_DIN[1], -driver_height)
