@@ -3,7 +3,6 @@
 # ============================================================================
 
 import os
-import sys
 
 import klayout.db as db
 
@@ -35,33 +34,35 @@ PINS   = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 # ----------------------------------------------------------------------------
 # rules and dimensions (um)
 # ----------------------------------------------------------------------------
-WIDTH      = 5.00    # column pitch
-KEEPOUT    = 0.65    # from a block's top and bottom edges
-END        = 0.29    # contacted diffusion past a gate
-INNER      = 0.21    # uncontacted diffusion between stacked gates
-ENDCAP     = 0.13    # poly past diffusion
-CUT        = 0.17    # licon and mcon
-VIA_CUT    = 0.15
-CUT_PITCH  = 0.34
-TAP_HEIGHT = 0.29
-TAP_PITCH  = 0.50
-PAD_SHIFT  = 0.125   # poly contact moved off the gate, away from a drain strip
-SDM        = 0.125   # implant past diffusion
+WIDTH        = 5.00    # column pitch
+KEEPOUT      = 0.65    # below the array seam, half the nwell spacing
+END          = 0.29    # contacted diffusion past a gate
+INNER        = 0.21    # uncontacted diffusion between stacked gates
+ENDCAP       = 0.13    # poly past diffusion
+CUT          = 0.17    # licon and mcon
+VIA_CUT      = 0.15
+CUT_PITCH    = 0.34
+TAP_HEIGHT   = 0.29
+TAP_PITCH    = 0.50
+PAD_SHIFT    = 0.125   # poly contact moved off the gate, away from a drain strip
 
-LINE       = 0.30    # signal line across the column
-RAIL       = 0.34    # supply rail across the column
+LINE         = 0.30    # signal line across the column
+RAIL         = 0.34    # supply rail across the column
+STEP         = 0.46    # between met1 levels in a gate channel
 
-STUB_VSS   = (0.30, 0.60)
-STUB_BL    = (2.35, 2.65)
-STUB_VDDA  = (4.40, 4.70)
-SEAM_BAR   = (-0.50, -0.20)
-STUB_DIN   = (1.445, 1.745)
-STUB_EN    = (3.85, 4.15)
-STUB_VDD   = (4.40, 4.70)
-TRACK_BLN  = (0.74, 1.00)
-TRACK_DOUT = (2.025, 2.285)
-TRACK_DB   = (2.825, 3.085)
-STEP       = 0.46    # between met1 levels in a gate channel
+# met2 at the array seam
+STUB_VSS     = (0.30, 0.60)
+STUB_BL      = (2.35, 2.65)
+STUB_VDDA    = (4.40, 4.70)
+SEAM_BAR     = (-0.50, -0.20)
+
+# met2 tracks down the column
+STUB_DIN     = (1.445, 1.745)
+STUB_EN      = (3.85, 4.15)
+TRACK_VDD    = (4.40, 4.70)
+TRACK_BL_N   = (0.74, 1.00)
+TRACK_DOUT   = (2.025, 2.285)
+TRACK_DOUT_B = (2.825, 3.085)
 
 
 # ----------------------------------------------------------------------------
@@ -380,6 +381,8 @@ def sense_stage_body(cell):
     en_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
     head_p = island(cell, 1.355, y_p, 0.42, [0.15], "top")
     skew = island(cell, 2.355, y_p, 0.84, [0.35], "top")
+    # lvtn stops 0.65 um short of xm3's gate, past the 0.415 um that Magic
+    # asks between thin and low-threshold gates along the diffusion.
     box(cell, "lvtn", skew["x"][0] - 0.1, skew["y"][0] - 0.18,
         skew["x"][1] + 0.1, skew["y"][1] + 0.18)
 
@@ -414,8 +417,8 @@ def sense_stage_body(cell):
     jumper(cell, out_n["right"][0], input_n["left"][1], input_n["mid"])
     mcon(cell, centre(skew["right"]), y_2)
     mcon(cell, centre(out_n["right"]), y_2)
-    via(cell, centre(TRACK_BLN), y_2)
-    met1_run(cell, centre(TRACK_BLN), centre(skew["right"]), y_2)
+    via(cell, centre(TRACK_BL_N), y_2)
+    met1_run(cell, centre(TRACK_BL_N), centre(skew["right"]), y_2)
 
     # en_b
     li_column(cell, en_p["right"], en_n["li_y"][1], en_p["li_y"][0])
@@ -432,6 +435,7 @@ def sense_stage_body(cell):
     # head and foot
     jumper(cell, head_p["right"][0], skew["left"][1], head_p["mid"])
     jumper(cell, input_n["right"][0], foot_n["left"][1], foot_n["mid"])
+    # xm7's gate is its drain, so foot gets its own contacts and the stack is split
     x = gate_pad(cell, foot_n["gates"][0], y_n, y_4, -PAD_SHIFT)
     li_column(cell, foot_n["left"], y_4, foot_n["li_y"][1])
     box(cell, "npc", 0.0, y_4 - 0.185, WIDTH, y_1 + 0.185)
@@ -476,8 +480,8 @@ def latch_body(cell, stage):
     y_one = y_sae - STEP
     y_mid = y_one - STEP
     y_dout = y_mid - STEP
-    y_db = y_dout - STEP
-    y_p = y_db - 0.36
+    y_dout_b = y_dout - STEP
+    y_p = y_dout_b - 0.36
 
     inv_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
     up_p = island(cell, 1.355, y_p, 1.00, [0.15, 0.15], "top")
@@ -511,9 +515,9 @@ def latch_body(cell, stage):
     x2 = gate_pad(cell, zero_n["gates"][1], y_n, y_mid)
     mcon(cell, x1, y_mid)
     mcon(cell, x2, y_mid)
-    via(cell, centre(TRACK_BLN), y_mid)
+    via(cell, centre(TRACK_BL_N), y_mid)
     met1_run(cell, x1, x2, y_mid)
-    box(cell, "met2", TRACK_BLN[0], y_mid, TRACK_BLN[1], stage["bl_n"])
+    box(cell, "met2", TRACK_BL_N[0], y_mid, TRACK_BL_N[1], stage["bl_n"])
 
     # dout
     strip_to_track(cell, zero_n["right"], zero_n["mid"], TRACK_DOUT)
@@ -524,16 +528,16 @@ def latch_body(cell, stage):
     met1_run(cell, centre(TRACK_DOUT), x, y_dout)
 
     # dout_b
-    strip_to_track(cell, one_n["left"], one_n["mid"], TRACK_DB)
-    strip_to_track(cell, back_p["right"], back_p["mid"], TRACK_DB)
-    x = gate_pad(cell, up_p["gates"][0], y_p, y_db, -PAD_SHIFT)
-    mcon(cell, x, y_db)
-    via(cell, centre(TRACK_DB), y_db)
-    met1_run(cell, x, centre(TRACK_DB), y_db)
+    strip_to_track(cell, one_n["left"], one_n["mid"], TRACK_DOUT_B)
+    strip_to_track(cell, back_p["right"], back_p["mid"], TRACK_DOUT_B)
+    x = gate_pad(cell, up_p["gates"][0], y_p, y_dout_b, -PAD_SHIFT)
+    mcon(cell, x, y_dout_b)
+    via(cell, centre(TRACK_DOUT_B), y_dout_b)
+    met1_run(cell, x, centre(TRACK_DOUT_B), y_dout_b)
 
     # s1
     jumper(cell, one_n["right"][0], enable_n["left"][1], one_n["mid"])
-    box(cell, "npc", 0.0, y_db - 0.185, WIDTH, y_sae + 0.185)
+    box(cell, "npc", 0.0, y_dout_b - 0.185, WIDTH, y_sae + 0.185)
 
     # sources of the first pair
     for device in (inv_n, zero_n):
@@ -553,8 +557,8 @@ def latch_body(cell, stage):
     keep_p = island(cell, 2.00, y_p2, 0.42, [0.50], "bottom")
 
     y_rst = y_p2 - 0.36
-    y_db2 = y_rst - STEP
-    y_dout2 = y_db2 - STEP
+    y_dout_b2 = y_rst - STEP
+    y_dout2 = y_dout_b2 - STEP
     y_n2 = y_dout2 - 0.36
 
     hold_n = island(cell, 0.355, y_n2, 0.42, [0.15], "top")
@@ -569,11 +573,11 @@ def latch_body(cell, stage):
     li_column(cell, reset_p["right"], y_dout2, reset_p["li_y"][0])
     gate_pad(cell, hold_n["gates"][0], y_n2, y_dout2, PAD_SHIFT)
     li_column(cell, keep_p["right"], keep_n["li_y"][1], keep_p["li_y"][0])
-    mcon(cell, centre(reset_p["right"]), y_db2)
-    mcon(cell, centre(keep_p["right"]), y_db2)
-    via(cell, centre(TRACK_DB), y_db2)
-    met1_run(cell, centre(reset_p["right"]), centre(TRACK_DB), y_db2)
-    box(cell, "met2", TRACK_DB[0], y_db2, TRACK_DB[1], one_n["mid"])
+    mcon(cell, centre(reset_p["right"]), y_dout_b2)
+    mcon(cell, centre(keep_p["right"]), y_dout_b2)
+    via(cell, centre(TRACK_DOUT_B), y_dout_b2)
+    met1_run(cell, centre(reset_p["right"]), centre(TRACK_DOUT_B), y_dout_b2)
+    box(cell, "met2", TRACK_DOUT_B[0], y_dout_b2, TRACK_DOUT_B[1], one_n["mid"])
 
     # dout
     box(cell, "poly", keep_n["gates"][0][0], y_n2, keep_n["gates"][0][1], y_p2 - ENDCAP)
@@ -601,11 +605,11 @@ def latch_body(cell, stage):
     top_edge = stage["psdm_edge"]
     box(cell, "psdm", 0.0, vss_tap - TAP_HEIGHT - 0.135, WIDTH, top_edge)
     box(cell, "nsdm", 0.0, y_mid, WIDTH, vss_tap - TAP_HEIGHT - 0.135)
-    box(cell, "nwell", 0.0, y_db2, WIDTH, y_mid)
+    box(cell, "nwell", 0.0, y_dout_b2, WIDTH, y_mid)
     box(cell, "psdm", 0.0, vdd_tap + 0.135, WIDTH, y_mid)
     box(cell, "nsdm", 0.0, vdd_tap - TAP_HEIGHT - 0.135, WIDTH, vdd_tap + 0.135)
-    box(cell, "psdm", 0.0, y_db2, WIDTH, vdd_tap - TAP_HEIGHT - 0.135)
-    box(cell, "nsdm", 0.0, bottom_tap + 0.135, WIDTH, y_db2)
+    box(cell, "psdm", 0.0, y_dout_b2, WIDTH, vdd_tap - TAP_HEIGHT - 0.135)
+    box(cell, "nsdm", 0.0, bottom_tap + 0.135, WIDTH, y_dout_b2)
     box(cell, "psdm", 0.0, bottom_tap - TAP_HEIGHT - 0.125, WIDTH, bottom_tap + 0.135)
 
     # supply straps and the dout stub
@@ -613,14 +617,14 @@ def latch_body(cell, stage):
     box(cell, "met2", STUB_VSS[0], y_vss2, STUB_VSS[1], 0.0)
     for y in (stage["vss"], y_vss, y_vss2):
         via(cell, centre(STUB_VSS), y)
-    box(cell, "met2", STUB_VDD[0], y_vdd, STUB_VDD[1], 0.0)
+    box(cell, "met2", TRACK_VDD[0], y_vdd, TRACK_VDD[1], 0.0)
     for y in (stage["vdd"], y_vdd):
-        via(cell, centre(STUB_VDD), y)
+        via(cell, centre(TRACK_VDD), y)
 
     return round(-bottom, 3), {"sae": y_sae, "rst_n": y_rst, "vdd": y_vdd, "vss": y_vss2}
 
 
-def label_sense(cell, height, stage, lines):
+def label_sense(cell, height, lines):
     label(cell, "met1", "vdd", 0.05, -0.25, 0.25, -0.05)
     for name in ("sae", "rst_n", "vss"):
         y = lines[name]
@@ -636,7 +640,7 @@ def draw_sense(layout, labels=True):
     stage = sense_stage_body(cell)
     height, lines = latch_body(cell, stage)
     if labels:
-        label_sense(cell, height, stage, lines)
+        label_sense(cell, height, lines)
     return cell, height, lines
 
 
