@@ -1,0 +1,711 @@
+# ============================================================================
+# layout/periphery.py  column precharge, write driver and sense stage
+# ============================================================================
+
+import os
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# layers
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20),
+    "diff":  (65, 20),
+    "tap":   (65, 44),
+    "poly":  (66, 20),
+    "licon": (66, 44),
+    "li":    (67, 20),
+    "mcon":  (67, 44),
+    "met1":  (68, 20),
+    "via":   (68, 44),
+    "met2":  (69, 20),
+    "via2":  (69, 44),
+    "met3":  (70, 20),
+    "nsdm":  (93, 44),
+    "psdm":  (94, 20),
+    "npc":   (95, 20),
+    "lvtn":  (125, 44),
+}
+
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PINS   = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+
+# ----------------------------------------------------------------------------
+# rules and dimensions (um)
+# ----------------------------------------------------------------------------
+WIDTH        = 5.00    # column pitch
+KEEPOUT      = 0.65    # below the array seam, half the nwell spacing
+END          = 0.29    # contacted diffusion past a gate
+INNER        = 0.21    # uncontacted diffusion between stacked gates
+ENDCAP       = 0.13    # poly past diffusion
+CUT          = 0.17    # licon and mcon
+VIA_CUT      = 0.15
+CUT_PITCH    = 0.34
+TAP_HEIGHT   = 0.29
+TAP_PITCH    = 0.50
+PAD_SHIFT    = 0.125   # poly contact moved off the gate, away from a drain strip
+
+LINE         = 0.30    # signal line across the column
+RAIL         = 0.34    # supply rail across the column
+STEP         = 0.46    # between met1 levels in a gate channel
+
+# met2 at the array seam
+STUB_VSS     = (0.30, 0.60)
+STUB_BL      = (2.35, 2.65)
+STUB_VDDA    = (4.40, 4.70)
+SEAM_BAR     = (-0.50, -0.20)
+
+# met2 tracks down the column
+STUB_DIN     = (1.445, 1.745)
+STUB_EN      = (3.85, 4.15)
+TRACK_VDD    = (4.40, 4.70)
+TRACK_BL_N   = (0.74, 1.00)
+TRACK_DOUT   = (2.025, 2.285)
+TRACK_DOUT_B = (2.825, 3.085)
+
+
+# ----------------------------------------------------------------------------
+# shapes
+# ----------------------------------------------------------------------------
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                     um(max(x1, x2)), um(max(y1, y2))))
+
+
+def square(cell, layer, x, y, size):
+    half = size / 2
+    box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def label(cell, layer, text, x1, y1, x2, y2):
+    layout = cell.layout()
+    position = db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))
+    cell.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, position))
+    cell.shapes(layout.layer(*PINS[layer])).insert(
+        db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+def mcon(cell, x, y):
+    square(cell, "mcon", x, y, CUT)
+    box(cell, "met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via(cell, x, y):
+    square(cell, "via", x, y, VIA_CUT)
+    box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def li_to_met2(cell, x, y):
+    square(cell, "mcon", x, y, CUT)
+    square(cell, "via", x, y, VIA_CUT)
+    box(cell, "met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def cut_centres(low, high):
+    count = max(1, int((high - low - 0.08 + CUT) / CUT_PITCH + 1e-6))
+    middle = (low + high) / 2
+    return [middle + (k - (count - 1) / 2) * CUT_PITCH for k in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# devices
+# ----------------------------------------------------------------------------
+def island(cell, x0, y_edge, width, gates, align):
+    """One diffusion with its gates left to right; align is the edge at y_edge."""
+    if align == "top":
+        bottom, top = y_edge - width, y_edge
+    else:
+        bottom, top = y_edge, y_edge + width
+
+    edges = [x0, x0 + END]
+    for k, length in enumerate(gates):
+        if k:
+            edges.append(edges[-1] + INNER)
+        edges.append(edges[-1] + length)
+    edges.append(edges[-1] + END)
+    right = edges[-1]
+    box(cell, "diff", x0, bottom, right, top)
+
+    gate_boxes = []
+    for k in range(len(gates)):
+        x1, x2 = edges[1 + 2 * k], edges[2 + 2 * k]
+        box(cell, "poly", x1, bottom - ENDCAP, x2, top + ENDCAP)
+        gate_boxes.append((x1, x2))
+
+    centres = cut_centres(bottom, top)
+    strips = []
+    for x1 in (x0 + 0.065, right - 0.235):
+        for y in centres:
+            box(cell, "licon", x1, y - CUT / 2, x1 + CUT, y + CUT / 2)
+        strips.append((x1, x1 + CUT))
+    li_low = centres[0] - CUT / 2 - 0.08
+    li_high = centres[-1] + CUT / 2 + 0.08
+    for x1, x2 in strips:
+        box(cell, "li", x1, li_low, x2, li_high)
+
+    return {
+        "x":     (x0, right),
+        "y":     (bottom, top),
+        "gates": gate_boxes,
+        "left":  strips[0],
+        "right": strips[1],
+        "li_y":  (li_low, li_high),
+        "mid":   (bottom + top) / 2,
+    }
+
+
+def gate_pad(cell, gate, y_diff, y, shift=0.0):
+    """Poly contact at height y on a gate, joined to it by poly from y_diff."""
+    x1, x2 = gate
+    x = (x1 + x2) / 2 + shift
+    box(cell, "poly", x1, y_diff, x2, y)
+    box(cell, "poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    square(cell, "licon", x, y, CUT)
+    box(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    return x
+
+
+def centre(strip):
+    return (strip[0] + strip[1]) / 2
+
+
+def li_column(cell, strip, y1, y2):
+    box(cell, "li", strip[0], y1, strip[1], y2)
+
+
+def strip_to_track(cell, strip, y, track):
+    """mcon on a li strip and a via on a met2 track, joined on met1."""
+    x_li, x_track = centre(strip), centre(track)
+    square(cell, "mcon", x_li, y, CUT)
+    square(cell, "via", x_track, y, VIA_CUT)
+    box(cell, "met1", min(x_li - 0.145, x_track - 0.13), y - 0.16,
+        max(x_li + 0.145, x_track + 0.13), y + 0.16)
+    box(cell, "met2", track[0], y - 0.16, track[1], y + 0.16)
+
+
+def jumper(cell, x1, x2, y):
+    box(cell, "li", x1, y - 0.085, x2, y + 0.085)
+
+
+def met1_run(cell, x1, x2, y):
+    box(cell, "met1", x1 - 0.145, y - LINE / 2, x2 + 0.145, y + LINE / 2)
+
+
+def tap_row(cell, y_top, x1=0.2, x2=WIDTH - 0.2):
+    """Tap strip with licons, li and mcons; returns its centre line."""
+    bottom = y_top - TAP_HEIGHT
+    box(cell, "tap", x1, bottom, x2, y_top)
+    middle = y_top - TAP_HEIGHT / 2
+    x = x1 + 0.25
+    while x + CUT / 2 + 0.12 <= x2 + 1e-9:
+        square(cell, "licon", x, middle, CUT)
+        square(cell, "mcon", x, middle, CUT)
+        x += TAP_PITCH
+    box(cell, "li", x1 + 0.05, middle - CUT / 2, x2 - 0.05, middle + CUT / 2)
+    return middle
+
+
+def rail(cell, y, height=RAIL):
+    box(cell, "met1", 0.0, y - height / 2, WIDTH, y + height / 2)
+
+
+def line(cell, y):
+    box(cell, "met1", 0.0, y - LINE / 2, WIDTH, y + LINE / 2)
+
+
+# ----------------------------------------------------------------------------
+# precharge and write driver
+# ----------------------------------------------------------------------------
+def precharge_write_body(cell, seam):
+    """Draws precharge_write from y = 0 down; returns its height and lines."""
+
+    # precharge pfet in the vdda well
+    y_pch = -0.85
+    pre_top = -1.20
+    pre = island(cell, 2.35, pre_top, 0.64, [0.15], "top")
+    gate_pad(cell, pre["gates"][0], pre_top, y_pch)
+    mcon(cell, centre(pre["gates"][0]), y_pch)
+    line(cell, y_pch)
+    box(cell, "npc", 0.0, y_pch - 0.185, WIDTH, y_pch + 0.185)
+
+    vdda_tap = pre["y"][0] - 0.27
+    y_vdda = tap_row(cell, vdda_tap)
+    rail(cell, y_vdda)
+    li_column(cell, pre["right"], y_vdda, pre["li_y"][1])
+    vdda_well = vdda_tap - TAP_HEIGHT - 0.18
+
+    # vss tap
+    vss_tap = vdda_well - 0.22
+    y_vss = tap_row(cell, vss_tap)
+    rail(cell, y_vss)
+
+    # inverters and stacks, nfets above the gate channel, pfets below
+    y_n = vss_tap - TAP_HEIGHT - 0.27 - 0.64
+    y_1 = y_n - 0.36
+    y_mid = y_1 - 0.45
+    y_2 = y_mid - 0.45
+    y_p = y_2 - 0.33
+
+    wen_n = island(cell, 0.355, y_n, 0.42, [0.15], "bottom")
+    din_n = island(cell, 1.355, y_n, 0.42, [0.15], "bottom")
+    stack_n = island(cell, 2.355, y_n, 0.64, [0.15, 0.15], "bottom")
+    wen_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
+    din_p = island(cell, 1.355, y_p, 0.42, [0.15], "top")
+    stack_p = island(cell, 2.355, y_p, 0.84, [0.15, 0.15], "top")
+
+    for gate in (wen_n["gates"][0], din_n["gates"][0], stack_n["gates"][1]):
+        box(cell, "poly", gate[0], y_p, gate[1], y_n)
+
+    # wen
+    line(cell, y_1)
+    x = gate_pad(cell, wen_n["gates"][0], y_n, y_1, -PAD_SHIFT)
+    mcon(cell, x, y_1)
+    x = gate_pad(cell, stack_n["gates"][0], y_n, y_1, -PAD_SHIFT)
+    mcon(cell, x, y_1)
+
+    # din and din_b
+    x = gate_pad(cell, din_n["gates"][0], y_n, y_mid, -PAD_SHIFT)
+    li_to_met2(cell, x, y_mid)
+    din_y = y_mid
+    li_column(cell, din_n["right"], din_p["li_y"][0], din_n["li_y"][1])
+    x = gate_pad(cell, stack_n["gates"][1], y_n, y_mid, PAD_SHIFT)
+    box(cell, "li", din_n["right"][0], y_mid - 0.085, x + 0.085, y_mid + 0.085)
+
+    # wen_b
+    li_column(cell, wen_n["right"], wen_p["li_y"][0], wen_n["li_y"][1])
+    x = gate_pad(cell, stack_p["gates"][0], y_p, y_2, -PAD_SHIFT)
+    mcon(cell, x, y_2)
+    mcon(cell, centre(wen_n["right"]), y_2)
+    box(cell, "met1", centre(wen_n["right"]) - 0.145, y_2 - LINE / 2,
+        x + 0.145, y_2 + LINE / 2)
+    box(cell, "npc", 0.0, y_2 - 0.185, WIDTH, y_1 + 0.185)
+
+    # sources to the taps
+    for device in (wen_n, din_n):
+        li_column(cell, device["left"], device["li_y"][0], y_vss)
+    li_column(cell, stack_n["right"], stack_n["li_y"][0], y_vss)
+
+    vdd_tap = stack_p["y"][0] - 0.27
+    y_vdd = tap_row(cell, vdd_tap)
+    for device in (wen_p, din_p):
+        li_column(cell, device["left"], y_vdd, device["li_y"][1])
+    li_column(cell, stack_p["right"], y_vdd, stack_p["li_y"][1])
+    bottom = vdd_tap - TAP_HEIGHT - 0.18
+    box(cell, "met1", 0.0, bottom, WIDTH, y_vdd + RAIL / 2)
+
+    # bitline
+    for device in (pre, stack_n, stack_p):
+        li_to_met2(cell, centre(device["left"]), device["mid"])
+
+    # wells and implants
+    box(cell, "nwell", 0.0, vdda_well, WIDTH, -KEEPOUT)
+    box(cell, "psdm", 0.0, pre["y"][0] - 0.125, WIDTH, pre_top + 0.125)
+    box(cell, "nsdm", 0.0, vdda_tap - TAP_HEIGHT - 0.125, WIDTH, pre["y"][0] - 0.125)
+    box(cell, "psdm", 0.0, vss_tap - TAP_HEIGHT - 0.135, WIDTH, vdda_tap - TAP_HEIGHT - 0.125)
+    box(cell, "nsdm", 0.0, y_mid, WIDTH, vss_tap - TAP_HEIGHT - 0.135)
+    box(cell, "nwell", 0.0, bottom, WIDTH, y_mid)
+    box(cell, "psdm", 0.0, vdd_tap + 0.135, WIDTH, y_mid)
+    box(cell, "nsdm", 0.0, bottom, WIDTH, vdd_tap + 0.135)
+
+    # met2 stubs and straps
+    box(cell, "met2", STUB_BL[0], bottom, STUB_BL[1], SEAM_BAR[1])
+    box(cell, "met2", STUB_VSS[0], bottom, STUB_VSS[1], SEAM_BAR[1])
+    via(cell, centre(STUB_VSS), y_vss)
+    box(cell, "met2", STUB_VDDA[0], y_vdda - 0.16, STUB_VDDA[1], SEAM_BAR[1])
+    via(cell, centre(STUB_VDDA), y_vdda)
+    seam_stubs(cell, seam)
+    box(cell, "met2", STUB_EN[0], bottom, STUB_EN[1], y_pch + 0.16)
+    via(cell, centre(STUB_EN), y_pch)
+    box(cell, "met2", STUB_DIN[0], bottom, STUB_DIN[1], din_y + 0.16)
+
+    lines = {"pch_b": y_pch, "wen": y_1, "vdda": y_vdda, "vss": y_vss, "vdd": y_vdd}
+    return round(-bottom, 3), lines
+
+
+def seam_stubs(cell, seam):
+    """met2 from each internal track up to the array's stub at y = 0."""
+    spans = []
+    for internal, external in ((STUB_VSS, seam["vss"]), (STUB_BL, seam["bl"]),
+                               (STUB_VDDA, seam["vdda"])):
+        x1, x2 = min(internal[0], external[0]), max(internal[1], external[1])
+        box(cell, "met2", x1, SEAM_BAR[0], x2, SEAM_BAR[1])
+        box(cell, "met2", external[0], SEAM_BAR[0], external[1], 0.0)
+        spans.append((x1, x2))
+    for (_, right), (left, _) in zip(spans, spans[1:]):
+        if left - right < 0.14:
+            raise ValueError("seam stubs too close for the jog: %r" % (spans,))
+
+
+def label_precharge_write(cell, height, lines, seam):
+    for name in ("pch_b", "wen", "vdda", "vss"):
+        y = lines[name]
+        label(cell, "met1", name, 0.05, y - 0.1, 0.25, y + 0.1)
+    label(cell, "met1", "vdd", 0.05, -height + 0.05, 0.25, -height + 0.25)
+    bl = seam["bl"]
+    label(cell, "met2", "bl", bl[0] + 0.05, -0.15, bl[1] - 0.05, -0.02)
+    label(cell, "met2", "din", STUB_DIN[0] + 0.05, -height + 0.05,
+          STUB_DIN[1] - 0.05, -height + 0.25)
+
+
+def draw_precharge_write(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA,
+                         labels=True):
+    cell = layout.create_cell("precharge_write")
+    seam = {"bl": bl_x, "vss": vss_x, "vdda": vdda_x}
+    height, lines = precharge_write_body(cell, seam)
+    if labels:
+        label_precharge_write(cell, height, lines, seam)
+    return cell, height, lines
+
+
+# ----------------------------------------------------------------------------
+# sense stage and latch
+# ----------------------------------------------------------------------------
+def sense_stage_body(cell):
+    """Skewed inverter on bl with its enable, from y = 0 down."""
+
+    # vdd tap along the top edge
+    vdd_tap = -0.18
+    y_vdd = tap_row(cell, vdd_tap)
+    box(cell, "met1", 0.0, y_vdd - RAIL / 2, WIDTH, 0.0)
+
+    # pfets
+    y_p = vdd_tap - TAP_HEIGHT - 0.27
+    en_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
+    head_p = island(cell, 1.355, y_p, 0.42, [0.15], "top")
+    skew = island(cell, 2.355, y_p, 0.84, [0.35], "top")
+    # lvtn stops 0.65 um short of xm3's gate, past the 0.415 um that Magic
+    # asks between thin and low-threshold gates along the diffusion.
+    box(cell, "lvtn", skew["x"][0] - 0.1, skew["y"][0] - 0.18,
+        skew["x"][1] + 0.1, skew["y"][1] + 0.18)
+
+    y_1 = skew["y"][0] - 0.36
+    y_2 = y_1 - STEP
+    y_3 = y_2 - STEP
+    y_4 = y_3 - STEP
+    y_n = y_4 - 0.36
+
+    # nfets
+    en_n = island(cell, 0.355, y_n, 0.42, [0.15], "top")
+    out_n = island(cell, 1.355, y_n, 0.42, [0.15], "top")
+    input_n = island(cell, 2.355, y_n, 0.42, [0.15], "top")
+    foot_n = island(cell, 3.355, y_n, 0.42, [0.15], "top")
+
+    for gate in (en_p["gates"][0], head_p["gates"][0]):
+        box(cell, "poly", gate[0], y_n, gate[1], y_p)
+
+    # bl on the shared input gate
+    gate = skew["gates"][0]
+    box(cell, "poly", gate[0], y_1 - 0.165, gate[1], skew["y"][0])
+    gate_pad(cell, input_n["gates"][0], y_n, y_1)
+    x = gate[0] + 0.065 + CUT / 2
+    square(cell, "licon", x, y_1, CUT)
+    box(cell, "li", x - 0.085, y_1 - 0.165, x + 0.085, y_1 + 0.165)
+    strip_to_track(cell, (x - 0.085, x + 0.085), y_1, STUB_BL)
+    box(cell, "met2", STUB_BL[0], y_1, STUB_BL[1], 0.0)
+
+    # out
+    li_column(cell, skew["right"], y_2 - 0.1, skew["li_y"][1])
+    li_column(cell, out_n["right"], y_2 + 0.1, out_n["li_y"][0])
+    jumper(cell, out_n["right"][0], input_n["left"][1], input_n["mid"])
+    mcon(cell, centre(skew["right"]), y_2)
+    mcon(cell, centre(out_n["right"]), y_2)
+    via(cell, centre(TRACK_BL_N), y_2)
+    met1_run(cell, centre(TRACK_BL_N), centre(skew["right"]), y_2)
+
+    # en_b
+    li_column(cell, en_p["right"], en_n["li_y"][1], en_p["li_y"][0])
+    x = gate_pad(cell, head_p["gates"][0], y_n, y_3, -PAD_SHIFT)
+    jumper(cell, en_p["right"][0], x + 0.085, y_3)
+
+    # en
+    x = gate_pad(cell, en_p["gates"][0], y_n, y_4, -PAD_SHIFT)
+    mcon(cell, x, y_4)
+    met1_run(cell, x, centre(STUB_EN), y_4)
+    via(cell, centre(STUB_EN), y_4)
+    box(cell, "met2", STUB_EN[0], y_4, STUB_EN[1], 0.0)
+
+    # head and foot
+    jumper(cell, head_p["right"][0], skew["left"][1], head_p["mid"])
+    jumper(cell, input_n["right"][0], foot_n["left"][1], foot_n["mid"])
+    # xm7's gate is its drain, so foot gets its own contacts and the stack is split
+    x = gate_pad(cell, foot_n["gates"][0], y_n, y_4, -PAD_SHIFT)
+    li_column(cell, foot_n["left"], y_4, foot_n["li_y"][1])
+    box(cell, "npc", 0.0, y_4 - 0.185, WIDTH, y_1 + 0.185)
+
+    # sources
+    for device in (en_p, head_p):
+        li_column(cell, device["left"], y_vdd, device["li_y"][1])
+    vss_tap = y_n - 0.42 - 0.27
+    y_vss = tap_row(cell, vss_tap)
+    for device in (en_n, out_n):
+        li_column(cell, device["left"], device["li_y"][0], y_vss)
+    li_column(cell, foot_n["right"], foot_n["li_y"][0], y_vss)
+
+    # wells and implants
+    nsdm_edge = vdd_tap - TAP_HEIGHT - 0.135
+    psdm_edge = vss_tap + 0.135
+    box(cell, "nwell", 0.0, y_2, WIDTH, 0.0)
+    box(cell, "nsdm", 0.0, nsdm_edge, WIDTH, 0.0)
+    box(cell, "psdm", 0.0, y_2, WIDTH, nsdm_edge)
+    box(cell, "nsdm", 0.0, psdm_edge, WIDTH, y_2)
+
+    return {"vdd": y_vdd, "vss": y_vss, "vss_tap": vss_tap, "psdm_edge": psdm_edge,
+            "bl_n": y_2, "en": y_4}
+
+
+def latch_body(cell, stage):
+    """Read stacks, keepers and reset below the stage."""
+
+    # vss tap of the latch beside the stage's
+    vss_tap = stage["vss_tap"] - TAP_HEIGHT - 0.29
+    y_vss = tap_row(cell, vss_tap)
+    box(cell, "met1", 0.0, y_vss - RAIL / 2, WIDTH, stage["vss"] + RAIL / 2)
+
+    # first pair, nfets above the channel
+    y_n = vss_tap - TAP_HEIGHT - 0.27 - 0.64
+    inv_n = island(cell, 0.355, y_n, 0.42, [0.15], "bottom")
+    zero_n = island(cell, 1.355, y_n, 0.64, [0.15, 0.15], "bottom")
+    one_n = island(cell, 2.715, y_n, 0.42, [0.15], "bottom")
+    enable_n = island(cell, 3.715, y_n, 0.64, [0.15, 0.15], "bottom")
+
+    y_sae = y_n - 0.36
+    y_one = y_sae - STEP
+    y_mid = y_one - STEP
+    y_dout = y_mid - STEP
+    y_dout_b = y_dout - STEP
+    y_p = y_dout_b - 0.36
+
+    inv_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
+    up_p = island(cell, 1.355, y_p, 1.00, [0.15, 0.15], "top")
+    back_p = island(cell, 2.715, y_p, 0.42, [0.15, 0.15], "top")
+
+    for gate in (inv_n["gates"][0], zero_n["gates"][1], one_n["gates"][0]):
+        box(cell, "poly", gate[0], y_p, gate[1], y_n)
+
+    # sae
+    line(cell, y_sae)
+    for gate in (zero_n["gates"][0], enable_n["gates"][0]):
+        x = gate_pad(cell, gate, y_n, y_sae, -PAD_SHIFT)
+        mcon(cell, x, y_sae)
+
+    # en
+    x = gate_pad(cell, enable_n["gates"][1], y_n, y_one)
+    mcon(cell, x, y_one)
+    met1_run(cell, centre(STUB_EN), x, y_one)
+    via(cell, centre(STUB_EN), y_one)
+    box(cell, "met2", STUB_EN[0], y_one, STUB_EN[1], stage["en"])
+
+    # one
+    li_column(cell, inv_n["right"], inv_p["li_y"][0], inv_n["li_y"][1])
+    x = gate_pad(cell, one_n["gates"][0], y_n, y_one)
+    mcon(cell, x, y_one)
+    mcon(cell, centre(inv_n["right"]), y_one)
+    met1_run(cell, centre(inv_n["right"]), x, y_one)
+
+    # bl_n
+    x1 = gate_pad(cell, inv_n["gates"][0], y_n, y_mid, -PAD_SHIFT)
+    x2 = gate_pad(cell, zero_n["gates"][1], y_n, y_mid)
+    mcon(cell, x1, y_mid)
+    mcon(cell, x2, y_mid)
+    via(cell, centre(TRACK_BL_N), y_mid)
+    met1_run(cell, x1, x2, y_mid)
+    box(cell, "met2", TRACK_BL_N[0], y_mid, TRACK_BL_N[1], stage["bl_n"])
+
+    # dout
+    strip_to_track(cell, zero_n["right"], zero_n["mid"], TRACK_DOUT)
+    strip_to_track(cell, up_p["left"], up_p["mid"], TRACK_DOUT)
+    x = gate_pad(cell, back_p["gates"][1], y_p, y_dout, PAD_SHIFT)
+    mcon(cell, x, y_dout)
+    via(cell, centre(TRACK_DOUT), y_dout)
+    met1_run(cell, centre(TRACK_DOUT), x, y_dout)
+
+    # dout_b
+    strip_to_track(cell, one_n["left"], one_n["mid"], TRACK_DOUT_B)
+    strip_to_track(cell, back_p["right"], back_p["mid"], TRACK_DOUT_B)
+    x = gate_pad(cell, up_p["gates"][0], y_p, y_dout_b, -PAD_SHIFT)
+    mcon(cell, x, y_dout_b)
+    via(cell, centre(TRACK_DOUT_B), y_dout_b)
+    met1_run(cell, x, centre(TRACK_DOUT_B), y_dout_b)
+
+    # s1
+    jumper(cell, one_n["right"][0], enable_n["left"][1], one_n["mid"])
+    box(cell, "npc", 0.0, y_dout_b - 0.185, WIDTH, y_sae + 0.185)
+
+    # sources of the first pair
+    for device in (inv_n, zero_n):
+        li_column(cell, device["left"], device["li_y"][1], y_vss)
+    li_column(cell, enable_n["right"], enable_n["li_y"][1], y_vss)
+
+    vdd_tap = up_p["y"][0] - 0.27
+    y_vdd = tap_row(cell, vdd_tap)
+    rail(cell, y_vdd)
+    li_column(cell, inv_p["left"], y_vdd, inv_p["li_y"][1])
+    li_column(cell, up_p["right"], y_vdd, up_p["li_y"][1])
+    li_column(cell, back_p["left"], y_vdd, back_p["li_y"][1])
+
+    # second pair, pfets above the channel
+    y_p2 = vdd_tap - TAP_HEIGHT - 0.27 - 1.00
+    reset_p = island(cell, 0.355, y_p2, 1.00, [0.15], "bottom")
+    keep_p = island(cell, 2.00, y_p2, 0.42, [0.50], "bottom")
+
+    y_rst = y_p2 - 0.36
+    y_dout_b2 = y_rst - STEP
+    y_dout2 = y_dout_b2 - STEP
+    y_n2 = y_dout2 - 0.36
+
+    hold_n = island(cell, 0.355, y_n2, 0.42, [0.15], "top")
+    keep_n = island(cell, 1.80, y_n2, 0.42, [0.70], "top")
+
+    # rst_n
+    line(cell, y_rst)
+    x = gate_pad(cell, reset_p["gates"][0], y_p2, y_rst, -PAD_SHIFT)
+    mcon(cell, x, y_rst)
+
+    # dout_b
+    li_column(cell, reset_p["right"], y_dout2, reset_p["li_y"][0])
+    gate_pad(cell, hold_n["gates"][0], y_n2, y_dout2, PAD_SHIFT)
+    li_column(cell, keep_p["right"], keep_n["li_y"][1], keep_p["li_y"][0])
+    mcon(cell, centre(reset_p["right"]), y_dout_b2)
+    mcon(cell, centre(keep_p["right"]), y_dout_b2)
+    via(cell, centre(TRACK_DOUT_B), y_dout_b2)
+    met1_run(cell, centre(reset_p["right"]), centre(TRACK_DOUT_B), y_dout_b2)
+    box(cell, "met2", TRACK_DOUT_B[0], y_dout_b2, TRACK_DOUT_B[1], one_n["mid"])
+
+    # dout
+    box(cell, "poly", keep_n["gates"][0][0], y_n2, keep_n["gates"][0][1], y_p2 - ENDCAP)
+    box(cell, "poly", keep_p["gates"][0][0], y_n2, keep_p["gates"][0][1], y_p2)
+    x = keep_p["gates"][0][0] + 0.085
+    square(cell, "licon", x, y_dout2, CUT)
+    box(cell, "li", x - 0.085, y_dout2 - 0.165, x + 0.085, y_dout2 + 0.165)
+    mcon(cell, x, y_dout2)
+    via(cell, centre(TRACK_DOUT), y_dout2)
+    met1_run(cell, centre(TRACK_DOUT), x, y_dout2)
+    strip_to_track(cell, hold_n["right"], hold_n["mid"], TRACK_DOUT)
+    box(cell, "npc", 0.0, y_dout2 - 0.185, WIDTH, y_rst + 0.185)
+
+    # sources of the second pair
+    li_column(cell, reset_p["left"], reset_p["li_y"][0], y_vdd)
+    li_column(cell, keep_p["left"], keep_p["li_y"][0], y_vdd)
+    bottom_tap = y_n2 - 0.42 - 0.27
+    y_vss2 = tap_row(cell, bottom_tap)
+    rail(cell, y_vss2)
+    li_column(cell, hold_n["left"], hold_n["li_y"][0], y_vss2)
+    li_column(cell, keep_n["left"], keep_n["li_y"][0], y_vss2)
+    bottom = bottom_tap - TAP_HEIGHT - 0.34
+
+    # wells and implants
+    top_edge = stage["psdm_edge"]
+    box(cell, "psdm", 0.0, vss_tap - TAP_HEIGHT - 0.135, WIDTH, top_edge)
+    box(cell, "nsdm", 0.0, y_mid, WIDTH, vss_tap - TAP_HEIGHT - 0.135)
+    box(cell, "nwell", 0.0, y_dout_b2, WIDTH, y_mid)
+    box(cell, "psdm", 0.0, vdd_tap + 0.135, WIDTH, y_mid)
+    box(cell, "nsdm", 0.0, vdd_tap - TAP_HEIGHT - 0.135, WIDTH, vdd_tap + 0.135)
+    box(cell, "psdm", 0.0, y_dout_b2, WIDTH, vdd_tap - TAP_HEIGHT - 0.135)
+    box(cell, "nsdm", 0.0, bottom_tap + 0.135, WIDTH, y_dout_b2)
+    box(cell, "psdm", 0.0, bottom_tap - TAP_HEIGHT - 0.125, WIDTH, bottom_tap + 0.135)
+
+    # supply straps and the dout stub
+    box(cell, "met2", TRACK_DOUT[0], bottom, TRACK_DOUT[1], zero_n["mid"])
+    box(cell, "met2", STUB_VSS[0], y_vss2, STUB_VSS[1], 0.0)
+    for y in (stage["vss"], y_vss, y_vss2):
+        via(cell, centre(STUB_VSS), y)
+    box(cell, "met2", TRACK_VDD[0], y_vdd, TRACK_VDD[1], 0.0)
+    for y in (stage["vdd"], y_vdd):
+        via(cell, centre(TRACK_VDD), y)
+
+    return round(-bottom, 3), {"sae": y_sae, "rst_n": y_rst, "vdd": y_vdd, "vss": y_vss2}
+
+
+def label_sense(cell, height, lines):
+    label(cell, "met1", "vdd", 0.05, -0.25, 0.25, -0.05)
+    for name in ("sae", "rst_n", "vss"):
+        y = lines[name]
+        label(cell, "met1", name, 0.05, y - 0.1, 0.25, y + 0.1)
+    label(cell, "met2", "bl", STUB_BL[0] + 0.05, -0.25, STUB_BL[1] - 0.05, -0.05)
+    label(cell, "met2", "en", STUB_EN[0] + 0.05, -0.25, STUB_EN[1] - 0.05, -0.05)
+    label(cell, "met2", "dout", TRACK_DOUT[0] + 0.03, -height + 0.05,
+          TRACK_DOUT[1] - 0.03, -height + 0.25)
+
+
+def draw_sense(layout, labels=True):
+    cell = layout.create_cell("sense")
+    stage = sense_stage_body(cell)
+    height, lines = latch_body(cell, stage)
+    if labels:
+        label_sense(cell, height, lines)
+    return cell, height, lines
+
+
+# ----------------------------------------------------------------------------
+# periphery and abutment test
+# ----------------------------------------------------------------------------
+def draw_periphery(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA, labels=True):
+    top = layout.create_cell("periphery")
+    driver, driver_height, driver_lines = draw_precharge_write(
+        layout, bl_x, vss_x, vdda_x, labels=False)
+    sense, sense_height, sense_lines = draw_sense(layout, labels=False)
+    top.insert(db.CellInstArray(driver.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, -um(driver_height))))
+    height = round(driver_height + sense_height, 3)
+
+    # din passes the sense on its own track
+    box(top, "met2", STUB_DIN[0], -height, STUB_DIN[1], -driver_height)
+
+    lines = dict(driver_lines)
+    lines["vdd"] = -driver_height
+    for name in ("sae", "rst_n"):
+        lines[name] = sense_lines[name] - driver_height
+    lines["vdd_latch"] = sense_lines["vdd"] - driver_height
+    lines["vss_bottom"] = sense_lines["vss"] - driver_height
+    if labels:
+        label_periphery(top, height, lines, bl_x)
+    return top, height, lines
+
+
+def label_periphery(cell, height, lines, bl_x, x=0.0, suffix=""):
+    for name in ("pch_b", "wen", "sae", "rst_n", "vdda", "vss"):
+        y = lines[name]
+        label(cell, "met1", name, x + 0.05, y - 0.1, x + 0.25, y + 0.1)
+    y = lines["vdd"]
+    label(cell, "met1", "vdd", x + 0.05, y - 0.1, x + 0.25, y + 0.1)
+    for name, track, y1, y2 in (
+            ("bl", bl_x, -0.15, -0.02),
+            ("din", STUB_DIN, -height + 0.05, -height + 0.25),
+            ("dout", TRACK_DOUT, -height + 0.05, -height + 0.25)):
+        label(cell, "met2", name + suffix, x + track[0] + 0.03, y1, x + track[1] - 0.03, y2)
+
+
+def draw_abutment(layout):
+    pair = layout.create_cell("periphery_pair")
+    single, height, lines = draw_periphery(layout, labels=False)
+    for k in range(2):
+        pair.insert(db.CellInstArray(single.cell_index(), db.Trans(um(k * WIDTH), 0)))
+        label_periphery(pair, height, lines, STUB_BL, k * WIDTH, "_%d" % k)
+    return pair
+
+
+# ----------------------------------------------------------------------------
+# main
+# ----------------------------------------------------------------------------
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+if __name__ == "__main__":
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
+    os.makedirs(folder, exist_ok=True)
+    for name, draw in (("precharge_write", draw_precharge_write), ("sense", draw_sense),
+                       ("periphery", draw_periphery), ("periphery_pair", draw_abutment)):
+        layout = new_layout()
+        draw(layout)
+        layout.write(os.path.join(folder, name + ".gds"))
