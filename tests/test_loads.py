@@ -117,12 +117,21 @@ SIZED = [("sram7t.spice", "sram7t", f"xm{k}", f"cell_w{k}", f"cell_l{k}", ()) fo
 ]
 
 
+# The drawn column's blocks carry the diffusions of their drawing, which LVS
+# and the extraction hold, so only their width and length are compared here.
+DRAWN = {"sram7t.spice", "precharge_write.spice"}
+
+
 @pytest.mark.parametrize("name, subckt, dev, width, length, inner", SIZED)
 def test_device_sizes_equal_their_parameters(name, subckt, dev, width, length, inner):
     text = (ROOT / "spice" / name).read_text()
     values = parameters(text)
     found = device(text, subckt, dev)
-    expected = {"w": values[width], "l": values[length], **diffusions(values[width], inner)}
+    expected = {"w": values[width], "l": values[length]}
+    if name in DRAWN:
+        found = {key: found[key] for key in expected}
+    else:
+        expected.update(diffusions(values[width], inner))
     assert found == pytest.approx(expected, abs=1e-9)
 
 
