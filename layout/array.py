@@ -1,0 +1,431 @@
+# ============================================================================
+# array.py  7T cell, mirrored pair and 16-cell array
+# ============================================================================
+import os
+import sys
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# layers
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "nwell":      (64, 20),
+    "nwell_lbl":  (64, 5),
+    "diff":       (65, 20),
+    "tap":        (65, 44),
+    "poly":       (66, 20),
+    "licon":      (66, 44),
+    "li":         (67, 20),
+    "li_lbl":     (67, 5),
+    "li_pin":     (67, 16),
+    "mcon":       (67, 44),
+    "met1":       (68, 20),
+    "met1_lbl":   (68, 5),
+    "met1_pin":   (68, 16),
+    "via":        (68, 44),
+    "met2":       (69, 20),
+    "met2_lbl":   (69, 5),
+    "met2_pin":   (69, 16),
+    "nsdm":       (93, 44),
+    "psdm":       (94, 20),
+    "npc":        (95, 20),
+    "lvtn":       (125, 44),
+}
+
+# ----------------------------------------------------------------------------
+# column frame (um)
+# ----------------------------------------------------------------------------
+COLUMN_WIDTH = 5.00
+VSS_X        = (0.30, 0.60)
+BL_X         = (2.35, 2.65)
+VDDA_X       = (4.40, 4.70)
+SEAM_CLEAR   = 0.60
+
+# ----------------------------------------------------------------------------
+# cell geometry (um)
+# ----------------------------------------------------------------------------
+# The bitline edge is y = 0 and the storage end (qb) is the top edge.
+# nfet column: bl | xm1 | q | xm6 | qr | xm5 | vss | xm3 | qb
+# pfet column:           q | xm7 | qr | xm4 | vdda | xm2 | qb
+CELL_HEIGHT  = 3.025
+N_X          = (2.29, 2.71)
+N_WIDE_X     = (1.21, 2.71)
+N_WIDE_Y0    = 2.14
+P_X          = (3.54, 3.96)
+P_WIDE_X     = (3.54, 4.38)
+P_WIDE_Y     = (1.37, 2.305)
+P_Y0         = 0.645
+NWELL_X      = (3.36, 4.90)
+
+GATES = {
+    "xm1": (0.145, 0.745),
+    "xm6": (1.165, 1.615),
+    "xm5": (1.905, 2.055),
+    "xm3": (2.585, 2.735),
+    "xm7": (0.935, 1.285),
+    "xm4": (1.705, 2.055),
+    "xm2": (2.385, 2.735),
+}
+
+# contact centres on diffusion
+N_CONTACT_X  = 2.50
+P_CONTACT_X  = 3.75
+WIDE_CONTACT_X = (1.42, 1.78, 2.14, 2.50)
+BL_Y         = 0.0
+Q_N_Y        = 0.89
+QR_N_Y       = 1.76
+VSS_Y        = 2.36
+QB_Y         = 2.88
+Q_P_Y        = 0.79
+QR_P_Y       = 1.485
+VDDA_Y       = 2.22
+
+# metal1 lines across the column
+WL_Y         = (0.33, 0.56)
+LC_Y         = (1.035, 1.265)
+LCB_Y        = (1.405, 1.635)
+
+# tap row above a cell's qb edge
+TAP_ROW      = 0.83
+TAP_Y        = (0.27, 0.56)
+
+PAIR_HEIGHT  = TAP_ROW + 2 * CELL_HEIGHT
+ARRAY_BASE   = 0.60
+PAIRS        = 8
+
+CUT          = 0.17
+VIA_CUT      = 0.15
+
+
+# ----------------------------------------------------------------------------
+# shape helpers
+# ----------------------------------------------------------------------------
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(cell.layout(), name)).insert(
+        db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(cell, name, cx, cy, size):
+    box(cell, name, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def licon(cell, cx, cy, along_x=True, poly=False):
+    # li1 needs 0.08 past the cut on one pair of opposite sides
+    square(cell, "licon", cx, cy, CUT)
+    half = CUT / 2
+    wide = half + 0.085
+    if along_x:
+        box(cell, "li", cx - wide, cy - half, cx + wide, cy + half)
+    else:
+        box(cell, "li", cx - half, cy - wide, cx + half, cy + wide)
+    if poly:
+        box(cell, "npc", cx - half - 0.1, cy - half - 0.1,
+            cx + half + 0.1, cy + half + 0.1)
+
+
+def mcon(cell, cx, cy):
+    square(cell, "mcon", cx, cy, CUT)
+
+
+def via(cell, cx, cy):
+    square(cell, "via", cx, cy, VIA_CUT)
+
+
+def label(cell, metal, text, x, y, pin=None):
+    cell.shapes(layer(cell.layout(), metal + "_lbl")).insert(
+        db.DText(text, db.DTrans(db.DVector(x, y))))
+    if pin is not None:
+        box(cell, metal + "_pin", *pin)
+
+
+# ----------------------------------------------------------------------------
+# cell
+# ----------------------------------------------------------------------------
+def draw_cell(layout):
+    cell = layout.create_cell("sram7t")
+    top = CELL_HEIGHT
+
+    # diffusion
+    box(cell, "diff", N_X[0], BL_Y - 0.145, N_X[1], top)
+    box(cell, "diff", N_WIDE_X[0], N_WIDE_Y0, N_WIDE_X[1], top)
+    box(cell, "diff", P_X[0], P_Y0, P_X[1], top)
+    box(cell, "diff", P_WIDE_X[0], P_WIDE_Y[0], P_WIDE_X[1], P_WIDE_Y[1])
+
+    # implants and wells
+    box(cell, "nsdm", N_WIDE_X[0] - 0.125, -0.27, N_X[1] + 0.125, top + 0.135)
+    box(cell, "psdm", P_WIDE_X[0] - 0.125, P_Y0 - 0.125,
+        P_WIDE_X[1] + 0.125, top + 0.135)
+    box(cell, "nwell", NWELL_X[0], 0.0, NWELL_X[1], top + TAP_ROW / 2)
+
+    # One lvtn shape covers both low-threshold gates, since two apart
+    # would sit closer than the 0.38 um lvtn spacing.
+    m1, m7 = GATES["xm1"], GATES["xm7"]
+    box(cell, "lvtn", N_X[0] - 0.18, m1[0] - 0.18, P_X[0] - 0.18, m1[1] + 0.18)
+    box(cell, "lvtn", P_X[0] - 0.18, m1[0] - 0.18, P_X[1] + 0.18, m7[1] + 0.18)
+
+    # gates with their pads
+    endcap_n = N_X[1] + 0.13
+    for name in ("xm1", "xm6"):
+        y0, y1 = GATES[name]
+        box(cell, "poly", 1.85, y0, endcap_n, y1)
+    m5 = GATES["xm5"]
+    box(cell, "poly", 0.72, m5[0], 3.10, m5[1])
+    box(cell, "poly", 0.72, 1.845, 1.05, 2.115)
+    m4 = GATES["xm4"]
+    box(cell, "poly", 3.05, m4[0], P_WIDE_X[1] + 0.13, m4[1])
+    m3, m2 = GATES["xm3"], GATES["xm2"]
+    box(cell, "poly", N_WIDE_X[0] - 0.13, m3[0], endcap_n, m3[1])
+    box(cell, "poly", 2.80, m2[0], 4.87, m2[1])
+    box(cell, "poly", 3.05, m7[0], P_X[1] + 0.13, m7[1])
+
+    # poly contacts
+    licon(cell, 2.015, 0.445, along_x=False, poly=True)
+    licon(cell, 2.015, 1.39, along_x=False, poly=True)
+    licon(cell, 0.885, 1.98, along_x=False, poly=True)
+    licon(cell, 3.215, 1.15, along_x=True, poly=True)
+    licon(cell, 4.705, 2.56, along_x=False, poly=True)
+
+    # diffusion contacts
+    licon(cell, N_CONTACT_X, BL_Y, along_x=True)
+    licon(cell, N_CONTACT_X, Q_N_Y, along_x=False)
+    licon(cell, N_CONTACT_X, QR_N_Y, along_x=False)
+    licon(cell, P_CONTACT_X, Q_P_Y, along_x=True)
+    licon(cell, P_CONTACT_X, QR_P_Y, along_x=False)
+    licon(cell, P_CONTACT_X, VDDA_Y, along_x=True)
+    licon(cell, P_CONTACT_X, QB_Y, along_x=True)
+    for x in WIDE_CONTACT_X:
+        licon(cell, x, VSS_Y, along_x=True)
+        licon(cell, x, QB_Y, along_x=True)
+
+    # local interconnect
+    half = CUT / 2
+    box(cell, "li", N_CONTACT_X - half, Q_P_Y - half, 4.79, Q_P_Y + half)
+    box(cell, "li", 4.62, Q_P_Y - half, 4.79, 2.645)
+    box(cell, "li", N_CONTACT_X - half, QR_N_Y - half,
+        P_CONTACT_X + half, QR_N_Y + half)
+    box(cell, "li", P_CONTACT_X - half, QR_P_Y - half,
+        P_CONTACT_X + half, QR_N_Y + half)
+    box(cell, "li", 0.80, 1.815, 0.97, QB_Y + half)
+    box(cell, "li", 0.80, QB_Y - half, P_CONTACT_X + half + 0.085, QB_Y + half)
+    box(cell, "li", 1.93, 1.225, 2.10, 1.605)
+    box(cell, "li", WIDE_CONTACT_X[0] - half - 0.085, VSS_Y - half,
+        WIDE_CONTACT_X[-1] + half + 0.085, VSS_Y + half)
+
+    # metal1 lines and pads
+    for y0, y1 in (WL_Y, LC_Y, LCB_Y):
+        box(cell, "met1", 0.0, y0, COLUMN_WIDTH, y1)
+    mcon(cell, 2.015, 0.445)
+    mcon(cell, 3.215, 1.15)
+    mcon(cell, 2.015, 1.52)
+
+    mcon(cell, N_CONTACT_X, BL_Y)
+    via(cell, N_CONTACT_X, BL_Y)
+    box(cell, "met1", 2.34, BL_Y - 0.16, 2.66, BL_Y + 0.16)
+
+    for x in WIDE_CONTACT_X:
+        mcon(cell, x, VSS_Y)
+    via(cell, sum(VSS_X) / 2, VSS_Y)
+    box(cell, "met1", VSS_X[0] - 0.01, VSS_Y - 0.13,
+        WIDE_CONTACT_X[-1] + half + 0.06, VSS_Y + 0.13)
+
+    mcon(cell, P_CONTACT_X, VDDA_Y)
+    via(cell, sum(VDDA_X) / 2, VDDA_Y)
+    box(cell, "met1", P_CONTACT_X - half - 0.06, VDDA_Y - 0.13,
+        VDDA_X[1] + 0.01, VDDA_Y + 0.13)
+
+    # metal2 rails, overlapping the neighbours' in a stack
+    for x0, x1 in (VSS_X, BL_X, VDDA_X):
+        box(cell, "met2", x0, -0.16, x1, top + TAP_ROW / 2)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# tap row
+# ----------------------------------------------------------------------------
+def draw_taps(layout):
+    cell = layout.create_cell("sram7t_taps")
+    y0, y1 = TAP_Y
+    middle = (y0 + y1) / 2
+    half = CUT / 2
+
+    # substrate tap on vss
+    box(cell, "tap", N_WIDE_X[0], y0, N_WIDE_X[1], y1)
+    box(cell, "psdm", N_WIDE_X[0] - 0.125, 0.135, N_X[1] + 0.125, TAP_ROW - 0.135)
+    for x in WIDE_CONTACT_X:
+        licon(cell, x, middle, along_x=True)
+        mcon(cell, x, middle)
+    box(cell, "li", WIDE_CONTACT_X[0] - half - 0.085, middle - half,
+        WIDE_CONTACT_X[-1] + half + 0.085, middle + half)
+    via(cell, sum(VSS_X) / 2, middle)
+    box(cell, "met1", VSS_X[0] - 0.01, middle - 0.13,
+        WIDE_CONTACT_X[-1] + half + 0.06, middle + 0.13)
+
+    # well tap on vdda
+    box(cell, "tap", P_WIDE_X[0], y0, P_WIDE_X[1], y1)
+    box(cell, "nsdm", P_WIDE_X[0] - 0.125, 0.135, P_WIDE_X[1] + 0.125,
+        TAP_ROW - 0.135)
+    box(cell, "nwell", NWELL_X[0], 0.0, NWELL_X[1], TAP_ROW)
+    well_contacts = (P_CONTACT_X, P_CONTACT_X + 0.42)
+    for x in well_contacts:
+        licon(cell, x, middle, along_x=True)
+        mcon(cell, x, middle)
+    box(cell, "li", well_contacts[0] - half - 0.085, middle - half,
+        well_contacts[-1] + half + 0.085, middle + half)
+    via(cell, sum(VDDA_X) / 2, middle)
+    box(cell, "met1", well_contacts[0] - half - 0.06, middle - 0.13,
+        VDDA_X[1] + 0.01, middle + 0.13)
+
+    for x0, x1 in (VSS_X, BL_X, VDDA_X):
+        box(cell, "met2", x0, 0.0, x1, TAP_ROW)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# pair and array
+# ----------------------------------------------------------------------------
+def draw_pair(layout):
+    # tap row, then the lower cell mirrored onto the shared bitline contact
+    # and the upper cell
+    cell = layout.create_cell("sram7t_pair")
+    bit = layout.cell("sram7t") or draw_cell(layout)
+    taps = layout.cell("sram7t_taps") or draw_taps(layout)
+    shared = TAP_ROW + CELL_HEIGHT
+    cell.insert(db.DCellInstArray(taps.cell_index(), db.DTrans()))
+    cell.insert(db.DCellInstArray(
+        bit.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, shared))))
+    cell.insert(db.DCellInstArray(
+        bit.cell_index(), db.DTrans(db.DVector(0, shared))))
+    return cell
+
+
+def row_y(k):
+    # bitline edge of row k and whether the row is mirrored
+    pair, upper = divmod(k, 2)
+    shared = ARRAY_BASE + pair * PAIR_HEIGHT + TAP_ROW + CELL_HEIGHT
+    return shared, not upper
+
+
+def line_y(k, span):
+    shared, mirrored = row_y(k)
+    if mirrored:
+        return shared - span[1], shared - span[0]
+    return shared + span[0], shared + span[1]
+
+
+def draw_array(layout):
+    cell = layout.create_cell("sram7t_array")
+    pair = layout.cell("sram7t_pair") or draw_pair(layout)
+    for p in range(PAIRS):
+        cell.insert(db.DCellInstArray(
+            pair.cell_index(), db.DTrans(db.DVector(0, ARRAY_BASE + p * PAIR_HEIGHT))))
+
+    # rails down to the seam
+    top = ARRAY_BASE + PAIRS * PAIR_HEIGHT
+    for x0, x1 in (VSS_X, BL_X, VDDA_X):
+        box(cell, "met2", x0, 0.0, x1, top)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# port labels for the test cells
+# ----------------------------------------------------------------------------
+def label_rails(cell, y0, y1):
+    for name, (x0, x1) in (("vss", VSS_X), ("bl", BL_X), ("vdda", VDDA_X)):
+        label(cell, "met2", name, (x0 + x1) / 2, (y0 + y1) / 2, (x0, y0, x1, y1))
+
+
+def label_row(cell, k, suffix):
+    shared, mirrored = row_y(k)
+
+    def at(y):
+        return shared - y if mirrored else shared + y
+
+    for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
+        y0, y1 = line_y(k, span)
+        label(cell, "met1", name + suffix, 0.1, (y0 + y1) / 2,
+              (0.0, y0, 0.2, y1))
+    label(cell, "li", "q" + suffix, 4.705, at(1.5),
+          (4.62, min(at(1.4), at(1.6)), 4.79, max(at(1.4), at(1.6))))
+    label(cell, "li", "qb" + suffix, 0.885, at(2.5),
+          (0.80, min(at(2.4), at(2.6)), 0.97, max(at(2.4), at(2.6))))
+
+
+# ----------------------------------------------------------------------------
+# test cells
+# ----------------------------------------------------------------------------
+def write_cell(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    bit = draw_cell(layout)
+    taps = draw_taps(layout)
+    top = layout.create_cell("sram7t_one")
+    top.insert(db.DCellInstArray(bit.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(taps.cell_index(), db.DTrans(db.DVector(0, CELL_HEIGHT))))
+    label_rails(top, 0.2, 0.6)
+    for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
+        label(top, "met1", name, 0.1, sum(span) / 2, (0.0, span[0], 0.2, span[1]))
+    label(top, "li", "q", 4.705, 1.5, (4.62, 1.4, 4.79, 1.6))
+    label(top, "li", "qb", 0.885, 2.5, (0.80, 2.4, 0.97, 2.6))
+    layout.write(path)
+
+
+def write_pair(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pair = draw_pair(layout)
+    top = layout.create_cell("sram7t_two")
+    top.insert(db.DCellInstArray(pair.cell_index(), db.DTrans()))
+    label_rails(top, 0.2, 0.6)
+    for k in (0, 1):
+        shared = TAP_ROW + CELL_HEIGHT
+        mirrored = k == 0
+
+        def at(y, mirrored=mirrored):
+            return shared - y if mirrored else shared + y
+
+        for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
+            y0, y1 = sorted((at(span[0]), at(span[1])))
+            label(top, "met1", f"{name}{k}", 0.1, (y0 + y1) / 2, (0.0, y0, 0.2, y1))
+        label(top, "li", f"q{k}", 4.705, at(1.5),
+              (4.62, min(at(1.4), at(1.6)), 4.79, max(at(1.4), at(1.6))))
+        label(top, "li", f"qb{k}", 0.885, at(2.5),
+              (0.80, min(at(2.4), at(2.6)), 0.97, max(at(2.4), at(2.6))))
+    layout.write(path)
+
+
+def write_array(path, abutment_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array = draw_array(layout)
+    top = layout.create_cell("sram7t_sixteen")
+    top.insert(db.DCellInstArray(array.cell_index(), db.DTrans()))
+    label_rails(top, 0.0, 0.3)
+    for k in range(2 * PAIRS):
+        label_row(top, k, str(k))
+    layout.write(path)
+
+    # two columns side by side at the column pitch
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array = draw_array(layout)
+    top = layout.create_cell("sram7t_abut")
+    for i in range(2):
+        top.insert(db.DCellInstArray(
+            array.cell_index(), db.DTrans(db.DVector(i * COLUMN_WIDTH, 0))))
+    layout.write(abutment_path)
+
+
+if __name__ == "__main__":
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    out = os.path.join(root, "build", "layout")
+    os.makedirs(out, exist_ok=True)
+    write_cell(os.path.join(out, "cell.gds"))
+    write_pair(os.path.join(out, "pair.gds"))
+    write_array(os.path.join(out, "array.gds"), os.path.join(out, "abutment.gds"))
+    sys.exit(0)
