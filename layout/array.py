@@ -415,9 +415,19 @@ def write_array(path, abutment_path):
     layout.dbu = 0.001
     array = draw_array(layout)
     top = layout.create_cell("sram7t_abut")
-    for i in range(2):
+    for i, side in enumerate("ab"):
         top.insert(db.DCellInstArray(
             array.cell_index(), db.DTrans(db.DVector(i * COLUMN_WIDTH, 0))))
+        shift = i * COLUMN_WIDTH
+        for name, (x0, x1) in (("bl", BL_X), ("vdda", VDDA_X)):
+            label(top, "met2", f"{name}_{side}", shift + (x0 + x1) / 2, 0.15,
+                  (shift + x0, 0.0, shift + x1, 0.3))
+        label(top, "met2", "vss", shift + sum(VSS_X) / 2, 0.15,
+              (shift + VSS_X[0], 0.0, shift + VSS_X[1], 0.3))
+    for k in range(2 * PAIRS):
+        for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
+            y0, y1 = line_y(k, span)
+            label(top, "met1", f"{name}{k}", 0.1, (y0 + y1) / 2, (0.0, y0, 0.2, y1))
     layout.write(abutment_path)
 
 
