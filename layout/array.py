@@ -48,43 +48,50 @@ SEAM_CLEAR   = 0.60
 # The bitline edge is y = 0 and the storage end (qb) is the top edge.
 # nfet column: bl | xm1 | q | xm6 | qr | xm5 | vss | xm3 | qb
 # pfet column:           q | xm7 | qr | xm4 | vdda | xm2 | qb
-CELL_HEIGHT  = 3.025
+CELL_HEIGHT  = 2.835
 N_X          = (2.29, 2.71)
 N_WIDE_X     = (1.21, 2.71)
-N_WIDE_Y0    = 2.14
+N_WIDE_Y0    = 2.13
 P_X          = (3.54, 3.96)
 P_WIDE_X     = (3.54, 4.38)
-P_WIDE_Y     = (1.37, 2.305)
-P_Y0         = 0.645
+P_WIDE_Y     = (1.17, 2.115)
+P_Y0         = 0.455
 NWELL_X      = (3.36, 4.90)
 
 GATES = {
     "xm1": (0.145, 0.745),
     "xm6": (1.165, 1.615),
     "xm5": (1.905, 2.055),
-    "xm3": (2.585, 2.735),
-    "xm7": (0.935, 1.285),
-    "xm4": (1.705, 2.055),
-    "xm2": (2.385, 2.735),
+    "xm3": (2.395, 2.545),
+    "xm7": (0.745, 1.095),
+    "xm4": (1.515, 1.865),
+    "xm2": (2.195, 2.545),
 }
 
 # contact centres on diffusion
-N_CONTACT_X  = 2.50
-P_CONTACT_X  = 3.75
+N_CONTACT_X    = 2.50
+P_CONTACT_X    = 3.75
 WIDE_CONTACT_X = (1.42, 1.78, 2.14, 2.50)
-BL_Y         = 0.0
-Q_N_Y        = 0.89
-QR_N_Y       = 1.76
-VSS_Y        = 2.36
-QB_Y         = 2.88
-Q_P_Y        = 0.79
-QR_P_Y       = 1.485
-VDDA_Y       = 2.22
+BL_Y           = 0.0
+Q_N_Y          = 0.955
+QR_N_Y         = 1.76
+VSS_Y          = 2.255
+QB_Y           = 2.69
+Q_P_Y          = 0.60
+QR_P_Y         = 1.305
+VDDA_Y         = 2.03
+
+# poly contact centres
+WL_PAD         = (2.015, 0.445)
+LCB_PAD        = (2.015, 1.39)
+LC_PAD         = (3.215, 0.96)
+QB_PAD         = (0.885, 1.98)
+Q_PAD          = (4.705, 2.37)
 
 # metal1 lines across the column
-WL_Y         = (0.33, 0.56)
-LC_Y         = (1.035, 1.265)
-LCB_Y        = (1.405, 1.635)
+WL_Y           = (0.33, 0.56)
+LC_Y           = (0.845, 1.075)
+LCB_Y          = (1.275, 1.505)
 
 # tap row above a cell's qb edge
 TAP_ROW      = 0.83
@@ -174,29 +181,29 @@ def draw_cell(layout):
     for name in ("xm1", "xm6"):
         y0, y1 = GATES[name]
         box(cell, "poly", 1.85, y0, endcap_n, y1)
-    m5 = GATES["xm5"]
-    box(cell, "poly", 0.72, m5[0], 3.10, m5[1])
-    box(cell, "poly", 0.72, 1.845, 1.05, 2.115)
-    m4 = GATES["xm4"]
+    m5, m4 = GATES["xm5"], GATES["xm4"]
+    box(cell, "poly", 0.72, m5[0], 3.20, m5[1])
+    box(cell, "poly", 0.72, QB_PAD[1] - 0.135, 1.05, QB_PAD[1] + 0.135)
+    box(cell, "poly", 3.05, m4[0], 3.20, m5[1])
     box(cell, "poly", 3.05, m4[0], P_WIDE_X[1] + 0.13, m4[1])
     m3, m2 = GATES["xm3"], GATES["xm2"]
-    box(cell, "poly", N_WIDE_X[0] - 0.13, m3[0], endcap_n, m3[1])
-    box(cell, "poly", 2.80, m2[0], 4.87, m2[1])
+    box(cell, "poly", N_WIDE_X[0] - 0.13, m3[0], 3.45, m3[1])
+    box(cell, "poly", P_X[0] - 0.13, m2[0], 4.87, m2[1])
     box(cell, "poly", 3.05, m7[0], P_X[1] + 0.13, m7[1])
 
     # poly contacts
-    licon(cell, 2.015, 0.445, along_x=False, poly=True)
-    licon(cell, 2.015, 1.39, along_x=False, poly=True)
-    licon(cell, 0.885, 1.98, along_x=False, poly=True)
-    licon(cell, 3.215, 1.15, along_x=True, poly=True)
-    licon(cell, 4.705, 2.56, along_x=False, poly=True)
+    licon(cell, *WL_PAD, along_x=False, poly=True)
+    licon(cell, *LCB_PAD, along_x=False, poly=True)
+    licon(cell, *QB_PAD, along_x=False, poly=True)
+    licon(cell, *LC_PAD, along_x=True, poly=True)
+    licon(cell, *Q_PAD, along_x=False, poly=True)
 
     # diffusion contacts
     licon(cell, N_CONTACT_X, BL_Y, along_x=True)
     licon(cell, N_CONTACT_X, Q_N_Y, along_x=False)
     licon(cell, N_CONTACT_X, QR_N_Y, along_x=False)
     licon(cell, P_CONTACT_X, Q_P_Y, along_x=True)
-    licon(cell, P_CONTACT_X, QR_P_Y, along_x=False)
+    licon(cell, P_CONTACT_X, QR_P_Y, along_x=True)
     licon(cell, P_CONTACT_X, VDDA_Y, along_x=True)
     licon(cell, P_CONTACT_X, QB_Y, along_x=True)
     for x in WIDE_CONTACT_X:
@@ -205,24 +212,29 @@ def draw_cell(layout):
 
     # local interconnect
     half = CUT / 2
-    box(cell, "li", N_CONTACT_X - half, Q_P_Y - half, 4.79, Q_P_Y + half)
-    box(cell, "li", 4.62, Q_P_Y - half, 4.79, 2.645)
-    box(cell, "li", N_CONTACT_X - half, QR_N_Y - half,
-        P_CONTACT_X + half, QR_N_Y + half)
-    box(cell, "li", P_CONTACT_X - half, QR_P_Y - half,
-        P_CONTACT_X + half, QR_N_Y + half)
-    box(cell, "li", 0.80, 1.815, 0.97, QB_Y + half)
-    box(cell, "li", 0.80, QB_Y - half, P_CONTACT_X + half + 0.085, QB_Y + half)
-    box(cell, "li", 1.93, 1.225, 2.10, 1.605)
+    lane = Q_PAD[0] - half, Q_PAD[0] + half
+    box(cell, "li", N_CONTACT_X - half, Q_P_Y - half, N_CONTACT_X + half, Q_N_Y + half)
+    box(cell, "li", N_CONTACT_X - half, Q_P_Y - half, lane[1], Q_P_Y + half)
+    box(cell, "li", lane[0], Q_P_Y - half, lane[1], Q_PAD[1] + half + 0.085)
+
+    # qr drops beside the pfet column, clear of the vdda contact above it
+    jog = 2.95, 3.12
+    box(cell, "li", N_CONTACT_X - half, QR_N_Y - half, jog[1], QR_N_Y + half)
+    box(cell, "li", jog[0], QR_P_Y - half, jog[1], QR_N_Y + half)
+    box(cell, "li", jog[0], QR_P_Y - half, P_CONTACT_X + half, QR_P_Y + half)
+
+    box(cell, "li", QB_PAD[0] - half, QB_PAD[1] - half - 0.085,
+        QB_PAD[0] + half, QB_Y + half)
+    box(cell, "li", QB_PAD[0] - half, QB_Y - half,
+        P_CONTACT_X + half + 0.085, QB_Y + half)
     box(cell, "li", WIDE_CONTACT_X[0] - half - 0.085, VSS_Y - half,
         WIDE_CONTACT_X[-1] + half + 0.085, VSS_Y + half)
 
     # metal1 lines and pads
     for y0, y1 in (WL_Y, LC_Y, LCB_Y):
         box(cell, "met1", 0.0, y0, COLUMN_WIDTH, y1)
-    mcon(cell, 2.015, 0.445)
-    mcon(cell, 3.215, 1.15)
-    mcon(cell, 2.015, 1.52)
+    for pad in (WL_PAD, LC_PAD, LCB_PAD):
+        mcon(cell, *pad)
 
     mcon(cell, N_CONTACT_X, BL_Y)
     via(cell, N_CONTACT_X, BL_Y)
@@ -270,7 +282,7 @@ def draw_taps(layout):
     box(cell, "tap", P_WIDE_X[0], y0, P_WIDE_X[1], y1)
     box(cell, "nsdm", P_WIDE_X[0] - 0.125, 0.135, P_WIDE_X[1] + 0.125,
         TAP_ROW - 0.135)
-    box(cell, "nwell", NWELL_X[0], 0.0, NWELL_X[1], TAP_ROW)
+    box(cell, "nwell", NWELL_X[0], y0 - 0.18, NWELL_X[1], TAP_ROW)
     well_contacts = (P_CONTACT_X, P_CONTACT_X + 0.42)
     for x in well_contacts:
         licon(cell, x, middle, along_x=True)
