@@ -51,14 +51,14 @@ xm1 bl wl q vss     sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.0609 as=0.0882
 
 * inverter A, q to qb
 xm2 qb q vdda vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.17
-xm3 qb q vss vss    sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.3516 pd=3.58 ps=2.03
+xm3 qb q vss vss    sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2145 pd=3.58 ps=1.84
 
 * inverter B, qb to qr
-xm4 qr qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.15855 as=0.1218 pd=1.26 ps=1.17
-xm5 qr qb vss vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.3516 pd=0.71 ps=2.03
+xm4 qr qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.16065 as=0.1218 pd=1.26 ps=1.17
+xm5 qr qb vss vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.2145 pd=0.71 ps=1.84
 
 * loop-cut gate, qr to q
 xm6 qr lcb q vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.0609 as=0.0882 pd=0.71 ps=0.84
-xm7 qr lc q vdda    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.15855 as=0.1218 pd=1.26 ps=1.42
+xm7 qr lc q vdda    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.16065 as=0.1218 pd=1.26 ps=1.42
 
 .ends sram7t
