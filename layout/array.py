@@ -2,7 +2,6 @@
 # array.py  7T cell, mirrored pair and 16-cell array
 # ============================================================================
 import os
-import sys
 
 import klayout.db as db
 
@@ -11,7 +10,6 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 LAYERS = {
     "nwell":      (64, 20),
-    "nwell_lbl":  (64, 5),
     "diff":       (65, 20),
     "tap":        (65, 44),
     "poly":       (66, 20),
@@ -40,7 +38,6 @@ COLUMN_WIDTH = 5.00
 VSS_X        = (0.30, 0.60)
 BL_X         = (2.35, 2.65)
 VDDA_X       = (4.40, 4.70)
-SEAM_CLEAR   = 0.60
 
 # ----------------------------------------------------------------------------
 # cell geometry (um)
@@ -94,15 +91,17 @@ LC_Y           = (0.845, 1.075)
 LCB_Y          = (1.275, 1.505)
 
 # tap row above a cell's qb edge
-TAP_ROW      = 0.83
-TAP_Y        = (0.27, 0.56)
+TAP_ROW        = 0.83
+TAP_Y          = (0.27, 0.56)
 
-PAIR_HEIGHT  = TAP_ROW + 2 * CELL_HEIGHT
-ARRAY_BASE   = 0.60
-PAIRS        = 8
+# The lowest tap row's well starts 0.69 um above the seam, just past the
+# 0.65 um that both blocks keep clear there.
+PAIR_HEIGHT    = TAP_ROW + 2 * CELL_HEIGHT
+ARRAY_BASE     = 0.60
+PAIRS          = 8
 
-CUT          = 0.17
-VIA_CUT      = 0.15
+CUT            = 0.17
+VIA_CUT        = 0.15
 
 
 # ----------------------------------------------------------------------------
@@ -177,6 +176,8 @@ def draw_cell(layout):
     box(cell, "lvtn", P_X[0] - 0.18, m1[0] - 0.18, P_X[1] + 0.18, m7[1] + 0.18)
 
     # gates with their pads
+    # The pfet column sits lower than the nfet column, so each inverter's
+    # gates meet through a poly bridge in the gap between the columns.
     endcap_n = N_X[1] + 0.13
     for name in ("xm1", "xm6"):
         y0, y1 = GATES[name]
@@ -316,18 +317,16 @@ def draw_pair(layout):
     return cell
 
 
-def row_y(k):
+def row_y(k, base=ARRAY_BASE):
     # bitline edge of row k and whether the row is mirrored
     pair, upper = divmod(k, 2)
-    shared = ARRAY_BASE + pair * PAIR_HEIGHT + TAP_ROW + CELL_HEIGHT
-    return shared, not upper
+    return base + pair * PAIR_HEIGHT + TAP_ROW + CELL_HEIGHT, not upper
 
 
-def line_y(k, span):
-    shared, mirrored = row_y(k)
+def span_at(edge, mirrored, span):
     if mirrored:
-        return shared - span[1], shared - span[0]
-    return shared + span[0], shared + span[1]
+        return edge - span[1], edge - span[0]
+    return edge + span[0], edge + span[1]
 
 
 def draw_array(layout):
@@ -347,100 +346,85 @@ def draw_array(layout):
 # ----------------------------------------------------------------------------
 # port labels for the test cells
 # ----------------------------------------------------------------------------
-def label_rails(cell, y0, y1):
+def label_rails(cell, y0, y1, shift=0.0, suffix=""):
     for name, (x0, x1) in (("vss", VSS_X), ("bl", BL_X), ("vdda", VDDA_X)):
-        label(cell, "met2", name, (x0 + x1) / 2, (y0 + y1) / 2, (x0, y0, x1, y1))
+        text = name if name == "vss" else name + suffix
+        label(cell, "met2", text, shift + (x0 + x1) / 2, (y0 + y1) / 2,
+              (shift + x0, y0, shift + x1, y1))
 
 
-def label_row(cell, k, suffix):
-    shared, mirrored = row_y(k)
-
-    def at(y):
-        return shared - y if mirrored else shared + y
-
+def label_lines(cell, edge, mirrored, suffix):
     for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
-        y0, y1 = line_y(k, span)
-        label(cell, "met1", name + suffix, 0.1, (y0 + y1) / 2,
-              (0.0, y0, 0.2, y1))
-    label(cell, "li", "q" + suffix, 4.705, at(1.5),
-          (4.62, min(at(1.4), at(1.6)), 4.79, max(at(1.4), at(1.6))))
-    label(cell, "li", "qb" + suffix, 0.885, at(2.5),
-          (0.80, min(at(2.4), at(2.6)), 0.97, max(at(2.4), at(2.6))))
+        y0, y1 = span_at(edge, mirrored, span)
+        label(cell, "met1", name + suffix, 0.1, (y0 + y1) / 2, (0.0, y0, 0.2, y1))
+
+
+def label_nodes(cell, edge, mirrored, suffix):
+    half = CUT / 2
+    for name, x, span in (("q", Q_PAD[0], (1.4, 1.6)), ("qb", QB_PAD[0], (2.4, 2.6))):
+        y0, y1 = span_at(edge, mirrored, span)
+        label(cell, "li", name + suffix, x, (y0 + y1) / 2, (x - half, y0, x + half, y1))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
 
 
 # ----------------------------------------------------------------------------
 # test cells
 # ----------------------------------------------------------------------------
 def write_cell(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     bit = draw_cell(layout)
     taps = draw_taps(layout)
     top = layout.create_cell("sram7t_one")
     top.insert(db.DCellInstArray(bit.cell_index(), db.DTrans()))
     top.insert(db.DCellInstArray(taps.cell_index(), db.DTrans(db.DVector(0, CELL_HEIGHT))))
     label_rails(top, 0.2, 0.6)
-    for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
-        label(top, "met1", name, 0.1, sum(span) / 2, (0.0, span[0], 0.2, span[1]))
-    label(top, "li", "q", 4.705, 1.5, (4.62, 1.4, 4.79, 1.6))
-    label(top, "li", "qb", 0.885, 2.5, (0.80, 2.4, 0.97, 2.6))
+    label_lines(top, 0.0, False, "")
+    label_nodes(top, 0.0, False, "")
     layout.write(path)
 
 
 def write_pair(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     pair = draw_pair(layout)
     top = layout.create_cell("sram7t_two")
     top.insert(db.DCellInstArray(pair.cell_index(), db.DTrans()))
     label_rails(top, 0.2, 0.6)
     for k in (0, 1):
-        shared = TAP_ROW + CELL_HEIGHT
-        mirrored = k == 0
-
-        def at(y, mirrored=mirrored):
-            return shared - y if mirrored else shared + y
-
-        for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
-            y0, y1 = sorted((at(span[0]), at(span[1])))
-            label(top, "met1", f"{name}{k}", 0.1, (y0 + y1) / 2, (0.0, y0, 0.2, y1))
-        label(top, "li", f"q{k}", 4.705, at(1.5),
-              (4.62, min(at(1.4), at(1.6)), 4.79, max(at(1.4), at(1.6))))
-        label(top, "li", f"qb{k}", 0.885, at(2.5),
-              (0.80, min(at(2.4), at(2.6)), 0.97, max(at(2.4), at(2.6))))
+        edge, mirrored = row_y(k, base=0.0)
+        label_lines(top, edge, mirrored, str(k))
+        label_nodes(top, edge, mirrored, str(k))
     layout.write(path)
 
 
-def write_array(path, abutment_path):
-    layout = db.Layout()
-    layout.dbu = 0.001
+def write_array(path):
+    layout = new_layout()
     array = draw_array(layout)
     top = layout.create_cell("sram7t_sixteen")
     top.insert(db.DCellInstArray(array.cell_index(), db.DTrans()))
     label_rails(top, 0.0, 0.3)
     for k in range(2 * PAIRS):
-        label_row(top, k, str(k))
+        label_lines(top, *row_y(k), str(k))
+        label_nodes(top, *row_y(k), str(k))
     layout.write(path)
 
-    # two columns side by side at the column pitch
-    layout = db.Layout()
-    layout.dbu = 0.001
+
+def write_abutment(path):
+    # two columns side by side at the column pitch, vss joined above
+    layout = new_layout()
     array = draw_array(layout)
     top = layout.create_cell("sram7t_abut")
     for i, side in enumerate("ab"):
-        top.insert(db.DCellInstArray(
-            array.cell_index(), db.DTrans(db.DVector(i * COLUMN_WIDTH, 0))))
         shift = i * COLUMN_WIDTH
-        for name, (x0, x1) in (("bl", BL_X), ("vdda", VDDA_X)):
-            label(top, "met2", f"{name}_{side}", shift + (x0 + x1) / 2, 0.15,
-                  (shift + x0, 0.0, shift + x1, 0.3))
-        label(top, "met2", "vss", shift + sum(VSS_X) / 2, 0.15,
-              (shift + VSS_X[0], 0.0, shift + VSS_X[1], 0.3))
+        top.insert(db.DCellInstArray(array.cell_index(), db.DTrans(db.DVector(shift, 0))))
+        label_rails(top, 0.0, 0.3, shift, "_" + side)
     for k in range(2 * PAIRS):
-        for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
-            y0, y1 = line_y(k, span)
-            label(top, "met1", f"{name}{k}", 0.1, (y0 + y1) / 2, (0.0, y0, 0.2, y1))
-    layout.write(abutment_path)
+        label_lines(top, *row_y(k), str(k))
+    layout.write(path)
 
 
 if __name__ == "__main__":
@@ -449,5 +433,5 @@ if __name__ == "__main__":
     os.makedirs(out, exist_ok=True)
     write_cell(os.path.join(out, "cell.gds"))
     write_pair(os.path.join(out, "pair.gds"))
-    write_array(os.path.join(out, "array.gds"), os.path.join(out, "abutment.gds"))
-    sys.exit(0)
+    write_array(os.path.join(out, "array.gds"))
+    write_abutment(os.path.join(out, "abutment.gds"))
