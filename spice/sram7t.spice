@@ -41,9 +41,9 @@
 * ----------------------------------------------------------------------------
 * cell
 * ----------------------------------------------------------------------------
-* Junction areas and perimeters are those of the drawn cell in the array,
-* as Magic extracts them: a diffusion shared by two devices is split evenly
-* between them, and the bitline contact is shared with the mirrored cell.
+* Junction areas and perimeters are those that Magic extracts from the
+* drawn array. A diffusion shared by two devices is split evenly between
+* them, and each bitline contact is shared with the mirrored neighbour.
 .subckt sram7t bl wl lc lcb q qb vdda vss
 
 * access
