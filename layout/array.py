@@ -90,14 +90,18 @@ WL_Y           = (0.33, 0.56)
 LC_Y           = (0.845, 1.075)
 LCB_Y          = (1.275, 1.505)
 
-# tap row above a cell's qb edge
-TAP_ROW        = 0.83
-TAP_Y          = (0.27, 0.56)
+# taps on the shared bitline edge
+TAP_HALF       = 0.145
+PTAP_X         = (0.95, 1.75)
+PTAP_CONTACT_X = (1.17, 1.53)
+NTAP_CONTACT_X = (3.75, 4.17)
 
-# The lowest tap row's well starts 0.69 um above the seam, just past the
-# 0.65 um that both blocks keep clear there.
-PAIR_HEIGHT    = TAP_ROW + 2 * CELL_HEIGHT
-ARRAY_BASE     = 0.60
+# Pairs meet at their qb edges, at the least diffusion spacing. The lowest
+# row's well starts 0.67 um above the seam, past the 0.65 um that both
+# blocks keep clear there.
+PAIR_GAP       = 0.27
+PAIR_HEIGHT    = 2 * CELL_HEIGHT + PAIR_GAP
+ARRAY_BASE     = 0.85
 PAIRS          = 8
 
 CUT            = 0.17
@@ -164,16 +168,18 @@ def draw_cell(layout):
     box(cell, "diff", P_WIDE_X[0], P_WIDE_Y[0], P_WIDE_X[1], P_WIDE_Y[1])
 
     # implants and wells
-    box(cell, "nsdm", N_WIDE_X[0] - 0.125, -0.27, N_X[1] + 0.125, top + 0.135)
+    edge = TAP_HALF + 0.125
+    box(cell, "nsdm", N_WIDE_X[0] - 0.125, edge, N_X[1] + 0.125, top + 0.135)
+    box(cell, "nsdm", N_X[0] - 0.135, -edge, N_X[1] + 0.125, edge)
     box(cell, "psdm", P_WIDE_X[0] - 0.125, P_Y0 - 0.125,
         P_WIDE_X[1] + 0.125, top + 0.135)
-    box(cell, "nwell", NWELL_X[0], 0.0, NWELL_X[1], top + TAP_ROW / 2)
+    box(cell, "nwell", NWELL_X[0], -TAP_HALF - 0.185, NWELL_X[1], top + 0.18)
 
     # One lvtn shape covers both low-threshold gates, since two apart
     # would sit closer than the 0.38 um lvtn spacing.
     m1, m7 = GATES["xm1"], GATES["xm7"]
     box(cell, "lvtn", N_X[0] - 0.18, m1[0] - 0.18, P_X[0] - 0.18, m1[1] + 0.18)
-    box(cell, "lvtn", P_X[0] - 0.18, m1[0] - 0.18, P_X[1] + 0.18, m7[1] + 0.18)
+    box(cell, "lvtn", P_X[0] - 0.18, m1[1] - 0.25, P_X[1] + 0.18, m7[1] + 0.18)
 
     # gates with their pads
     # The pfet column sits lower than the nfet column, so each inverter's
@@ -252,50 +258,24 @@ def draw_cell(layout):
     box(cell, "met1", P_CONTACT_X - half - 0.06, VDDA_Y - 0.13,
         VDDA_X[1] + 0.01, VDDA_Y + 0.13)
 
+    # taps on the bitline edge, shared with the mirrored cell
+    box(cell, "tap", PTAP_X[0], -TAP_HALF, PTAP_X[1], TAP_HALF)
+    box(cell, "psdm", PTAP_X[0] - 0.125, -edge, PTAP_X[1] + 0.125, edge)
+    box(cell, "tap", P_WIDE_X[0], -TAP_HALF, P_WIDE_X[1], TAP_HALF)
+    box(cell, "nsdm", P_WIDE_X[0] - 0.125, -(P_Y0 - 0.125),
+        P_WIDE_X[1] + 0.125, P_Y0 - 0.125)
+    for contacts, rail in ((PTAP_CONTACT_X, VSS_X), (NTAP_CONTACT_X, VDDA_X)):
+        for x in contacts:
+            licon(cell, x, 0.0, along_x=True)
+            mcon(cell, x, 0.0)
+        box(cell, "li", contacts[0] - half - 0.085, -half, contacts[-1] + half + 0.085, half)
+        via(cell, sum(rail) / 2, 0.0)
+        x0, x1 = min(rail[0] - 0.01, contacts[0] - half - 0.06), max(rail[1] + 0.01, contacts[-1] + half + 0.06)
+        box(cell, "met1", x0, -0.13, x1, 0.13)
+
     # metal2 rails, overlapping the neighbours' in a stack
     for x0, x1 in (VSS_X, BL_X, VDDA_X):
-        box(cell, "met2", x0, -0.16, x1, top + TAP_ROW / 2)
-    return cell
-
-
-# ----------------------------------------------------------------------------
-# tap row
-# ----------------------------------------------------------------------------
-def draw_taps(layout):
-    cell = layout.create_cell("sram7t_taps")
-    y0, y1 = TAP_Y
-    middle = (y0 + y1) / 2
-    half = CUT / 2
-
-    # substrate tap on vss
-    box(cell, "tap", N_WIDE_X[0], y0, N_WIDE_X[1], y1)
-    box(cell, "psdm", N_WIDE_X[0] - 0.125, 0.135, N_X[1] + 0.125, TAP_ROW - 0.135)
-    for x in WIDE_CONTACT_X:
-        licon(cell, x, middle, along_x=True)
-        mcon(cell, x, middle)
-    box(cell, "li", WIDE_CONTACT_X[0] - half - 0.085, middle - half,
-        WIDE_CONTACT_X[-1] + half + 0.085, middle + half)
-    via(cell, sum(VSS_X) / 2, middle)
-    box(cell, "met1", VSS_X[0] - 0.01, middle - 0.13,
-        WIDE_CONTACT_X[-1] + half + 0.06, middle + 0.13)
-
-    # well tap on vdda
-    box(cell, "tap", P_WIDE_X[0], y0, P_WIDE_X[1], y1)
-    box(cell, "nsdm", P_WIDE_X[0] - 0.125, 0.135, P_WIDE_X[1] + 0.125,
-        TAP_ROW - 0.135)
-    box(cell, "nwell", NWELL_X[0], y0 - 0.18, NWELL_X[1], TAP_ROW)
-    well_contacts = (P_CONTACT_X, P_CONTACT_X + 0.42)
-    for x in well_contacts:
-        licon(cell, x, middle, along_x=True)
-        mcon(cell, x, middle)
-    box(cell, "li", well_contacts[0] - half - 0.085, middle - half,
-        well_contacts[-1] + half + 0.085, middle + half)
-    via(cell, sum(VDDA_X) / 2, middle)
-    box(cell, "met1", well_contacts[0] - half - 0.06, middle - 0.13,
-        VDDA_X[1] + 0.01, middle + 0.13)
-
-    for x0, x1 in (VSS_X, BL_X, VDDA_X):
-        box(cell, "met2", x0, 0.0, x1, TAP_ROW)
+        box(cell, "met2", x0, -0.16, x1, top + 0.135)
     return cell
 
 
@@ -303,13 +283,10 @@ def draw_taps(layout):
 # pair and array
 # ----------------------------------------------------------------------------
 def draw_pair(layout):
-    # tap row, then the lower cell mirrored onto the shared bitline contact
-    # and the upper cell
+    # lower cell mirrored onto the upper one's bitline edge
     cell = layout.create_cell("sram7t_pair")
     bit = layout.cell("sram7t") or draw_cell(layout)
-    taps = layout.cell("sram7t_taps") or draw_taps(layout)
-    shared = TAP_ROW + CELL_HEIGHT
-    cell.insert(db.DCellInstArray(taps.cell_index(), db.DTrans()))
+    shared = CELL_HEIGHT
     cell.insert(db.DCellInstArray(
         bit.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, shared))))
     cell.insert(db.DCellInstArray(
@@ -320,7 +297,7 @@ def draw_pair(layout):
 def row_y(k, base=ARRAY_BASE):
     # bitline edge of row k and whether the row is mirrored
     pair, upper = divmod(k, 2)
-    return base + pair * PAIR_HEIGHT + TAP_ROW + CELL_HEIGHT, not upper
+    return base + pair * PAIR_HEIGHT + CELL_HEIGHT, not upper
 
 
 def span_at(edge, mirrored, span):
@@ -337,7 +314,7 @@ def draw_array(layout):
             pair.cell_index(), db.DTrans(db.DVector(0, ARRAY_BASE + p * PAIR_HEIGHT))))
 
     # rails down to the seam
-    top = ARRAY_BASE + PAIRS * PAIR_HEIGHT
+    top = ARRAY_BASE + PAIRS * PAIR_HEIGHT - PAIR_GAP
     for x0, x1 in (VSS_X, BL_X, VDDA_X):
         box(cell, "met2", x0, 0.0, x1, top)
     return cell
@@ -378,10 +355,8 @@ def new_layout():
 def write_cell(path):
     layout = new_layout()
     bit = draw_cell(layout)
-    taps = draw_taps(layout)
     top = layout.create_cell("sram7t_one")
     top.insert(db.DCellInstArray(bit.cell_index(), db.DTrans()))
-    top.insert(db.DCellInstArray(taps.cell_index(), db.DTrans(db.DVector(0, CELL_HEIGHT))))
     label_rails(top, 0.2, 0.6)
     label_lines(top, 0.0, False, "")
     label_nodes(top, 0.0, False, "")
