@@ -168,9 +168,9 @@ def draw_cell(layout):
     box(cell, "diff", P_WIDE_X[0], P_WIDE_Y[0], P_WIDE_X[1], P_WIDE_Y[1])
 
     # implants and wells
-    edge = TAP_HALF + 0.125
-    box(cell, "nsdm", N_WIDE_X[0] - 0.125, edge, N_X[1] + 0.125, top + 0.135)
-    box(cell, "nsdm", N_X[0] - 0.135, -edge, N_X[1] + 0.125, edge)
+    implant_edge = TAP_HALF + 0.125
+    box(cell, "nsdm", N_WIDE_X[0] - 0.125, implant_edge, N_X[1] + 0.125, top + 0.135)
+    box(cell, "nsdm", N_X[0] - 0.135, -implant_edge, N_X[1] + 0.125, implant_edge)
     box(cell, "psdm", P_WIDE_X[0] - 0.125, P_Y0 - 0.125,
         P_WIDE_X[1] + 0.125, top + 0.135)
     box(cell, "nwell", NWELL_X[0], -TAP_HALF - 0.185, NWELL_X[1], top + 0.18)
@@ -260,7 +260,7 @@ def draw_cell(layout):
 
     # taps on the bitline edge, shared with the mirrored cell
     box(cell, "tap", PTAP_X[0], -TAP_HALF, PTAP_X[1], TAP_HALF)
-    box(cell, "psdm", PTAP_X[0] - 0.125, -edge, PTAP_X[1] + 0.125, edge)
+    box(cell, "psdm", PTAP_X[0] - 0.125, -implant_edge, PTAP_X[1] + 0.125, implant_edge)
     box(cell, "tap", P_WIDE_X[0], -TAP_HALF, P_WIDE_X[1], TAP_HALF)
     box(cell, "nsdm", P_WIDE_X[0] - 0.125, -(P_Y0 - 0.125),
         P_WIDE_X[1] + 0.125, P_Y0 - 0.125)
@@ -268,9 +268,11 @@ def draw_cell(layout):
         for x in contacts:
             licon(cell, x, 0.0, along_x=True)
             mcon(cell, x, 0.0)
-        box(cell, "li", contacts[0] - half - 0.085, -half, contacts[-1] + half + 0.085, half)
+        box(cell, "li", contacts[0] - half - 0.085, -half,
+            contacts[-1] + half + 0.085, half)
         via(cell, sum(rail) / 2, 0.0)
-        x0, x1 = min(rail[0] - 0.01, contacts[0] - half - 0.06), max(rail[1] + 0.01, contacts[-1] + half + 0.06)
+        x0 = min(rail[0] - 0.01, contacts[0] - half - 0.06)
+        x1 = max(rail[1] + 0.01, contacts[-1] + half + 0.06)
         box(cell, "met1", x0, -0.13, x1, 0.13)
 
     # metal2 rails, overlapping the neighbours' in a stack
