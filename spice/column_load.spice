@@ -15,8 +15,10 @@
 .subckt column_load bl vdda vss params: cells=15
 
 * access drains
+* Each drain is half of a bitline contact shared by a mirrored pair, as
+* drawn: 0.145 um long.
 xaccess bl vss vss vss  sky130_fd_pr__nfet_01v8_lvt  w={cells*cell_w1} l={cell_l1}
-+ ad={0.29*cells*cell_w1} as={0.29*cells*cell_w1} pd={cells*(2*cell_w1+0.58)} ps={cells*(2*cell_w1+0.58)}
++ ad={0.145*cells*cell_w1} as={0.145*cells*cell_w1} pd={cells*(cell_w1+0.29)} ps={cells*(cell_w1+0.29)}
 
 .ends column_load
 

@@ -1,8 +1,10 @@
 # ============================================================================
-# layout/periphery.py  column precharge, write driver and sense stage
+# layout/column.py  drawn column: 16 cells, precharge, write and sense
 # ============================================================================
+"""``$PYTHON_EXE layout/column.py build/layout/column.gds``"""
 
 import os
+import sys
 
 import klayout.db as db
 
@@ -113,6 +115,266 @@ def cut_centres(low, high):
     count = max(1, int((high - low - 0.08 + CUT) / CUT_PITCH + 1e-6))
     middle = (low + high) / 2
     return [middle + (k - (count - 1) / 2) * CUT_PITCH for k in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# cell geometry (um)
+# ----------------------------------------------------------------------------
+# The bitline edge is y = 0 and the storage end (qb) is the top edge.
+# nfet column: bl | xm1 | q | xm6 | qr | xm5 | vss | xm3 | qb
+# pfet column:           q | xm7 | qr | xm4 | vdda | xm2 | qb
+CELL_HEIGHT  = 2.835
+N_X          = (2.29, 2.71)
+N_WIDE_X     = (1.21, 2.71)
+N_WIDE_Y0    = 2.13
+P_X          = (3.54, 3.96)
+P_WIDE_X     = (3.54, 4.38)
+P_WIDE_Y     = (1.17, 2.115)
+P_Y0         = 0.455
+NWELL_X      = (3.36, 4.90)
+
+GATES = {
+    "xm1": (0.145, 0.745),
+    "xm6": (1.165, 1.615),
+    "xm5": (1.905, 2.055),
+    "xm3": (2.395, 2.545),
+    "xm7": (0.745, 1.095),
+    "xm4": (1.515, 1.865),
+    "xm2": (2.195, 2.545),
+}
+
+# contact centres on diffusion
+N_CONTACT_X    = 2.50
+P_CONTACT_X    = 3.75
+WIDE_CONTACT_X = (1.42, 1.78, 2.14, 2.50)
+BL_Y           = 0.0
+Q_N_Y          = 0.955
+QR_N_Y         = 1.76
+VSS_Y          = 2.255
+QB_Y           = 2.69
+Q_P_Y          = 0.60
+QR_P_Y         = 1.305
+VDDA_Y         = 2.03
+
+# poly contact centres
+WL_PAD         = (2.015, 0.445)
+LCB_PAD        = (2.015, 1.39)
+LC_PAD         = (3.215, 0.96)
+QB_PAD         = (0.885, 1.98)
+Q_PAD          = (4.705, 2.37)
+
+# metal1 lines across the column
+WL_Y           = (0.33, 0.56)
+LC_Y           = (0.845, 1.075)
+LCB_Y          = (1.275, 1.505)
+
+# taps on the shared bitline edge
+TAP_HALF       = 0.145
+PTAP_X         = (0.95, 1.75)
+PTAP_CONTACT_X = (1.17, 1.53)
+NTAP_CONTACT_X = (3.75, 4.17)
+
+# Pairs meet at their qb edges, at the least diffusion spacing. The lowest
+# row's well starts 0.67 um above the seam, past the 0.65 um that both
+# blocks keep clear there.
+PAIR_GAP       = 0.27
+PAIR_HEIGHT    = 2 * CELL_HEIGHT + PAIR_GAP
+ARRAY_BASE     = 0.85
+PAIRS          = 8
+
+
+
+# ----------------------------------------------------------------------------
+# cell contacts
+# ----------------------------------------------------------------------------
+def licon(cell, cx, cy, along_x=True, poly=False):
+    # li1 needs 0.08 past the cut on one pair of opposite sides
+    square(cell, "licon", cx, cy, CUT)
+    half = CUT / 2
+    wide = half + 0.085
+    if along_x:
+        box(cell, "li", cx - wide, cy - half, cx + wide, cy + half)
+    else:
+        box(cell, "li", cx - half, cy - wide, cx + half, cy + wide)
+    if poly:
+        box(cell, "npc", cx - half - 0.1, cy - half - 0.1,
+            cx + half + 0.1, cy + half + 0.1)
+
+
+def mcon_cut(cell, cx, cy):
+    square(cell, "mcon", cx, cy, CUT)
+
+
+def via_cut(cell, cx, cy):
+    square(cell, "via", cx, cy, VIA_CUT)
+
+
+# ----------------------------------------------------------------------------
+# cell
+# ----------------------------------------------------------------------------
+def draw_cell(layout):
+    cell = layout.create_cell("sram7t")
+    top = CELL_HEIGHT
+
+    # diffusion
+    box(cell, "diff", N_X[0], BL_Y - 0.145, N_X[1], top)
+    box(cell, "diff", N_WIDE_X[0], N_WIDE_Y0, N_WIDE_X[1], top)
+    box(cell, "diff", P_X[0], P_Y0, P_X[1], top)
+    box(cell, "diff", P_WIDE_X[0], P_WIDE_Y[0], P_WIDE_X[1], P_WIDE_Y[1])
+
+    # implants and wells
+    implant_edge = TAP_HALF + 0.125
+    box(cell, "nsdm", N_WIDE_X[0] - 0.125, implant_edge, N_X[1] + 0.125, top + 0.135)
+    box(cell, "nsdm", N_X[0] - 0.135, -implant_edge, N_X[1] + 0.125, implant_edge)
+    box(cell, "psdm", P_WIDE_X[0] - 0.125, P_Y0 - 0.125,
+        P_WIDE_X[1] + 0.125, top + 0.135)
+    box(cell, "nwell", NWELL_X[0], -TAP_HALF - 0.185, NWELL_X[1], top + 0.18)
+
+    # One lvtn shape covers both low-threshold gates, since two apart
+    # would sit closer than the 0.38 um lvtn spacing.
+    m1, m7 = GATES["xm1"], GATES["xm7"]
+    box(cell, "lvtn", N_X[0] - 0.18, m1[0] - 0.18, P_X[0] - 0.18, m1[1] + 0.18)
+    box(cell, "lvtn", P_X[0] - 0.18, m1[1] - 0.25, P_X[1] + 0.18, m7[1] + 0.18)
+
+    # gates with their pads
+    # The pfet column sits lower than the nfet column, so each inverter's
+    # gates meet through a poly bridge in the gap between the columns.
+    endcap_n = N_X[1] + 0.13
+    for name in ("xm1", "xm6"):
+        y0, y1 = GATES[name]
+        box(cell, "poly", 1.85, y0, endcap_n, y1)
+    m5, m4 = GATES["xm5"], GATES["xm4"]
+    box(cell, "poly", 0.72, m5[0], 3.20, m5[1])
+    box(cell, "poly", 0.72, QB_PAD[1] - 0.135, 1.05, QB_PAD[1] + 0.135)
+    box(cell, "poly", 3.05, m4[0], 3.20, m5[1])
+    box(cell, "poly", 3.05, m4[0], P_WIDE_X[1] + 0.13, m4[1])
+    m3, m2 = GATES["xm3"], GATES["xm2"]
+    box(cell, "poly", N_WIDE_X[0] - 0.13, m3[0], 3.45, m3[1])
+    box(cell, "poly", P_X[0] - 0.13, m2[0], 4.87, m2[1])
+    box(cell, "poly", 3.05, m7[0], P_X[1] + 0.13, m7[1])
+
+    # poly contacts
+    licon(cell, *WL_PAD, along_x=False, poly=True)
+    licon(cell, *LCB_PAD, along_x=False, poly=True)
+    licon(cell, *QB_PAD, along_x=False, poly=True)
+    licon(cell, *LC_PAD, along_x=True, poly=True)
+    licon(cell, *Q_PAD, along_x=False, poly=True)
+
+    # diffusion contacts
+    licon(cell, N_CONTACT_X, BL_Y, along_x=True)
+    licon(cell, N_CONTACT_X, Q_N_Y, along_x=False)
+    licon(cell, N_CONTACT_X, QR_N_Y, along_x=False)
+    licon(cell, P_CONTACT_X, Q_P_Y, along_x=True)
+    licon(cell, P_CONTACT_X, QR_P_Y, along_x=True)
+    licon(cell, P_CONTACT_X, VDDA_Y, along_x=True)
+    licon(cell, P_CONTACT_X, QB_Y, along_x=True)
+    for x in WIDE_CONTACT_X:
+        licon(cell, x, VSS_Y, along_x=True)
+        licon(cell, x, QB_Y, along_x=True)
+
+    # local interconnect
+    half = CUT / 2
+    lane = Q_PAD[0] - half, Q_PAD[0] + half
+    box(cell, "li", N_CONTACT_X - half, Q_P_Y - half, N_CONTACT_X + half, Q_N_Y + half)
+    box(cell, "li", N_CONTACT_X - half, Q_P_Y - half, lane[1], Q_P_Y + half)
+    box(cell, "li", lane[0], Q_P_Y - half, lane[1], Q_PAD[1] + half + 0.085)
+
+    # qr drops beside the pfet column, clear of the vdda contact above it
+    jog = 2.95, 3.12
+    box(cell, "li", N_CONTACT_X - half, QR_N_Y - half, jog[1], QR_N_Y + half)
+    box(cell, "li", jog[0], QR_P_Y - half, jog[1], QR_N_Y + half)
+    box(cell, "li", jog[0], QR_P_Y - half, P_CONTACT_X + half, QR_P_Y + half)
+
+    box(cell, "li", QB_PAD[0] - half, QB_PAD[1] - half - 0.085,
+        QB_PAD[0] + half, QB_Y + half)
+    box(cell, "li", QB_PAD[0] - half, QB_Y - half,
+        P_CONTACT_X + half + 0.085, QB_Y + half)
+    box(cell, "li", WIDE_CONTACT_X[0] - half - 0.085, VSS_Y - half,
+        WIDE_CONTACT_X[-1] + half + 0.085, VSS_Y + half)
+
+    # metal1 lines and pads
+    for y0, y1 in (WL_Y, LC_Y, LCB_Y):
+        box(cell, "met1", 0.0, y0, WIDTH, y1)
+    for pad in (WL_PAD, LC_PAD, LCB_PAD):
+        mcon_cut(cell, *pad)
+
+    mcon_cut(cell, N_CONTACT_X, BL_Y)
+    via_cut(cell, N_CONTACT_X, BL_Y)
+    box(cell, "met1", 2.34, BL_Y - 0.16, 2.66, BL_Y + 0.16)
+
+    for x in WIDE_CONTACT_X:
+        mcon_cut(cell, x, VSS_Y)
+    via_cut(cell, sum(STUB_VSS) / 2, VSS_Y)
+    box(cell, "met1", STUB_VSS[0] - 0.01, VSS_Y - 0.13,
+        WIDE_CONTACT_X[-1] + half + 0.06, VSS_Y + 0.13)
+
+    mcon_cut(cell, P_CONTACT_X, VDDA_Y)
+    via_cut(cell, sum(STUB_VDDA) / 2, VDDA_Y)
+    box(cell, "met1", P_CONTACT_X - half - 0.06, VDDA_Y - 0.13,
+        STUB_VDDA[1] + 0.01, VDDA_Y + 0.13)
+
+    # taps on the bitline edge, shared with the mirrored cell
+    box(cell, "tap", PTAP_X[0], -TAP_HALF, PTAP_X[1], TAP_HALF)
+    box(cell, "psdm", PTAP_X[0] - 0.125, -implant_edge, PTAP_X[1] + 0.125, implant_edge)
+    box(cell, "tap", P_WIDE_X[0], -TAP_HALF, P_WIDE_X[1], TAP_HALF)
+    box(cell, "nsdm", P_WIDE_X[0] - 0.125, -(P_Y0 - 0.125),
+        P_WIDE_X[1] + 0.125, P_Y0 - 0.125)
+    for contacts, rail in ((PTAP_CONTACT_X, STUB_VSS), (NTAP_CONTACT_X, STUB_VDDA)):
+        for x in contacts:
+            licon(cell, x, 0.0, along_x=True)
+            mcon_cut(cell, x, 0.0)
+        box(cell, "li", contacts[0] - half - 0.085, -half,
+            contacts[-1] + half + 0.085, half)
+        via_cut(cell, sum(rail) / 2, 0.0)
+        x0 = min(rail[0] - 0.01, contacts[0] - half - 0.06)
+        x1 = max(rail[1] + 0.01, contacts[-1] + half + 0.06)
+        box(cell, "met1", x0, -0.13, x1, 0.13)
+
+    # metal2 rails, overlapping the neighbours' in a stack
+    for x0, x1 in (STUB_VSS, STUB_BL, STUB_VDDA):
+        box(cell, "met2", x0, -0.16, x1, top + 0.135)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# pair and array
+# ----------------------------------------------------------------------------
+def draw_pair(layout):
+    # lower cell mirrored onto the upper one's bitline edge
+    cell = layout.create_cell("sram7t_pair")
+    bit = layout.cell("sram7t") or draw_cell(layout)
+    shared = CELL_HEIGHT
+    cell.insert(db.DCellInstArray(
+        bit.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, shared))))
+    cell.insert(db.DCellInstArray(
+        bit.cell_index(), db.DTrans(db.DVector(0, shared))))
+    return cell
+
+
+def row_y(k, base=ARRAY_BASE):
+    # bitline edge of row k and whether the row is mirrored
+    pair, upper = divmod(k, 2)
+    return base + pair * PAIR_HEIGHT + CELL_HEIGHT, not upper
+
+
+def span_at(edge, mirrored, span):
+    if mirrored:
+        return edge - span[1], edge - span[0]
+    return edge + span[0], edge + span[1]
+
+
+def draw_array(layout):
+    cell = layout.create_cell("sram7t_array")
+    pair = layout.cell("sram7t_pair") or draw_pair(layout)
+    for p in range(PAIRS):
+        cell.insert(db.DCellInstArray(
+            pair.cell_index(), db.DTrans(db.DVector(0, ARRAY_BASE + p * PAIR_HEIGHT))))
+
+    # rails down to the seam
+    top = ARRAY_BASE + PAIRS * PAIR_HEIGHT - PAIR_GAP
+    for x0, x1 in (STUB_VSS, STUB_BL, STUB_VDDA):
+        box(cell, "met2", x0, 0.0, x1, top)
+    return cell
 
 
 # ----------------------------------------------------------------------------
@@ -344,24 +606,10 @@ def seam_stubs(cell, seam):
             raise ValueError("seam stubs too close for the jog: %r" % (spans,))
 
 
-def label_precharge_write(cell, height, lines, seam):
-    for name in ("pch_b", "wen", "vdda", "vss"):
-        y = lines[name]
-        label(cell, "met1", name, 0.05, y - 0.1, 0.25, y + 0.1)
-    label(cell, "met1", "vdd", 0.05, -height + 0.05, 0.25, -height + 0.25)
-    bl = seam["bl"]
-    label(cell, "met2", "bl", bl[0] + 0.05, -0.15, bl[1] - 0.05, -0.02)
-    label(cell, "met2", "din", STUB_DIN[0] + 0.05, -height + 0.05,
-          STUB_DIN[1] - 0.05, -height + 0.25)
-
-
-def draw_precharge_write(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA,
-                         labels=True):
+def draw_precharge_write(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA):
     cell = layout.create_cell("precharge_write")
     seam = {"bl": bl_x, "vss": vss_x, "vdda": vdda_x}
     height, lines = precharge_write_body(cell, seam)
-    if labels:
-        label_precharge_write(cell, height, lines, seam)
     return cell, height, lines
 
 
@@ -624,34 +872,21 @@ def latch_body(cell, stage):
     return round(-bottom, 3), {"sae": y_sae, "rst_n": y_rst, "vdd": y_vdd, "vss": y_vss2}
 
 
-def label_sense(cell, height, lines):
-    label(cell, "met1", "vdd", 0.05, -0.25, 0.25, -0.05)
-    for name in ("sae", "rst_n", "vss"):
-        y = lines[name]
-        label(cell, "met1", name, 0.05, y - 0.1, 0.25, y + 0.1)
-    label(cell, "met2", "bl", STUB_BL[0] + 0.05, -0.25, STUB_BL[1] - 0.05, -0.05)
-    label(cell, "met2", "en", STUB_EN[0] + 0.05, -0.25, STUB_EN[1] - 0.05, -0.05)
-    label(cell, "met2", "dout", TRACK_DOUT[0] + 0.03, -height + 0.05,
-          TRACK_DOUT[1] - 0.03, -height + 0.25)
-
-
-def draw_sense(layout, labels=True):
+def draw_sense(layout):
     cell = layout.create_cell("sense")
     stage = sense_stage_body(cell)
     height, lines = latch_body(cell, stage)
-    if labels:
-        label_sense(cell, height, lines)
     return cell, height, lines
 
 
 # ----------------------------------------------------------------------------
-# periphery and abutment test
+# periphery
 # ----------------------------------------------------------------------------
-def draw_periphery(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA, labels=True):
+def draw_periphery(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA):
     top = layout.create_cell("periphery")
     driver, driver_height, driver_lines = draw_precharge_write(
-        layout, bl_x, vss_x, vdda_x, labels=False)
-    sense, sense_height, sense_lines = draw_sense(layout, labels=False)
+        layout, bl_x, vss_x, vdda_x)
+    sense, sense_height, sense_lines = draw_sense(layout)
     top.insert(db.CellInstArray(driver.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, -um(driver_height))))
     height = round(driver_height + sense_height, 3)
@@ -665,47 +900,41 @@ def draw_periphery(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA, label
         lines[name] = sense_lines[name] - driver_height
     lines["vdd_latch"] = sense_lines["vdd"] - driver_height
     lines["vss_bottom"] = sense_lines["vss"] - driver_height
-    if labels:
-        label_periphery(top, height, lines, bl_x)
     return top, height, lines
 
 
-def label_periphery(cell, height, lines, bl_x, x=0.0, suffix=""):
-    for name in ("pch_b", "wen", "sae", "rst_n", "vdda", "vss"):
+# ----------------------------------------------------------------------------
+# column
+# ----------------------------------------------------------------------------
+ROWS = 16
+
+
+def draw_column(layout):
+    column = layout.create_cell("column")
+    array = draw_array(layout)
+    periphery, height, lines = draw_periphery(layout)
+    column.insert(db.CellInstArray(array.cell_index(), db.Trans()))
+    column.insert(db.CellInstArray(periphery.cell_index(), db.Trans()))
+
+    # ports
+    for k in range(ROWS):
+        edge, mirrored = row_y(k)
+        for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
+            y0, y1 = span_at(edge, mirrored, span)
+            label(column, "met1", f"{name}{k}", 0.0, y0, 0.2, y1)
+    for name in ("pch_b", "wen", "sae", "rst_n", "vdd", "vdda", "vss"):
         y = lines[name]
-        label(cell, "met1", name, x + 0.05, y - 0.1, x + 0.25, y + 0.1)
-    y = lines["vdd"]
-    label(cell, "met1", "vdd", x + 0.05, y - 0.1, x + 0.25, y + 0.1)
-    for name, track, y1, y2 in (
-            ("bl", bl_x, -0.15, -0.02),
-            ("din", STUB_DIN, -height + 0.05, -height + 0.25),
-            ("dout", TRACK_DOUT, -height + 0.05, -height + 0.25)):
-        label(cell, "met2", name + suffix, x + track[0] + 0.03, y1, x + track[1] - 0.03, y2)
-
-
-def draw_abutment(layout):
-    pair = layout.create_cell("periphery_pair")
-    single, height, lines = draw_periphery(layout, labels=False)
-    for k in range(2):
-        pair.insert(db.CellInstArray(single.cell_index(), db.Trans(um(k * WIDTH), 0)))
-        label_periphery(pair, height, lines, STUB_BL, k * WIDTH, "_%d" % k)
-    return pair
-
-
-# ----------------------------------------------------------------------------
-# main
-# ----------------------------------------------------------------------------
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
+        label(column, "met1", name, 0.05, y - 0.1, 0.25, y + 0.1)
+    for name, track in (("din", STUB_DIN), ("dout", TRACK_DOUT)):
+        label(column, "met2", name, track[0] + 0.03, -height + 0.05, track[1] - 0.03, -height + 0.25)
+    return column
 
 
 if __name__ == "__main__":
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
-    os.makedirs(folder, exist_ok=True)
-    for name, draw in (("precharge_write", draw_precharge_write), ("sense", draw_sense),
-                       ("periphery", draw_periphery), ("periphery_pair", draw_abutment)):
-        layout = new_layout()
-        draw(layout)
-        layout.write(os.path.join(folder, name + ".gds"))
+    if len(sys.argv) != 2:
+        sys.exit("usage: column.py OUT.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_column(layout)
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    layout.write(sys.argv[1])
