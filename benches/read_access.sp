@@ -5,6 +5,7 @@ read_access: address to data, a read of ones and one of zeros
 
 .include ../spice/sram16x16.spice
 .include stimulus/read_access.spice
+.include ../spice/sense.spice
 
 * supplies
 * The supplies ramp up from zero and the transient starts from uic, since

@@ -5,6 +5,7 @@ read_energy: one read of all zeros after a read of all ones, whole macro
 
 .include ../spice/sram16x16.spice
 .include stimulus/read_energy.spice
+.include ../spice/sense.spice
 
 * supplies
 * The supplies ramp up from zero and the transient starts from uic, since

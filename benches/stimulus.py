@@ -93,6 +93,7 @@ SEQUENCES = {
         "columns": [0],
         "rows": [5],
         "pins": ["clk", "rst_n", "cs", "we", "din0"],
+        "slice": True,
     },
     "standby": {"cycles": [], "array": "pattern", "stop": 0.0},
     "retention": {
@@ -128,6 +129,7 @@ SEQUENCES = {
         "reset_end": SHORT_RESET_END,
         "first_edge": SHORT_FIRST_EDGE,
         "stop": SHORT_FIRST_EDGE + 6.0,
+        "slice": True,
         "columns": [0],
         "rows": [5],
         "pins": ["clk", "rst_n", "cs", "we"],
@@ -199,7 +201,7 @@ def deck_lines(bench, spec):
         lines.append(f"xload{bit} 0 dout{bit} 0 0 vdrv vdrv nc_q{bit} sky130_fd_sc_hd__dfxtp_1")
         lines.append(f"cload{bit} dout{bit} 0 10f")
     lines += ["", "* array state at the start"]
-    lines += ic_lines(spec["array"], columns, spec.get("rows", range(WORDS)))
+    lines += ic_lines(spec["array"], columns, spec.get("rows", range(WORDS)), drawn=not spec.get("slice"))
     if spec.get("save") == "array":
         lines += ["", "* storage nodes kept for the post script"]
         for row in range(WORDS):
@@ -221,13 +223,19 @@ def levels(array, row, bit):
     return ("{vdd}", "0") if (array[row] >> bit) & 1 else ("0", "{vdd}")
 
 
-def ic_lines(array, columns, rows=range(WORDS)):
+def ic_lines(array, columns, rows=range(WORDS), drawn=True):
+    """In the drawn column qr is named as in its flat extraction (x5/qr
+    becomes x5_qr). signoff renames a deck's own probes for the extraction
+    but not those of an included file, so these lines hold for the extracted
+    column only, and a whole-macro run with --schematic fails on them. A
+    slice's column is the bench's own schematic subcircuit (drawn=False)."""
     lines = []
     for row in rows:
         for bit in columns:
             high, low = levels(array, row, bit)
             column = f"xmem.xcol{bit}"
-            lines.append(f".ic v({column}.q{row})={high} v({column}.x{row}.qr)={high} "
+            qr = f"x{row}_qr" if drawn else f"x{row}.qr"
+            lines.append(f".ic v({column}.q{row})={high} v({column}.{qr})={high} "
                          f"v({column}.qb{row})={low}")
     return lines
 

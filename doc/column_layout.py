@@ -1,42 +1,68 @@
 # ============================================================================
 # doc/column_layout.py  picture of the drawn column from its GDS
 # ============================================================================
-"""``$PYTHON_EXE doc/column_layout.py build/layout/column.gds doc/column_layout.png``"""
+"""``$PYTHON_EXE doc/column_layout.py build/layout/column.gds doc/column_layout.png``
+
+The whole column on the left, and on the right its lowest two pairs of
+cells with the precharge, write driver and sense stage, enlarged."""
 
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 360
-HEIGHT_PX = 900
+HEIGHT_PX = 1000
+DETAIL = db.DBox(0.0, -22.0, 5.0, 12.6)  # periphery and pairs 0 and 1
+ENLARGE = 2.2
+GAP = 1.5
 
-# layers shown: wells, diffusion, poly, li1, met1, met2
+# layers shown: wells, diffusion, tap, poly, li1, met1, met2
 SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20)]
 
 
+def compose(gds):
+    """A layout holding the column and its enlarged lower part, flat."""
+    source = db.Layout()
+    source.read(gds)
+    column = source.top_cell()
+    picture = db.Layout()
+    picture.dbu = source.dbu
+    top = picture.create_cell("picture")
+    window = db.Region(db.DBox(DETAIL).to_itype(source.dbu))
+    shift = column.dbbox().right + GAP - DETAIL.left * ENLARGE
+    detail = db.DCplxTrans(ENLARGE, 0, False, shift, -DETAIL.bottom * ENLARGE + column.dbbox().bottom)
+    for layer, datatype in SHOWN:
+        index = source.find_layer(layer, datatype)
+        if index is None:
+            continue
+        shapes = db.Region(column.begin_shapes_rec(index))
+        target = picture.layer(layer, datatype)
+        top.shapes(target).insert(shapes)
+        enlarged = (shapes & window).transformed(detail.to_itrans(source.dbu))
+        top.shapes(target).insert(enlarged)
+    return picture
+
+
 def render(gds, png):
-    layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    if os.path.exists(layers):
-        view.load_layer_props(layers)
-    view.max_hier()
-
-    # hide everything but the drawing layers above
-    properties = view.begin_layers()
-    while not properties.at_end():
-        node = properties.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
-        view.set_layer_properties(properties, node)
-        properties.next()
-
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image(png, WIDTH_PX, HEIGHT_PX)
+    picture = compose(gds)
+    with tempfile.TemporaryDirectory() as folder:
+        flat = os.path.join(folder, "picture.gds")
+        picture.write(flat)
+        view = lay.LayoutView()
+        view.load_layout(flat)
+        layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
+                              "klayout", "tech", "sky130A.lyp")
+        if os.path.exists(layers):
+            view.load_layer_props(layers)
+        view.max_hier()
+        view.set_config("background-color", "#ffffff")
+        view.set_config("grid-visible", "false")
+        box = picture.top_cell().dbbox()
+        width = int(HEIGHT_PX * box.width() / box.height()) + 20
+        view.zoom_fit()
+        view.save_image(png, width, HEIGHT_PX)
 
 
 if __name__ == "__main__":
