@@ -367,3 +367,56 @@ schematic unless a note says otherwise.
    CPU in place of 607 s, and 2.80 GB in place of 3.21 GB, with the same
    figures. A test holds the numbers equal to their parameters. Mismatch
    samples now draw differently, so sampled figures moved once.
+
+5. Drawn column
+---------------
+
+5.1 Stacked gates at the poly spacing
+   The schematic gave each stacked pair of gates 0.15 um of uncontacted
+   diffusion between them, but poly spacing is 0.21 um, so the drawn inner
+   diffusions of the write driver's and the latch's stacks are 0.21 um
+   long. Their device lines now carry the drawn areas and perimeters, and
+   the loads test compares only width and length for the drawn blocks.
+
+5.2 Wire counted twice
+   With the extracted column under every whole-macro bench, the decoder's
+   20 fF on each row line and the top level's 20 fF on pch_b, wen and sae
+   would have been counted a second time. They were removed, and the
+   slices take 16 times each line's capacitance in one extracted column
+   (measure/extracted_loads.py). The extraction gives 10.9 fF of wire on
+   the bitline against the 7.9 fF estimated from a 2.72 um cell pitch,
+   4.8 fF a column on pch_b (77 fF across the macro against 20 fF), and
+   1.36 fF a column on a wordline (21.7 fF across the row against 20 fF).
+
+5.3 Array state on the extraction
+   Every whole-macro run stopped with an .ic syntax error once the column
+   was extracted. The stimulus named each cell's qr as x5.qr, which the
+   flat extraction calls x5_qr, and signoff renames a deck's own probes
+   for the extraction but not those of an included file. The generator
+   now writes the extraction's name in the whole-macro stimuli and the
+   schematic's in the slices, whose column is the bench's own. The
+   whole-macro benches therefore no longer run with --schematic.
+
+5.4 Spare sense stage
+   read_access and read_energy place a spare sense_stage to find the trip
+   voltage. It came with the column's schematic files, which the
+   extraction replaces, so both benches failed on an unknown subcircuit.
+   They now include spice/sense.spice themselves.
+
+5.5 Read path on the extraction
+   The column's own row, wordline rise to dout fall in a read of 0 with sae
+   held high, takes 942 ps at tt on the extraction against 685 ps on the
+   schematic with its estimated bitline wire (signoff sim column_read,
+   with and without --schematic). A probe run at tt split the extracted
+   figure into 153 ps from the wordline to the bitline 0.3 V down, 523 ps
+   from there to the sense output's 50% rise, and 267 ps on to dout,
+   against 67, 261 and 183 ps on the schematic without wire. The bitline's
+   wire, the 1.4 fF that the sense output carries on its met2 track down
+   to the latch, and dout's track beside din's (0.9 fF between them) take
+   the difference. Read access at ss, 1.62 V rose from 4.60 to 4.88 ns at
+   -40 C and from 4.44 to 4.70 ns at 85 C, the read energy at tt from
+   4.35 to 5.24 pJ, and the bitline swing fell from 1683 to 1648 mV, while
+   the slowest of the 40 writes at ss stayed at 1.73 ns (single runs of
+   signoff sim at each row's corner). The periphery was drawn to pass DRC
+   and LVS first and has not been compacted, so these tracks are longer
+   than they need be.

@@ -59,8 +59,9 @@ The findings of the first review are listed below.
        its trip stays within 30 mV of the stage's at tt and ss, and C_rbl
        is at least 1.4 k C_bl / (1 - 3 sigma_I).
      - Rows function_tt and function, the project row read_margin (40
-       samples at ss on a read slice), and the zero_margin_mv figure of
-       the read_access bench.
+       samples at ss on a read slice with the drawn column's bitline
+       wire), and the zero_margin_mv figure of the read_access bench on
+       the extracted column.
    * - R5
      - The DOE's nominal responses could not see the low-threshold devices'
        spread or the loop devices' share of the read current.
@@ -87,7 +88,7 @@ The findings of the first review are listed below.
      - Predecoders run from addr_q in parallel with the flag, en enables
        only the last stage, and the DOE takes the read current at the
        weaker temperature end.
-     - Row read_access at -40 and 85 C.
+     - Row read_access at -40 and 85 C, on the extracted column.
    * - R9
      - The standby bench would have written 16 words twice, blowing the CPU
        budget.
@@ -180,7 +181,8 @@ netlists and by running its own benches at single corners.
      - lesser
      - The lighter wle line of S1.
      - The clock-to-wordline delay printed by the read_access bench beside
-       read_access.
+       read_access, with the row lines' wire from the drawn column's
+       extraction.
    * - S7
      - The L8 alone cannot confirm its leakage fit.
      - lesser

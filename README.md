@@ -50,28 +50,36 @@ Every block is one hand-written SPICE subcircuit in `spice/`, except the control
 | sram7t | spice/sram7t.spice | bit cell |
 | precharge_write | spice/precharge_write.spice | precharge pfet on vdda and write driver, bl = din |
 | sense | spice/sense.spice | sense stage enabled while the precharge is off, latch sampled by sae whose storage node is dout, cleared by rst_n |
-| column | spice/column.spice | 16 cells, precharge_write, sense, bitline wire |
+| column | spice/column.spice, layout/column.py | 16 cells, precharge_write, sense; drawn, and simulated from its extraction |
 | decoder | spice/decoder.spice, spice/row_driver.spice | predecoders, two-input row gates on the wordline-enable line (wle) and the loop-cut enable line (lce), matched en delay, wordline and loop-cut drivers |
 | replica | spice/replica.spice | replica row gate on wle, replica bitline of two cells and detector, write timer driving lce, done and sae |
-| row_load, column_load | spice/row_load.spice, spice/column_load.spice | one-device loads of a row's lines, of a bitline and of the column lines, for the slices and the replica |
+| row_load, column_load | spice/row_load.spice, spice/column_load.spice | one-device loads of a row's lines, of a bitline's cells and of the column lines, for the slices and the replica |
 | control | rtl/control.sv | clock-gated registers, access flag, precharge and write-driver release |
+
+### 1.1 Drawn column
+
+One column, 16 cells with the precharge and write driver and the sense stage below them, is drawn under ordinary logic rules by one klayout.db script, `layout/column.py`, which `make layout` runs to write build/layout/column.gds. It is 5.00 um wide and 69.95 um tall (349.75 um^2), so sixteen columns abut at a 5.00 um pitch without mirroring. The picture below (`doc/column_layout.png`, made from the GDS by `doc/column_layout.py`) shows the whole column on the left and its lowest two pairs of cells with the periphery enlarged on the right.
+
+![drawn column](doc/column_layout.png)
+
+The cell is 5.00 um by 2.835 um, with its nfets in one column of diffusion and its pfets in an nwell strip that runs the height of the array. Cells are mirrored in pairs about their bitline edge, so the two cells of a pair share one bitline contact and one row of substrate and well taps, and the eight pairs are the same drawing stepped at 5.94 um. The cell's vss contact lies inside it, between transistors 5 and 3 of its nfet chain, so pairs meet at their qb ends 0.27 um apart and share no vss contact. wl, lc and lcb run across the column on metal 1, and bl, vss and vdda run down it on metal 2. Below the array are the precharge and write driver (7.17 um tall) in a vdda well of their own and a vdd well, and the sense stage and latch (14.50 um), whose stage sits with its own substrate tap. pch_b, wen, sae, rst_n, vdd, vdda and vss cross the column on metal 1, and din and dout leave its bottom edge on metal 2. Every device is drawn at its schematic width and length, and the schematic's device lines carry the drawn junction areas and perimeters.
 
 ## 2 Results
 
-The figures below come from the whole sign-off run that CI makes (`signoff run signoff/sram16x16.toml`, in `make test`), run by `.ci/run` on a clean clone of commit 90bdced. Every figure is from the schematic of every block with estimated wire loads, since the column is not drawn yet. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
+The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on a clean clone of commit 013a3d1. Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The slices (write, read margin, decoder) are schematic, with the bitline and line wire of the drawn column taken from its extraction, and the cell benches are schematic. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
 
 The specification's rows are listed below.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, write and read back a pattern | 0 bit errors | 0 | tt | schematic | met |
-| function, the same at every corner | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | schematic | met |
-| read_access, address to data | at most 5 ns | 4.60 ns at -40 C, 4.44 ns at 85 C (clock to wordline 2.22 ns at -40 C) | ss, 1.62 V | schematic (the specification asks for the extracted column) | met on the schematic |
+| function_tt, write and read back a pattern | 0 bit errors | 0 | tt | extracted column, schematic periphery | met |
+| function, the same at every corner | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | extracted column, schematic periphery | met |
+| read_access, address to data | at most 5 ns | 4.88 ns at -40 C, 4.70 ns at 85 C (clock to wordline 2.23 ns at -40 C) | ss, 1.62 V | extracted column, schematic periphery | met |
 | read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 126.7 mV at sf; tt 167.2, ss 197.2, ff 135.4, fs 191.6 | every corner, 1.62 V | schematic cell | met |
-| write_time, each of 40 samples | at most 2 ns | 1.73 ns worst, 1.60 ns least | ss, 1.62 V, -40 C | schematic slice with the bitline load of the other 15 cells | met |
-| standby_leakage, per bit | at most 1 nA | 0.110 nA (all zeros; 0.034 nA all ones) | ff, 1.98 V, 85 C | schematic | met |
-| read_energy, one read of zeros | at most 2 pJ | 4.35 pJ | tt | schematic | unmet |
-| retention (stretch), bits lost at 1.0 V | 0 | 0 | tt | schematic | met |
+| write_time, each of 40 samples | at most 2 ns | 1.73 ns worst, 1.59 ns least | ss, 1.62 V, -40 C | schematic slice with the extracted bitline wire | met |
+| standby_leakage, per bit | at most 1 nA | 0.109 nA (all zeros; 0.033 nA all ones) | ff, 1.98 V, 85 C | extracted column, schematic periphery | met |
+| read_energy, one read of zeros | at most 2 pJ | 5.24 pJ | tt | extracted column, schematic periphery | unmet |
+| retention (stretch), bits lost at 1.0 V | 0 | 0 | tt | extracted column, schematic periphery | met |
 | model_agreement | at most 10% | not built | every corner | model | open |
 | logic_bench, logic_reset | 0 | not built | | | open |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | slack at least 0, no violation | not built | | | open |
@@ -80,38 +88,48 @@ The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| access_order, last wordline fall to precharge on | at least 0 ps | 199 ps at ff, 285 at tt, 330 at fs, 481 at sf, 514 at ss | every corner | schematic | met |
-| reset_dout, dout bits not 0 after reset | 0 | 0 at every corner | every corner | schematic | met |
-| decoder_rows_first, decoder_rows_second, bad accesses over all 240 address changes | 0 | 0 in both halves | tt, ss | schematic row side | met |
-| write_sf, incomplete writes of 40 samples | 0 | 0 in every sample | sf, 1.62 V, -40 C | schematic slice | met |
-| write_order, wordline fall minus loop-cut close | at least 1 ps | 709 ps least of 40 samples | ss, 1.62 V, -40 C | schematic slice | met |
-| read_margin, weakest data bitline past the trip at sae | at least 1 mV | 1161 mV least of 40 samples | ss, 1.62 V, -40 C | schematic read slice | met |
-| bitline_swing, largest data bitline swing at the wordline's fall | at most 1200 mV | 1683 mV (769 mV at the detector's trip) | tt | schematic | unmet |
-| read_energy_swing, bitlines past the sense trip | at least 16 | 16 | tt | schematic | met |
-| retention_current, vdd current on the hold supply | at most 1 uA | 0.184 uA | tt | schematic | met |
-| retention_done, clock edges after vdda returns with done high | 0 | 0 | tt | schematic | met |
+| access_order, last wordline fall to precharge on | at least 0 ps | 216 ps at ff, 307 at tt, 361 at fs, 504 at sf, 544 at ss | every corner | extracted column, schematic periphery | met |
+| reset_dout, dout bits not 0 after reset | 0 | 0 at every corner | every corner | extracted column, schematic periphery | met |
+| decoder_rows_first, decoder_rows_second, bad accesses over all 240 address changes | 0 | 0 in both halves | tt, ss | schematic row side, extracted row wire | met |
+| write_sf, incomplete writes of 40 samples | 0 | 0 in every sample | sf, 1.62 V, -40 C | schematic slice, extracted bitline wire | met |
+| write_order, wordline fall minus loop-cut close | at least 1 ps | 709 ps least of 40 samples | ss, 1.62 V, -40 C | schematic slice, extracted bitline wire | met |
+| read_margin, weakest data bitline past the trip at sae | at least 1 mV | 1155 mV least of 40 samples | ss, 1.62 V, -40 C | schematic read slice, extracted bitline wire | met |
+| bitline_swing, largest data bitline swing at the wordline's fall | at most 1200 mV | 1648 mV (683 mV at the detector's trip) | tt | extracted column, schematic periphery | unmet |
+| read_energy_swing, bitlines past the sense trip | at least 16 | 16 | tt | extracted column, schematic periphery | met |
+| retention_current, vdd current on the hold supply | at most 1 uA | 0.211 uA | tt | extracted column, schematic periphery | met |
+| retention_done, clock edges after vdda returns with done high | 0 | 0 | tt | extracted column, schematic periphery | met |
 | sense_trip, sense stage trip | at least 1.35 V | 1.453 V | tt | schematic | met |
 | sense_idle, vdd current of a disabled sense stage | at most 1 nA | 0.019 nA | tt | schematic | met |
 
-Read access is met on the schematic since the replica has a detector of its own, sae comes from the detector two stages sooner, and a read no longer waits on the loop-cut lead in front of the wordline enable (design notes 2.8, 2.9, 3.5 and 4.12); the specification holds it to the extracted column, which is not drawn yet. Read energy and the bitline swing miss because the resized cell still discharges its 16 fF bitline at 2.5 to 2.7 V/ns at tt, so the data bitline has swung about 0.77 V when the replica reaches the detector's trip and goes on for about 0.5 ns of detector and stop path, and because the wle line, the row stage, the replica, the sense stages and the line buffers each draw several times their share of the plan's budget (signoff/pending gives the breakdown). The runs at the crossings between the specification's corners are in `doc/crossings.rst`, and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`.
+The drawn column's own configuration gave the results below, with the verdict SIGNOFF PASS.
 
-The last whole CI run, `.ci/run` on a clean clone of commit 90bdced with an empty HOME and no other simulation on the machine, took 25.2 minutes on this machine's 8 cores and 124.5 minutes of CPU time (user 7362 s, system 108 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and ended in SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and the planted fault was caught. signoff ran five simulations at once, as the free memory allows (a whole-macro run now holds 2.8 GB). The sign-off's rows took 1343 s and the planted fault 81 s. The five whole-macro function runs took 6.4 minutes side by side and each half of the decoder bench about 10 minutes at each of tt and ss. The longest single run was the standby bench at ff, 13.6 minutes, which with the 40 read-margin samples after it ends the sign-off. A second run on commit 4550f14, which changed only this file, signoff/pending and a comment, took 25.7 minutes and 127.0 CPU minutes and gave the same figures, and a third on commit f568ced, whose stimulus generator types byte-identical files, took 26.0 minutes and 128.1 CPU minutes (user 7578 s, system 109 s) with the same figures and verdict. On a machine of two cores the same CPU time would need at least 62 minutes, within CI's hard limit of 120; that estimate was not run.
+| Check or row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| drc, kit KLayout deck and Magic's full rules | 0 errors | 0 | | layout | met |
+| lvs, against spice/column.spice and its blocks | match | 143 devices match | | layout | met |
+| pex, capacitance only | runs | 753 capacitors, 10.9 fF of wire on the bitline | | layout | met |
+| column_read, wordline rise to dout fall in a read of 0 | at most 1500 ps | 942 ps at tt, 1309 ps at ss, 719 ps at ff | tt, ss, ff | extracted column | met |
+| area | | 349.75 um^2 (5.00 by 69.95 um) | | layout | |
+
+Read access is met on the extracted column with 124 ps to spare at ss and -40 C. The extraction added 0.28 ns to it against the schematic with estimated wire (4.60 ns, CI run of commit 90bdced), mostly in the sense stage's output and dout tracks (design notes 5.5), and raised the read energy from 4.35 to 5.24 pJ. Read energy and the bitline swing miss because the resized cell still discharges its bitline at 2.5 to 2.7 V/ns at tt, so the data bitline has swung about 0.68 V when the replica reaches the detector's trip and goes on for about 0.5 ns of detector and stop path, and because the wle line, the row stage, the replica, the sense stages and the line buffers each draw several times their share of the plan's budget (signoff/pending gives the breakdown). The runs at the crossings between the specification's corners are in `doc/crossings.rst` and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`; both were run before the column was drawn, on the schematic with estimated wire, and have not been rerun on the extraction.
+
+The CI run of commit 013a3d1, `.ci/run` on a clean clone with an empty HOME and no other simulation on the machine, took 26.1 minutes on this machine's 8 cores and 128.9 minutes of CPU time (user 7631 s, system 106 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at. The column's sign-off passed (SIGNOFF PASS), with its planted fault caught. The macro's sign-off took 1473 s for its rows and ended in SIGNOFF FAIL on its planted fault alone, whose patch no longer applied to the precharge and write driver's new junction lines. That patch was typed again for the next commit. signoff ran five simulations at once, as the free memory allows (a whole-macro run holds about 2.8 GB), and the column's sign-off beside them. On a machine of two cores the same CPU time would need at least 65 minutes, within CI's hard limit of 120; that estimate was not run.
 
 ## 3 Use
 
-The tools that the project needs are ngspice, Yosys with read_slang, GNU make, Python 3 with the packages of `requirements.txt`, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sram16x16.toml` is signed off.
+The tools that the project needs are ngspice, Yosys with read_slang, GNU make, Python 3 with the packages of `requirements.txt`, a Python with KLayout's klayout module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) to draw the column, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic and netgen on the drawn column. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, for each of `signoff/column.toml` and `signoff/sram16x16.toml`.
 
 The macro's main job, a whole-macro write of four words and their read-back at the typical corner on transistors, is run by the command below. It prints what was written and read.
 
     make function
 
-The project's tests are run by the command below, which CI (`.ci/run`) also runs. It synthesises the control, regenerates the generated netlists, reruns the threshold experiment and checks the committed cell against it, runs pytest, runs `signoff run signoff/sram16x16.toml` whole, and prints `signoff/pending`.
+The project's tests are run by the command below, which CI (`.ci/run`) also runs. It synthesises the control, regenerates the generated netlists, draws the column and extracts it for the slices' wire loads, reruns the threshold experiment and checks the committed cell against it, runs pytest, runs `signoff run` whole on `signoff/column.toml` and `signoff/sram16x16.toml` side by side, and prints `signoff/pending`.
 
     make test
 
 `make doe-full` runs the full 2^7 factorial of the cell responses, which checks the experiment's choice against the true optimum.
 
-Three more targets run outside CI. `make doe-spread` simulates 40 mismatch samples of the committed cell alone at ss and sf and gives the slowest flip, from which the write timer is set. `make decoder-corners` runs the decoder bench at ff, sf and fs and writes `doc/decoder_corners.rst`. `make -j5 crossings` runs each block's shortest bench at the crossings between the specification's corners, whose results are kept in `doc/crossings.rst`.
+`make layout` draws the column alone, and `make layout-picture` redraws `doc/column_layout.png` from it. Three more targets run outside CI. `make doe-spread` simulates 40 mismatch samples of the committed cell alone at ss and sf and gives the slowest flip, from which the write timer is set. `make decoder-corners` runs the decoder bench at ff, sf and fs and writes `doc/decoder_corners.rst`. `make -j5 crossings` runs each block's shortest bench at the crossings between the specification's corners, whose results are kept in `doc/crossings.rst`.
 
 ## 4 Threshold assignment
 
@@ -171,7 +189,7 @@ Over 40 mismatch samples of the committed cell alone (`make doe-spread`, seed 1)
 
 ## 5 Verification
 
-All locked rows of the specification are in `signoff/sram16x16.limits.toml`, an unchanged copy of the specification's limits, which `signoff/sram16x16.toml` includes. The configuration is of kind models and lists the leaf blocks column, decoder, replica and control, whose schematics the benches simulate below the generated top level. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). Each bench is a plain ngspice deck in `benches/`, fed through sky130_fd_sc_hd__buf_2 drivers on a supply of their own with the stimulus that `benches/stimulus.py` generates, with every dout loaded by a sky130_fd_sc_hd__dfxtp_1 input and 10 fF. The figures are read by the scripts in `measure/`, which have their own tests in `tests/`.
+All locked rows of the specification are in `signoff/sram16x16.limits.toml`, an unchanged copy of the specification's limits, which `signoff/sram16x16.toml` includes. The configuration is of kind models and lists the leaf blocks column, decoder, replica and control below the generated top level. The column is listed with its layout, so every bench that instances it simulates its extraction (capacitance only, by Magic through signoff), while the decoder, replica and control are simulated from their schematics with estimated wire. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). Each bench is a plain ngspice deck in `benches/`, fed through sky130_fd_sc_hd__buf_2 drivers on a supply of their own with the stimulus that `benches/stimulus.py` generates, with every dout loaded by a sky130_fd_sc_hd__dfxtp_1 input and 10 fF. The figures are read by the scripts in `measure/`, which have their own tests in `tests/`.
 
 The configuration adds the rows below to the specification's.
 
@@ -190,8 +208,10 @@ The configuration adds the rows below to the specification's.
 | sense_trip | sense_trip.trip_v | at least 1.35 V | tt | the sense trip sits within 0.45 V of vdd |
 | sense_idle | sense_trip.idle_na | at most 1 nA | tt | a disabled sense stage has no path from vdd |
 
-The write and read-margin benches are slices: one cell of column 0 with the bitline share of the other 15 cells (column_load), the row's wordline and loop-cut loads (row_load) and the other columns' gates (column_gate_load), driven by the control's own cells, the decoder's row stage, the replica and the write timer. Every load is one device a line with its width computed from the cell's and the column's size parameters. The cell, the precharge and write driver and the row stage carry the same sizes as numbers on their device lines, because a parameter expression on a kit device line makes ngspice's expansion of the whole macro grow with the square of its instance count (design notes 4.13); a test holds the numbers equal to the parameters.
+The write and read-margin benches are slices: one schematic cell of column 0 with the bitline share of the other 15 cells (column_load) and the drawn column's bitline wire, the row's wordline and loop-cut loads (row_load) and the other columns' gates (column_gate_load), driven by the control's own cells, the decoder's row stage, the replica and the write timer. Every load is one device a line with its width computed from the cell's and the column's size parameters. The wire of the bitline and of the row and column lines in the slices and the decoder bench is the drawn column's, 16 times over for a line that crosses every column, summed from its extraction by `measure/extracted_loads.py` into build/layout/column_loads.spice. The cell, the precharge and write driver and the row stage carry the same sizes as numbers on their device lines, because a parameter expression on a kit device line makes ngspice's expansion of the whole macro grow with the square of its instance count (design notes 4.13); a test holds the numbers equal to the parameters.
 
-One planted fault, `tests/faults/write_driver_inverted.patch`, gates the write driver's data stacks with din instead of its complement, so that a write drives every bitline to the complement of din, and must fail the row write_sf, in which every write of the write slice then fails.
+The drawn column has a configuration of its own, `signoff/column.toml`, of kind analog at tt and the two extremes of the macro's corners, ss (1.62 V, -40 C) and ff (1.98 V, 85 C). It holds the column to zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `spice/column.spice` and its blocks, and a capacitance-only extraction, and it has one row of its own, column_read. Its bench, `benches/column_read.sp`, drives the extracted column alone through sky130_fd_sc_hd buffers from 100 ps ramps, with row 5 storing 0 and the other rows 1, and holds sae high so that the latch follows the sense stage. The figure is the time from the wordline's 50% rise to dout's 50% fall, at most 1500 ps, the plan's budget for the wordline to the sense trip.
+
+One planted fault, `tests/faults/write_driver_inverted.patch`, gates the write driver's data stacks with din instead of its complement, so that a write drives every bitline to the complement of din, and must fail the row write_sf, in which every write of the write slice then fails. A second, `tests/faults/bitline_via_missing.patch`, leaves the via from the cell's bitline contact to the bl rail out of `layout/column.py`, so no access device reaches the bitline, and must fail the column's LVS.
 
 The review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`. The design failures met while building are in `doc/design_notes.rst`. What is not met or not built yet is listed in `signoff/pending`.
