@@ -62,7 +62,7 @@ One column, 16 cells with the precharge and write driver and the sense stage bel
 
 ![drawn column](doc/column_layout.png)
 
-The cell is 5.00 um by 2.835 um, with its nfets in one column of diffusion and its pfets in an nwell strip that runs the height of the array. Cells are mirrored in pairs about their bitline edge, so the two cells of a pair share one bitline contact and one row of substrate and well taps, and the eight pairs are the same drawing stepped at 5.94 um. The cell's vss contact lies inside it, between transistors 5 and 3 of its nfet chain, so pairs meet at their qb ends 0.27 um apart and share no vss contact. wl, lc and lcb run across the column on metal 1, and bl, vss and vdda run down it on metal 2. Below the array are the precharge and write driver (7.17 um tall) in a vdda well of their own and a vdd well, and the sense stage and latch (14.50 um), whose stage sits with its own substrate tap. pch_b, wen, sae, rst_n, vdd, vdda and vss cross the column on metal 1, and din and dout leave its bottom edge on metal 2. Every device is drawn at its schematic width and length, and the schematic's device lines carry the drawn junction areas and perimeters.
+The cell is 5.00 um by 2.835 um, with its nfets in one column of diffusion and its pfets in an nwell strip that runs the height of the array. Cells are mirrored in pairs about their bitline edge, so the two cells of a pair share one bitline contact and one row of substrate and well taps, and the eight pairs are the same drawing stepped at 5.94 um. The cell's vss contact lies inside it, between transistors 5 and 3 of its nfet chain, so pairs meet at their qb ends 0.27 um apart and share no vss contact. wl, lc and lcb run across the column on metal 1, and bl, vss and vdda run down it on metal 2. Below the array are the precharge and write driver (7.17 um tall) in a vdda well of their own and a vdd well, and the sense stage and latch (14.50 um), whose stage sits with its own substrate tap. pch_b, wen, sae, rst_n, vdd, vdda and vss cross the column on metal 1, and din and dout leave its bottom edge on metal 2. Every device is drawn at its schematic width and length, and the schematic's device lines carry the drawn junction areas and perimeters. Three columns placed side by side at the 5.00 um pitch were found clean in both DRC decks in one run outside CI (`signoff run --only drc` on a scratch configuration of the three).
 
 ## 2 Results
 
