@@ -368,6 +368,18 @@ schematic unless a note says otherwise.
    figures. A test holds the numbers equal to their parameters. Mismatch
    samples now draw differently, so sampled figures moved once.
 
+4.14 Standby bench run time
+   With the drawn column's extraction, the standby bench at ff took
+   15 minutes in CI, nearly all of it in two operating points of the whole
+   macro under the array's .ic (dynamic gmin stepping), against a budget of
+   8 minutes for the longest run. Started from uic with ramped supplies
+   instead, the current read after 50 ns was 6% (zeros) and 17% (ones)
+   low, because nodes held by leakage alone settle over about a
+   microsecond. The bench now runs 3 us from uic with a 20 ns largest
+   step and reads the last 0.5 us. It gives 0.10936 and 0.033047 nA a bit
+   against 0.10937 and 0.033058 from the operating point, in 54 s
+   (signoff sim standby --corner ff).
+
 5. Drawn column
 ---------------
 
