@@ -898,8 +898,6 @@ def draw_periphery(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA):
     lines["vdd"] = -driver_height
     for name in ("sae", "rst_n"):
         lines[name] = sense_lines[name] - driver_height
-    lines["vdd_latch"] = sense_lines["vdd"] - driver_height
-    lines["vss_bottom"] = sense_lines["vss"] - driver_height
     return top, height, lines
 
 

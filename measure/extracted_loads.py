@@ -78,11 +78,11 @@ if __name__ == "__main__":
     try:
         if not source.is_file():
             raise MeasureError(f"no extraction {source}")
-        text = include(loads(source.read_text()), source)
+        figures = loads(source.read_text())
     except MeasureError as error:
         sys.exit(f"extracted_loads: {error}")
     out = pathlib.Path(sys.argv[2])
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    for name, value in loads(source.read_text()).items():
+    out.write_text(include(figures, source))
+    for name, value in figures.items():
         print(f"{name} = {value * 1e15:.3f} fF")
