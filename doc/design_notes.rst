@@ -432,3 +432,15 @@ schematic unless a note says otherwise.
    signoff sim at each row's corner). The periphery was drawn to pass DRC
    and LVS first and has not been compacted, so these tracks are longer
    than they need be.
+
+5.6 Planted fault after the drawn junctions
+   The macro's sign-off failed on its planted write-driver fault, because
+   the patch no longer applied once the write driver's device lines
+   carried the drawn junction areas (CI run of commit 013a3d1). The patch
+   was typed again against the new lines, with the same two gate changes.
+
+5.7 Column energy bench
+   benches/column_energy.sp, which no row uses, still instanced
+   wordline_enable without the we_q port it gained in 3.5, so it no
+   longer ran. we_q was added while its wire loads were moved to the
+   extraction. The bench has not been run since.
