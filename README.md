@@ -66,7 +66,7 @@ The cell is 5.00 um by 2.835 um, with its nfets in one column of diffusion and i
 
 ## 2 Results
 
-The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 013a3d1 and 0ca0389, which gave the same figures apart from standby (below). Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The slices (write, read margin, decoder) are schematic, with the bitline and line wire of the drawn column taken from its extraction, and the cell benches are schematic. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
+The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 013a3d1, 0ca0389 and e466af0, which gave the same figures apart from standby (below). Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The slices (write, read margin, decoder) are schematic, with the bitline and line wire of the drawn column taken from its extraction, and the cell benches are schematic. Rows marked unmet are listed in `signoff/pending` with their figures, and rows not built yet are listed there too. The figures of the threshold experiment are in section 4.
 
 The specification's rows are listed below.
 
@@ -113,7 +113,7 @@ The drawn column's own configuration gave the results below, with the verdict SI
 
 Read access is met on the extracted column with 124 ps to spare at ss and -40 C. The extraction added 0.28 ns to it against the schematic with estimated wire (4.60 ns, CI run of commit 90bdced), mostly in the sense stage's output and dout tracks (design notes 5.5), and raised the read energy from 4.35 to 5.24 pJ. Read energy and the bitline swing miss because the resized cell still discharges its bitline at 2.5 to 2.7 V/ns at tt, so the data bitline has swung about 0.68 V when the replica reaches the detector's trip and goes on for about 0.5 ns of detector and stop path, and because the wle line, the row stage, the replica, the sense stages and the line buffers each draw several times their share of the plan's budget (signoff/pending gives the breakdown). The runs at the crossings between the specification's corners are in `doc/crossings.rst` and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`; both were run before the column was drawn, on the schematic with estimated wire, and have not been rerun on the extraction.
 
-The last whole CI run, `.ci/run` on a clean clone of commit 0ca0389 with an empty HOME and no other simulation on the machine, took 27.5 minutes on this machine's 8 cores and 131.4 minutes of CPU time (user 7762 s, system 123 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and exited 0. The macro's sign-off ended in SIGNOFF OPEN, with every failing item listed in `signoff/pending` and its planted fault caught (98 s), and the column's in SIGNOFF PASS, with its planted fault caught. Every figure above is the same in that run as in the run of 013a3d1, except the standby figures, which moved by under 0.03% with the bench's start from ramped supplies (design notes 4.14). signoff ran five simulations at once, as the free memory allows (a whole-macro run holds about 2.8 GB), and the column's sign-off beside them. The macro's rows took 1459 s. The five function runs went first, side by side (about 7.8 minutes each), and the four decoder halves, about 11.5 minutes each beside the other runs, ended the sign-off; they are the longest runs, over the plan's 8 minutes for one run. Two earlier runs are kept for comparison. On commit 013a3d1 CI took 26.1 minutes and 128.9 CPU minutes and ended in SIGNOFF FAIL on the macro's planted fault alone, whose patch no longer applied to the write driver's new junction lines and was typed again. On commit d415f1c it took 29.0 minutes and 143.5 CPU minutes (user 8491 s, system 120 s) and exited 0, with the standby bench at ff still starting from the whole macro's operating point (15 minutes). On a machine of two cores the CPU time of the last run would need at least 66 minutes, within CI's hard limit of 120; that estimate was not run.
+The last whole CI run, `.ci/run` on a clean clone of commit 0ca0389 with an empty HOME and no other simulation on the machine, took 27.5 minutes on this machine's 8 cores and 131.4 minutes of CPU time (user 7762 s, system 123 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and exited 0. The macro's sign-off ended in SIGNOFF OPEN, with every failing item listed in `signoff/pending` and its planted fault caught (98 s), and the column's in SIGNOFF PASS, with its planted fault caught. Every figure above is the same in that run as in the run of 013a3d1, except the standby figures, which moved by under 0.03% with the bench's start from ramped supplies (design notes 4.14). signoff ran five simulations at once, as the free memory allows (a whole-macro run holds about 2.8 GB), and the column's sign-off beside them. The macro's rows took 1459 s. The five function runs went first, side by side (about 7.8 minutes each), and the four decoder halves, about 11.5 minutes each beside the other runs, ended the sign-off; they are the longest runs, over the plan's 8 minutes for one run. Two earlier runs are kept for comparison. On commit 013a3d1 CI took 26.1 minutes and 128.9 CPU minutes and ended in SIGNOFF FAIL on the macro's planted fault alone, whose patch no longer applied to the write driver's new junction lines and was typed again. On commit d415f1c it took 29.0 minutes and 143.5 CPU minutes (user 8491 s, system 120 s) and exited 0, with the standby bench at ff still starting from the whole macro's operating point (15 minutes). A further run on commit e466af0, whose script changes left the GDS's shapes and the extracted loads the same, took 25.8 minutes and 124.8 CPU minutes (user 7371 s, system 115 s), exited 0 with the same verdicts, both planted faults caught and every figure the same as on 0ca0389; the commit after it adds only design notes. On a machine of two cores the CPU time of these runs would need at least 66 minutes, within CI's hard limit of 120; that estimate was not run.
 
 ## 3 Use
 
