@@ -134,6 +134,27 @@ SEQUENCES = {
         "rows": [5],
         "pins": ["clk", "rst_n", "cs", "we"],
     },
+    # model bench, row side: a read of row 5, then a write of row 10
+    "model_rows": {
+        "cycles": [("R", 5, 0), ("W", 10, 0)],
+        "array": {5: 0x0000},
+        "reset_end": SHORT_RESET_END,
+        "first_edge": SHORT_FIRST_EDGE,
+        "stop": SHORT_FIRST_EDGE + 2 * PERIOD,
+        "columns": [],
+        "pins": ["clk", "rst_n", "cs", "we", "addr0", "addr1", "addr2", "addr3"],
+    },
+    # model bench, read slice: a read of 1, a write of 0 and a read of 0 in
+    # row 5 of the drawn column 0, whose other rows store 1
+    "model_read": {
+        "cycles": [("R", 5, 0), ("W", 5, 0x0000), ("R", 5, 0)],
+        "array": {r: (0xFFFF if r == 5 else 0x5555) for r in range(WORDS)},
+        "reset_end": SHORT_RESET_END,
+        "first_edge": SHORT_FIRST_EDGE,
+        "stop": SHORT_FIRST_EDGE + 2 * PERIOD + 8.0,
+        "columns": [0],
+        "pins": ["clk", "rst_n", "cs", "we", "din0"],
+    },
 }
 
 
