@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 
 .PHONY: all models control doe doe-check doe-full doe-spread stimulus netlist pytest \
         signoff pending test function generated crossings decoder-corners layout loads \
-        layout-picture
+        layout-picture model logic flow
 
 all: control layout loads doe
 
@@ -112,6 +112,19 @@ test: control generated layout loads doe doe-check pytest signoff pending
 function: control layout loads
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) -m measure.function --show build/signoff/sram16x16.sim.function/spec/function/tt
+
+# model bench at the typical corner: block runs, the model in Icarus and the
+# same read on the whole macro
+model: control generated layout loads
+	signoff sim $(CONFIG) model --corner tt
+
+# self-checking bench and reset test of the model around the control
+logic:
+	$(PYTHON) tests/logic/run.py
+
+# control through the stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # each block's shortest bench at the corners between the specification's,
 # outside CI, one bench and corner a job (make -j8 crossings); the results are

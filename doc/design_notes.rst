@@ -444,3 +444,20 @@ schematic unless a note says otherwise.
    wordline_enable without the we_q port it gained in 3.5, so it no
    longer ran. we_q was added while its wire loads were moved to the
    extraction. The bench has not been run since.
+
+6. Model and logic
+------------------
+
+6.1 Reset held from time zero
+   The model bench's read sequence in Icarus read unknown words at first.
+   rst_n was low from time zero, and control.sv clears its registers on the
+   falling edge of rst_n, which a signal that starts low never has in
+   simulation. The flag, we_q and addr_q stayed unknown until the first
+   clock edge, so the first write was lost. Both Icarus benches now assert
+   rst_n by a falling edge after time zero. The transistor benches are not
+   affected, since their supplies and rst_n ramp from 0 V.
+
+6.2 Parameter names in Icarus
+   A case statement on the string read from the model's parameter file
+   matched wrongly in Icarus 13, so the model looks each name up in a list
+   of the seven delays and stops on a name it does not know.

@@ -80,7 +80,9 @@ The findings of the first review are listed below.
      - dout was unknown after reset because only the control was reset.
      - serious
      - rst_n clears the sense latches.
-     - The project row reset_dout. The Icarus reset test is not built yet.
+     - The project row reset_dout on the transistors, and the row
+       logic_reset, whose Icarus test counts unknown bits on dout, the
+       control's outputs and the model's timing lines after four resets.
    * - R8
      - Clock to en was 0.9 to 1.0 ns at ss and the read path is 1.3 times
        slower at 85 C.
