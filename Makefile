@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
-# A whole-macro ngspice run holds about 3.4 GB, so sign-off runs as many at
+# A whole-macro ngspice run holds about 2.8 GB, so sign-off runs as many at
 # once as fit in the free memory at 4 GiB each, and no more than the cores.
 RUN_GB  := 4
 SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v gb=$(RUN_GB) \
@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 
 .PHONY: all models control doe doe-check doe-full doe-spread stimulus netlist pytest \
         signoff pending test function generated crossings decoder-corners layout loads \
-        layout-picture model logic flow
+        layout-picture model logic flow datasheet-plots
 
 all: control layout loads doe
 
@@ -125,6 +125,21 @@ logic:
 # control through the stock OpenROAD flow, timed at its slow and fast corners
 flow:
 	$(PYTHON) flow/run.py
+
+# runs behind the datasheet's plots, outside CI; a whole-macro run holds
+# about 2.8 GB
+DATASHEET := build/datasheet
+
+datasheet-plots: control layout loads
+	mkdir -p $(DATASHEET)
+	signoff sim $(CONFIG) function --corner tt -j 1 --out $(DATASHEET)/function
+	signoff sim $(CONFIG) read_snm --corner sf --samples 40 -j 2 --out $(DATASHEET)/read_snm
+	signoff sim $(CONFIG) write --corner ss --samples 40 -j 4 --out $(DATASHEET)/write
+	signoff sim $(CONFIG) read_access --corner ss --at temp=-40,0,40,85 -j 2 --out $(DATASHEET)/read_access
+	$(PYTHON) -m doe --out $(DATASHEET)/doe --workers 2
+	$(PYTHON) doc/plots.py --function $(DATASHEET)/function --doe $(DATASHEET)/doe \
+		--snm $(DATASHEET)/read_snm --access $(DATASHEET)/read_access \
+		--write $(DATASHEET)/write --energy
 
 # each block's shortest bench at the corners between the specification's,
 # outside CI, one bench and corner a job (make -j8 crossings); the results are

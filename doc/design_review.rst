@@ -110,7 +110,7 @@ The findings of the first review are listed below.
      - lesser
      - The skewed inverter is sized to bound it, and the retention bench
        prints the vdd current.
-     - The vdd_current_ua figure of the retention bench (printed, no limit).
+     - The project row retention_current, at most 1 uA from vdd at tt.
    * - R12
      - The function bench raises only 4 of the 16 wordlines.
      - lesser
