@@ -461,3 +461,21 @@ schematic unless a note says otherwise.
    A case statement on the string read from the model's parameter file
    matched wrongly in Icarus 13, so the model looks each name up in a list
    of the seven delays and stops on a name it does not know.
+
+6.3 Control's setup at the slow Liberty corner
+   The routed control missed setup at ss_100C_1v60 by 1.77 ns with the
+   flow's own clock tree, which put two buffers each on clk and on the
+   access clock. With a tree on the data clock alone it missed by 1.11 ns,
+   on every registered output and on the inputs into the clock gates. The
+   outputs had all been held to the 1.0 ns that the plan gives en, while
+   pch_b, wen, we_q and din_q need only be set by the wordline's rise at
+   2.0 ns; with those budgets it missed by 0.61 ns, and with no port
+   buffers, since the macro's top level buffers the loaded outputs, by
+   0.435 ns (flow bench, run outside CI). The rest is the access clock gate
+   (0.42 ns) and the en and addr_q registers' clock to Q on the gate's slow
+   edge (0.90 ns). With the access registers on the ungated clock and cs as
+   their enable, the worst path moved to the inputs: cs through the enable
+   multiplexers missed addr_q's set-up by 0.48 ns, so that change was not
+   kept. The plan's window of 0.5 ns input set-up and 1.0 ns clock to en is
+   about 0.45 ns short at this corner whichever side the clock favours. It
+   is not fixed and is listed in signoff/pending.

@@ -1,0 +1,1047 @@
+..
+   ============================================================================
+   datasheet.rst  datasheet of the sram16x16 macro
+   ============================================================================
+
+sram16x16 datasheet
+===================
+
+1. Description
+--------------
+
+sram16x16 is a synchronous static RAM of 16 words by 16 bits for SKY130
+(sky130A, 1.8 V devices), designed at transistor level. It holds per-column
+calibration words beside an image sensor's pixel array, where words are read
+often and rewritten rarely. One word is one row, so the 4-bit address selects
+a row and all 16 columns are read or written together. There is no column
+multiplexer and no half-selected cell.
+
+The bit cell is the single-ended seven-transistor cell of Thakral et al., "A
+Combined DOE-ILP Based Power and Read Stability Optimization in Nano-CMOS
+SRAM", Section 3.1, with its numbering. Transistor 1 is the access nfet from
+the bitline to q, transistors 2 and 3 form inverter A (q to qb), 4 and 5
+inverter B (qb to qr), and 6 and 7 the transmission gate from qr back to q,
+driven by the row's loop-cut pair lcb and lc. A write opens that gate so that
+the bitline alone sets q. A stored 0 is q low, which discharges the bitline in
+a read. Each transistor is a standard or a low-threshold device, chosen as
+described in section 5.
+
+The macro is built from the blocks shown below. The control is synthesised
+from SystemVerilog into sky130_fd_sc_hd cells, and every other block is a
+hand-written SPICE subcircuit.
+
+::
+
+    clk rst_n cs we addr[3:0] din[15:0]
+      |                   |        |
+   +--v-------------------v--------v--+   done, rwl
+   | control  (SystemVerilog,         |<------------------------------+
+   |           sky130_fd_sc_hd cells) |                               |
+   +--+--------+-----------+----------+                               |
+      | addr_q | en, wen   | din_q, wen, pch_b, rst_n     en, we_q, pch_b
+   +--v--------v-----+ wl  +----------------------+   +---------------+--+
+   | decoder         |---->| column x16           |   | replica timer    |
+   | predecode, row  | lc  | 16 cells, precharge, |   | replica cells,   |
+   | gates, wl and   |---->| write driver, sense  |   | write timer,     |
+   | loop-cut drivers| lcb |                      |sae| detector -> done |
+   |        done --->|---->|                      |<--| sae              |
+   +-----------------+     +----------+-----------+   +------------------+
+                                      | dout[15:0]
+
+The blocks and the view of each that the figures of this datasheet simulate
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Block
+     - Contents
+     - View in simulation
+   * - column
+     - 16 cells, the bitline precharge and write driver, the sense stage and
+       its latch
+     - drawn, simulated from its capacitance-only extraction
+   * - decoder
+     - predecoders, matched en delay, wordline-enable line (wle), 16 row
+       gates with their wordline and loop-cut drivers
+     - schematic with estimated wire
+   * - replica
+     - replica row and bitline of two cells storing 0, detector, write timer,
+       done and sae drivers
+     - schematic with estimated wire
+   * - control
+     - clock-gated address, write-enable and data registers, access flag,
+       precharge and write-driver release
+     - schematic of the synthesised cells
+
+2. Pins
+-------
+
+The pins are listed below. Every testbench drives the inputs through
+sky130_fd_sc_hd__buf_2 drivers on a supply of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - clock, an access starts at its rising edge
+   * - rst_n
+     - input
+     - asynchronous reset of the control registers and the output latches,
+       active low
+   * - cs
+     - input
+     - chip select, active high
+   * - we
+     - input
+     - write enable, 1 writes and 0 reads
+   * - addr[3:0]
+     - input
+     - word address
+   * - din[15:0]
+     - input
+     - write data
+   * - dout[15:0]
+     - output
+     - read data, held until the next read. dout is the storage node of the
+       column's sense latch, simulated with one sky130_fd_sc_hd__dfxtp_1
+       input and 10 fF as its load.
+   * - vdd
+     - supply
+     - periphery, 1.62 to 1.98 V
+   * - vdda
+     - supply
+     - array, bitline precharge and replica column. Equal to vdd in
+       operation, down to 1.0 V in retention.
+   * - vss
+     - ground
+     -
+
+3. Operation
+------------
+
+3.1 Read and write cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An access starts at the rising edge of clk with cs high. The control captures
+we and addr, and din in a write, in clock-gated registers, and sets its access
+flag. A clock edge with cs low clocks no register and starts no access. The
+predecoders work from the captured address at once, while the flag raises en
+and pch_b, which turns the bitline precharge off. en reaches the last
+stage of the row drivers through a delay on its rise alone, matched to the
+path from the address registers to the row select, so no row is enabled while
+the selection is still changing.
+
+In a write the row's loop-cut pair opens the cell's loop no later than its
+wordline rises, and the 16 write drivers set each bitline to din. A write
+timer in the replica block first closes the loop while the wordline is still
+high and the bitline still held, and then raises done, which drops the
+wordline.
+
+In a read every cell of the row that stores 0 discharges its bitline. A
+replica bitline with two cells storing 0 and a load built like a data
+bitline's falls faster, and its detector raises done and sae together. done
+stops the wordline at its last driver stage and clears the access flag, and
+the rising edge of sae latches each column's sense stage onto dout, which
+then holds until the next read.
+
+The access ends in a fixed order. The wordline falls first, and the precharge
+and write drivers are released only once the flag is clear and the replica
+wordline has fallen. The precharge then restores the bitlines, and done falls
+well before the next clock edge.
+
+3.2 Timing diagram
+~~~~~~~~~~~~~~~~~~
+
+The order of the edges in a write and in a read of address A is shown below.
+It is drawn to order, not to scale. sae does not pulse in a write, and lc
+does not pulse in a read.
+
+::
+
+               write, we = 1                            read, we = 0
+   addr, din ==X== A, D ==X===========================  ==X== A ====X=============================
+   clk       ____/-------------------\_________          ____/-------------------\_________
+   pch_b     ______/-----------\_______________          ______/--------\__________________
+   lc[A]     _________/----\___________________          __________________________________
+   wl[A]     __________/-----\_________________          __________/---\___________________
+   done      _______________/----\_____________          _____________/----\_______________
+   sae       __________________________________          _____________/----\_______________
+   dout      ==================================          ==============X== word at A ======
+
+Every testbench runs at a 10 ns clock period with clk high for 5 ns, and
+changes cs, we, addr and din 0.5 ns ahead of a rising edge, holding them until
+0.5 ns ahead of the next. The control's own timing is checked by the
+OpenROAD flow against those budgets (section 4.3), and no setup or hold time
+of the pins is characterised beyond it.
+
+The figure below shows the same two accesses from the whole-macro function
+bench at tt, a write of 0xA5A5 to address 5 and its read-back, from the
+sign-off run of commit 7f4d9bc (extracted column, schematic periphery).
+
+.. figure:: timing.png
+
+   Write and read of row 5, function bench, tt, 1.80 V, 27 C. Traces are
+   normalised to vdd and stacked.
+
+The whole function bench, four writes (0x5A5A, 0xA5A5, 0xFFFF and 0x0000 to
+addresses 0, 5, 10 and 15) and their read-back, is shown below from the same
+run.
+
+.. figure:: function.png
+
+   Function bench at tt, sign-off run of commit 7f4d9bc.
+
+3.3 Reset
+~~~~~~~~~
+
+rst_n low clears the control's registers, the access flag and every sense
+latch, so dout reads 0 with no unknown bit once reset is released. The array
+is not reset and keeps its contents. The reset_dout row (section 4.3) checks
+dout after reset at every corner.
+
+3.4 Retention
+~~~~~~~~~~~~~
+
+With the periphery idle (cs low, vdd up), vdda can fall to 1.0 V. The
+bitlines follow vdda, and the sense stages and the replica's detector are
+idle with no path from vdd. done is low at the first clock edge after vdda
+has returned. The retention testbench starts with vdda at 1.0 V and both
+checkerboard patterns set in the array, holds it there to 15 ns, returns
+vdda to vdd by 16 ns and checks every cell's stored value after the idle
+clock edge at 18 ns. It reads no word back, and its hold of 14 ns is far
+shorter than the microsecond over which nodes held by leakage alone settle
+(design notes 4.14). The 0 bits lost of section 4.2 therefore show that the
+cells keep their values at 1.0 V, not for how long. No hold SNM has been
+simulated.
+
+4. Electrical characteristics
+-----------------------------
+
+4.1 Operating corners
+~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of this section is taken at one or more of the corners below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 14 48
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temp (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff
+     - ff
+     - 1.98
+     - 85
+     - low
+   * - sf
+     - sf
+     - 1.62
+     - -40
+     - typical
+   * - fs
+     - fs
+     - 1.62
+     - 85
+     - typical
+
+4.2 Specification
+~~~~~~~~~~~~~~~~~
+
+The specification's rows are listed below with their figure at each corner.
+The figures come from the CI run of commit 9ee9ec3, and the circuits' figures
+are the same as in the sign-off run of commit 7f4d9bc. A dash marks a corner
+at which the row is not specified and was not run. The logic and flow rows
+run once, with no process corner, and are listed under tt. The source column
+says whether a figure comes from the extracted column under the schematic
+periphery (extracted), the schematic alone, the real-number model (against
+the extracted macro for model_agreement), the model and the control's RTL in
+Icarus, or the routed control logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 10 8 8 8 14 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Source
+     - Status
+   * - function_tt, bit errors writing and reading back four words
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - met
+   * - function, the same at every corner
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - read_access, address to data (ns) at -40 and 85 C
+     - at most 5
+     - -
+     - 4.88, 4.70
+     - -
+     - -
+     - -
+     - extracted
+     - met
+   * - read_snm, mean minus 3 sigma of 40 samples at 1.62 V (mV)
+     - at least 120
+     - 167.2
+     - 197.2
+     - 135.4
+     - 126.7
+     - 191.6
+     - schematic
+     - met
+   * - write_time, slowest of 40 samples (ns)
+     - at most 2
+     - -
+     - 1.73
+     - -
+     - -
+     - -
+     - schematic, extracted bitline wire
+     - met
+   * - standby_leakage, vdda current a bit, larger of all zeros and all ones (nA)
+     - at most 1
+     - -
+     - -
+     - 0.109
+     - -
+     - -
+     - extracted
+     - met
+   * - read_energy, one read of a word of zeros (pJ)
+     - at most 2
+     - 5.24
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - unmet
+   * - retention (stretch), bits lost at a 1.0 V hold supply
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - met
+   * - model_agreement, model read access against the transistors (%)
+     - at most 10
+     - 0.40
+     - 0.51
+     - 0.60
+     - 0.73
+     - 0.19
+     - model against extracted
+     - met
+   * - logic_bench, failures of the self-checking bench
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - model and RTL
+     - met
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - model and RTL
+     - met
+   * - flow_setup_slow, setup slack at the slow Liberty corner (ns)
+     - at least 0
+     - -0.435
+     - -
+     - -
+     - -
+     - -
+     - routed control
+     - unmet
+   * - flow_hold_slow, hold slack at the slow Liberty corner (ns)
+     - at least 0
+     - 0.480
+     - -
+     - -
+     - -
+     - -
+     - routed control
+     - met
+   * - flow_setup_fast, setup slack at the fast Liberty corner (ns)
+     - at least 0
+     - 0.341
+     - -
+     - -
+     - -
+     - -
+     - routed control
+     - met
+   * - flow_hold_fast, hold slack at the fast Liberty corner (ns)
+     - at least 0
+     - 1.172
+     - -
+     - -
+     - -
+     - -
+     - routed control
+     - met
+   * - flow_route, routing violations
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - routed control
+     - met
+
+4.3 Additional rows
+~~~~~~~~~~~~~~~~~~~
+
+The sign-off configuration adds the rows below, which cover the access order,
+reset, the decoder and the read and write margins. Their figures come from
+the CI run of commit 9ee9ec3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 10 8 8 8 14 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Source
+     - Status
+   * - access_order, last wordline fall to precharge on (ps)
+     - at least 0
+     - 307
+     - 544
+     - 216
+     - 504
+     - 361
+     - extracted
+     - met
+   * - reset_dout, dout bits not 0 after reset
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - decoder_rows_first, bad accesses over the first 120 address changes
+     - 0
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - schematic, extracted line wire
+     - met
+   * - decoder_rows_second, bad accesses over the last 120 address changes
+     - 0
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - schematic, extracted line wire
+     - met
+   * - write_sf, incomplete writes over 40 samples
+     - 0
+     - -
+     - -
+     - -
+     - 0
+     - -
+     - schematic, extracted bitline wire
+     - met
+   * - write_order, wordline fall minus loop close, least of 40 samples (ps)
+     - at least 1
+     - -
+     - 709
+     - -
+     - -
+     - -
+     - schematic, extracted bitline wire
+     - met
+   * - read_margin, weakest data bitline past the sense trip at sae, least of 40 samples (mV)
+     - at least 1
+     - -
+     - 1155
+     - -
+     - -
+     - -
+     - schematic, extracted bitline wire
+     - met
+   * - bitline_swing, largest data bitline swing at the wordline's fall (mV)
+     - at most 1200
+     - 1648
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - unmet
+   * - read_energy_swing, bitlines past the sense trip in the energy read
+     - at least 16
+     - 16
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - met
+   * - retention_current, vdd current with vdda at 1.0 V (uA)
+     - at most 1
+     - 0.211
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - met
+   * - retention_done, clock edges with done high after vdda returns
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - met
+   * - sense_trip, sense stage trip (V)
+     - at least 1.35
+     - 1.453
+     - -
+     - -
+     - -
+     - -
+     - schematic
+     - met
+   * - sense_idle, vdd current of a disabled sense stage (nA)
+     - at most 1
+     - 0.019
+     - -
+     - -
+     - -
+     - -
+     - schematic
+     - met
+
+4.4 Drawn column
+~~~~~~~~~~~~~~~~
+
+The drawn column has a sign-off configuration of its own, whose figures below
+come from the CI runs of commits 013a3d1, 0ca0389 and e466af0, which gave the
+same figures. That configuration ended in SIGNOFF PASS in each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 30 14
+
+   * - Check or row
+     - Limit
+     - Figure
+     - Source
+   * - drc, errors in the kit's KLayout deck and Magic's full rules
+     - 0
+     - 0
+     - layout
+   * - lvs, against the column's schematic
+     - match
+     - 143 devices match
+     - layout
+   * - pex, capacitance-only extraction
+     - runs
+     - 753 capacitors, 10.9 fF of wire on the bitline
+     - layout
+   * - column_read, wordline rise to dout fall in a read of 0 (ps)
+     - at most 1500
+     - 942 at tt, 1309 at ss, 719 at ff
+     - extracted column alone
+   * - area (um^2)
+     - -
+     - 349.75 (5.00 by 69.95 um)
+     - layout
+
+4.5 Read stability
+~~~~~~~~~~~~~~~~~~
+
+The read SNM is taken on the schematic cell under read bias (wordline,
+bitline and vdda at vdd, loop closed) at 1.62 V, as the side of the largest
+square in the smaller lobe of the butterfly. The figure below is the weakest
+of the 40 mismatch samples at sf, the worst corner, from a run of
+``signoff sim signoff/sram16x16.toml read_snm --corner sf`` on commit
+7f4d9bc. The same samples give the 126.7 mV of section 4.2 as mean minus
+3 sigma.
+
+.. figure:: read_snm.png
+
+   Read butterfly of the weakest sample at sf, 1.62 V, -40 C, schematic cell.
+   The squares mark the largest square in each lobe.
+
+4.6 Read access against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Read access is the time from the first address edge to the 50% crossing of
+the last dout bit that changes. The figures below come from runs of
+``signoff sim signoff/sram16x16.toml read_access --corner ss --at
+temp=-40,0,40,85`` on commit 7f4d9bc (extracted column, schematic periphery,
+ss, 1.62 V). The end points agree with the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Temperature (C)
+     - Address to dout (ns)
+     - Clock to wordline (ns)
+   * - -40
+     - 4.88
+     - 2.23
+   * - 0
+     - 4.81
+     - 2.16
+   * - 40
+     - 4.76
+     - 2.11
+   * - 85
+     - 4.70
+     - 2.06
+
+.. figure:: read_access.png
+
+   Read access and clock to wordline at ss, 1.62 V, extracted column and
+   schematic periphery.
+
+4.7 Write
+~~~~~~~~~
+
+The write time runs from the 50% rise of the addressed wordline to the later
+of the loop closing and q and qb both lying within 10% of their new levels.
+The figure below shows the slowest of the 40 mismatch samples at ss, 1.62 V
+and -40 C, from a run of ``signoff sim signoff/sram16x16.toml write --corner
+ss`` on commit 7f4d9bc. The write bench is a slice: a schematic cell in
+column 0 with the bitline share of the other 15 cells and the drawn column's
+extracted bitline wire, driven by the macro's own control, row stage and write
+timer. The bench does not record the bitline, so qr, the output of inverter B,
+is shown in its place.
+
+.. figure:: write.png
+
+   Write of 1 in the slowest sample (sample 6, 1.725 ns), ss, 1.62 V, -40 C.
+   The shaded span is the write time.
+
+4.8 Read energy by part
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The read energy row (5.24 pJ against 2 pJ) is unmet. Its parts were measured
+on the column energy bench at tt, a read slice in which every block draws
+from a supply of its own. That bench was last run before the read path
+changes of design notes 2.8 to 3.5 and before the column was drawn, so its
+figures are typed here from the pending list, where they are recorded. They
+add to 3.86 pJ, less than the whole macro's 5.24 pJ. The slice drives its
+row selects from the bench, so no predecoder or address buffer is counted,
+and the pending list does not say where the en and wen buffers, which the
+bench also puts on supplies of their own, were counted. The budgets are the
+plan's. The bench's parts are coarser than the budget's, so the budget's
+parts are grouped to match as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 15 15
+
+   * - Part in the chart
+     - Budget parts grouped
+     - Measured (fJ)
+     - Budget (fJ)
+   * - bitlines
+     - 16 bitlines
+     - 840
+     - 380
+   * - sense stages, latches, dout
+     - 16 sense stages (190), latches and dout stages (320)
+     - 850
+     - 510
+   * - pch_b line
+     - pch_b line
+     - 300
+     - 160
+   * - row side, decoder
+     - wordline and row stage (190), decoder (250)
+     - 810
+     - 440
+   * - replica
+     - replica
+     - 880
+     - 300
+   * - control
+     - control
+     - 180
+     - 190
+   * - total
+     -
+     - 3860
+     - 1980
+
+.. figure:: read_energy.png
+
+   Read energy by part at tt. Measured values are typed from the column
+   energy bench's figures in the pending list; budgets are the plan's.
+
+4.9 Real-number model
+~~~~~~~~~~~~~~~~~~~~~
+
+The model (model/sram16x16.sv) runs the control's RTL with seven delays that
+the model bench simulates at each corner. The row side (the decoder slice
+with the control's cells) gives clock to wordline, the stop from done to the
+wordline's fall, the restore from the precharge to done's fall and the write
+timer. A read slice with the drawn column gives wordline to sae and sae to
+dout for a bit reading 1 and for one reading 0. The model's access time
+comes from the model in Icarus on the read_access bench's sequence, and the
+transistors' from the same read on the whole macro. The figures below come
+from the CI run of commit 9ee9ec3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 14 12 12 12 16
+
+   * - Corner
+     - Clock to wordline (ns)
+     - Wordline to sae (ns)
+     - sae to dout, 1 and 0 (ns)
+     - Write timer (ns)
+     - Model access (ns)
+     - Transistor access (ns)
+     - Error (%)
+   * - tt
+     - 1.401
+     - 0.816
+     - 0.500, 0.240
+     - 1.243
+     - 3.217
+     - 3.230
+     - 0.40
+   * - ss
+     - 2.233
+     - 1.305
+     - 0.813, 0.331
+     - 1.917
+     - 4.851
+     - 4.876
+     - 0.51
+   * - ff
+     - 1.073
+     - 0.556
+     - 0.362, 0.210
+     - 0.947
+     - 2.491
+     - 2.506
+     - 0.60
+   * - sf
+     - 1.979
+     - 1.053
+     - 0.703, 0.256
+     - 1.762
+     - 4.235
+     - 4.266
+     - 0.73
+   * - fs
+     - 1.707
+     - 0.853
+     - 0.664, 0.408
+     - 1.492
+     - 3.726
+     - 3.733
+     - 0.19
+
+Read access in the model is the address set-up of 0.5 ns plus clock to
+wordline, wordline to sae and the slower of the two sae to dout delays, so
+the read of 1 sets it at every corner.
+
+5. Threshold assignment
+-----------------------
+
+Each of the seven transistors is either its standard device (nfet_01v8,
+pfet_01v8) or its low-threshold variant at the same size (nfet_01v8_lvt,
+pfet_01v8_lvt). The choice follows the DOE-ILP method of Thakral et al.
+(section 1). The
+seven transistors are the factors of a Taguchi L8(2^7) array, which is
+completed by its fold-over (runs 9 to 16, every level inverted) so that the
+main effects are free of two-factor interactions. Every run gives four
+responses from ngspice on the schematic cell: leakage at ff, 1.98 V and
+85 C, read SNM as mean minus 3 sigma of 20 samples at tt and 1.62 V, read
+current at ss and 1.62 V at the weaker of -40 and 85 C, and the flip time of
+a write of 1 at 1.62 V and -40 C, the worse of sf and ss. Main effects are
+fitted to the 16 runs by least squares, and an integer linear program
+(scipy.optimize.milp) minimises the fitted leakage under a read SNM of at
+least 160 mV, a read current of at least 10.76 uA and a fitted flip time of
+at most 0.9 ns.
+
+It chose 1000001 (transistors 1 to 7), so the access nfet and the loop-cut
+pfet are low-threshold. The low-threshold access device cuts the flip time
+by a factor of 0.39 for about 7 pA of fitted leakage, and the loop-cut pfet
+conducts in hold, so its flavour costs no leakage. The main effects are shown
+below, and the confirming simulation of the chosen cell is listed after them,
+both from a run of ``python3 -m doe`` (as ``make doe``) on commit 7f4d9bc.
+
+.. figure:: doe.png
+
+   Main effects of a low-threshold device on leakage, read SNM and read
+   current, L8 with fold-over, schematic cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Response
+     - Predicted
+     - Simulated
+     - Error
+   * - leakage (pA)
+     - 68.98
+     - 68.98
+     - 0.0%
+   * - read SNM (mV)
+     - 164.6
+     - 177.2
+     - +7.6%
+   * - read current (uA)
+     - 23.33
+     - 23.30
+     - -0.1%
+   * - flip time (ns)
+     - 0.773
+     - 0.770
+     - -0.3%
+
+The L8 alone chose the same cell, but its leakage fit missed the simulated
+value by 147%, so it does not set the cell. Written through the budget's
+wordline pulse at 1.62 V and -40 C, the chosen cell takes 1.460 ns for a 1
+and 0.585 ns for a 0 at sf, and 1.480 ns and 0.590 ns at ss. The full 2^7
+factorial (``make doe-full``) can check the choice against the true optimum.
+It runs outside CI, and no result of it is recorded here.
+
+6. Drawn column
+---------------
+
+One column, 16 cells above the precharge and write driver and the sense stage,
+is drawn by a klayout.db script under ordinary logic rules. It is 5.00 um
+wide and 69.95 um tall (349.75 um^2), so sixteen columns abut at a 5.00 um
+pitch without mirroring. The cell is 5.00 um by 2.835 um. Cells are mirrored
+in pairs about their bitline edge, so a pair shares one bitline contact and
+one row of substrate and well taps. wl, lc and lcb cross the column on
+metal 1, and bl, vss and vdda run down it on metal 2. din and dout leave the
+bottom edge on metal 2.
+
+.. figure:: column_layout.png
+
+   The drawn column (left) and its lowest two pairs of cells with the
+   periphery, enlarged (right).
+
+The column is clean in the kit's KLayout DRC deck and in Magic's full rules,
+and matches its schematic in LVS (section 4.4). Three columns placed side by
+side at the 5.00 um pitch were clean in both DRC decks in one run outside CI.
+Every whole-macro figure in this datasheet simulates the column's
+capacitance-only extraction, and the slices take their bitline and line wire
+from it. The decoder, replica and control are not drawn.
+
+7. Verification summary
+-----------------------
+
+7.1 Checks that ran
+~~~~~~~~~~~~~~~~~~~
+
+The checks behind this datasheet are listed below. CI runs the first three
+through ``make test``, and the others were run outside it. The model, logic
+and flow benches are part of the macro sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Check
+     - Contents and result
+     - Run
+   * - macro sign-off, ``signoff run signoff/sram16x16.toml``
+     - lock (2 of 2 items), rebuilt (25 of 25 generated files equal to
+       their generators), spec (25 of 28 rows met, read_energy,
+       bitline_swing and flow_setup_slow on the pending list) and faults
+       (3 of 3 caught). The liberty, logic, arcs and reference checks do
+       not apply, because the macro ships no Liberty view and is judged by
+       its specification table and its model. Verdict SIGNOFF OPEN.
+     - CI run of commit 9ee9ec3
+   * - column sign-off, ``signoff run signoff/column.toml``
+     - DRC, LVS, extraction, the column_read row at tt, ss and ff, and the
+       layout fault. Verdict SIGNOFF PASS.
+     - CI run of commit 9ee9ec3
+   * - unit tests and threshold experiment
+     - pytest over the measurement scripts, the model bench's timing, the
+       logic runner, the flow's report reading, the plots, the generators
+       and the loads, the threshold experiment (``make doe``) and the check
+       that the committed cell carries its chosen devices
+     - CI run of commit 9ee9ec3
+   * - datasheet plots
+     - read_snm at sf, read_access at ss over four temperatures, write at
+       ss with 40 samples, the threshold experiment
+     - ``signoff sim`` and ``python3 -m doe`` on commit 7f4d9bc
+   * - abutment
+     - three columns side by side at the 5.00 um pitch, clean in both DRC
+       decks
+     - one run outside CI
+   * - crossings and decoder corners
+     - each block's shortest bench at the corners between the
+       specification's, and the decoder bench at ff, sf and fs
+     - outside CI, on the schematic with estimated wire before the column
+       was drawn, not rerun since
+
+7.2 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+Four planted faults are built. Each is a patch that the sign-off applies to
+a copy of the project before it reruns the row that the fault must fail, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 14 22
+
+   * - Fault
+     - Effect
+     - Must fail
+     - Result
+   * - write_driver_inverted
+     - the write driver's data stacks are gated by din instead of its
+       complement, so every write drives the complement of din
+     - write_sf
+     - caught (CI run of commit 9ee9ec3)
+   * - wordline_driver_weak
+     - the wordline driver's pull-up is drawn at a quarter of its width, so
+       every wordline and the replica wordline rise late. On the model
+       bench at ss it moved clock to wordline from 2.233 to 2.457 ns and
+       wordline to sae from 1.305 to 1.528 ns (signoff sim on a patched
+       copy of commit 9ee9ec3).
+     - read_access
+     - caught, 5.32 ns at -40 C (CI run of commit 9ee9ec3)
+   * - bitline_via_missing
+     - the via from the cell's bitline contact to the bl rail is left out,
+       so no access device reaches the bitline
+     - the column's LVS
+     - caught (CI run of commit 9ee9ec3)
+   * - precharge_on_flag
+     - the precharge is released on the access flag alone, without the
+       replica wordline, so it turns on while the wordline is still high
+     - logic_bench
+     - caught (CI run of commit 9ee9ec3)
+
+7.3 Pending list
+~~~~~~~~~~~~~~~~
+
+The pending list holds the keys below. Three rows of the specification are
+measured and unmet after three or more recorded attempts each: read_energy,
+bitline_swing and flow_setup_slow. The other keys are rows of the plan that
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 44 22
+
+   * - Key
+     - Figure
+     - State
+   * - sram16x16:spec:read_energy
+     - 5.24 pJ at tt, against at most 2 pJ
+     - unmet
+   * - sram16x16:spec:bitline_swing
+     - 1648 mV at tt (683 mV at the detector's trip), against at most
+       1200 mV
+     - unmet
+   * - sram16x16:spec:flow_setup_slow
+     - -0.435 ns at the slow Liberty corner, against at least 0 ns
+     - unmet
+   * - read_margin_corners
+     - the read margin at sf and fs, and as mean minus 3 sigma
+     - not built
+   * - read_one_margin
+     - the sense output's level in a read of 1 with vdda 20 mV low, at fs
+     - not built
+   * - dout_load
+     - reads with 50 fF more on dout, at fs and ss
+     - not built
+   * - hold_snm
+     - the cell's hold SNM at 1.0 V, and a retention bench that ramps vdda
+       and reads back
+     - not built
+   * - bitline_swing_900
+     - the plan's 900 mV limit on the bitline swing
+     - not built
+
+Read energy and the bitline swing miss together. The cell discharges its
+bitline at 2.5 to 2.7 V/ns at tt, so a data bitline has swung about 0.68 V
+when the replica bitline reaches the detector's trip, and the detector and
+the stop path take about 0.5 ns more. The row side, the replica and the sense
+stages and latches each draw several times their share of the budget
+(section 4.8). The control's setup slack misses at the slow Liberty corner
+(ss_100C_1v60) on the paths from the clock to en and addr_q, which the plan
+wants valid 1.0 ns after the edge: the access clock gate takes 0.42 ns and
+the registers' clock to Q on its slow edge 0.90 ns there. With the registers
+on the ungated clock the miss moved to their inputs instead.
+
+7.4 Limits of the verification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro holds no feedback amplifier and no bias circuit, so no stability
+or start-up row applies. The decoder, replica and control are not drawn, and
+every figure carries their estimated wire. The setup and hold times of the
+inputs are not characterised beyond the flow's budgets, and no Liberty view
+is made. The flow times the control on its nominal extraction at both
+Liberty corners. dout has been
+simulated with one flip-flop input and 10 fF as its load only. The read
+margin is held at ss only, and retention is checked over a 14 ns hold with no
+word read back and no hold SNM (section 3.4). The crossings and the decoder
+bench at ff, sf and fs predate the drawn column.
