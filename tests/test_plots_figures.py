@@ -9,8 +9,7 @@ import numpy as np
 import pytest
 
 from measure import snm
-from measure.waveforms import load
-from tests.wavefile import steps, write as write_file
+from tests.test_write_measure import two_writes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
@@ -203,22 +202,6 @@ def test_a_folded_curve_fails():
 # ----------------------------------------------------------------------------
 # slowest write of a sample
 # ----------------------------------------------------------------------------
-def two_writes(tmp_path, first, second):
-    """A 1 written at edge 0 and a 0 at edge 10 ns, each settling the given
-    ns after its wordline rise at 1 ns past the edge."""
-    time = np.linspace(0, 20 * NS, 4001)
-    wl = [(1 * NS, 1), (2 * NS, 0), (11 * NS, 1), (12 * NS, 0)]
-    lc = [(0.9 * NS, 1), (1.9 * NS, 0), (10.9 * NS, 1), (11.9 * NS, 0)]
-    lcb = [(0.9 * NS, 0), (1.9 * NS, 1), (10.9 * NS, 0), (11.9 * NS, 1)]
-    q = [((1 + first) * NS, 1), ((11 + second) * NS, 0)]
-    qb = [((1 + first) * NS, 0), ((11 + second) * NS, 1)]
-    signals = {"xmem.wl5": steps(time, wl, VDD), "xmem.lc5": steps(time, lc, VDD),
-               "xmem.lcb5": steps(time, lcb, VDD, start=1),
-               "xmem.xcol0.q5": steps(time, q, VDD), "xmem.xcol0.qb5": steps(time, qb, VDD, start=1)}
-    write_file(tmp_path / "write.dat", time, signals)
-    return load(tmp_path / "write.dat")
-
-
 CYCLES = [("W", 5, 0xFFFF), ("W", 5, 0x0000)]
 
 
