@@ -178,7 +178,7 @@ does not pulse in a read.
 Every testbench runs at a 10 ns clock period with clk high for 5 ns, and
 changes cs, we, addr and din 0.5 ns ahead of a rising edge, holding them until
 0.5 ns ahead of the next. The control's own timing is checked by the
-OpenROAD flow against those budgets (section 4.3), and no setup or hold time
+OpenROAD flow against those budgets (section 4.2), and no setup or hold time
 of the pins is characterised beyond it.
 
 The figure below shows the same two accesses from the whole-macro function
@@ -204,7 +204,10 @@ run.
 rst_n low clears the control's registers, the access flag and every sense
 latch, so dout reads 0 with no unknown bit once reset is released. The array
 is not reset and keeps its contents. The reset_dout row (section 4.3) checks
-dout after reset at every corner.
+dout after reset on the transistors at every corner, and the logic_reset row
+(section 4.2) counts the unknown bits on the model's and the control's
+outputs after reset in Icarus. The model, like the transistors, reads a word
+that was never written as unknown.
 
 3.4 Retention
 ~~~~~~~~~~~~~
@@ -268,7 +271,8 @@ Every figure of this section is taken at one or more of the corners below.
 ~~~~~~~~~~~~~~~~~
 
 The specification's rows are listed below with their figure at each corner.
-The figures come from the CI run of commit 9ee9ec3, and the circuits' figures
+The figures come from the CI run of commit 9ee9ec3, which the CI run of
+commit 956a02c repeated figure for figure, and the circuits' figures
 are the same as in the sign-off run of commit 7f4d9bc. A dash marks a corner
 at which the row is not specified and was not run. The logic and flow rows
 run once, with no process corner, and are listed under tt. The source column
