@@ -18,7 +18,7 @@ import subprocess
 import sys
 
 from measure import read_access
-from measure.waveforms import MeasureError, crossing, expectations, load
+from measure.waveforms import MeasureError, crossing, expectations, load, main
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -137,6 +137,11 @@ def error_pct(model, transistors):
 # ----------------------------------------------------------------------------
 # runs
 # ----------------------------------------------------------------------------
+def standard_cells():
+    """The kit's sky130_fd_sc_hd folder."""
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+
+
 def kit_cells(netlist_text, kit_file):
     """The kit's subcircuits of KIT_CELLS that the netlist does not hold."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I))
@@ -186,8 +191,9 @@ def simulate(deck, folder, header, netlist, cells):
 
 
 def run_model(parameters, folder):
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    kit = standard_cells() / "verilog"
     binary = folder / "read_access.vvp"
+    (folder / "model.log").unlink(missing_ok=True)
     compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(binary),
                        str(ROOT / "model/read_access_tb.sv"), str(ROOT / "model/sram16x16.sv"),
                        str(ROOT / "rtl/control.sv"), str(kit / "primitives.v"), "-l", str(kit / "sky130_fd_sc_hd.v")]
@@ -204,8 +210,7 @@ def measure(folder, vdd):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    cells = kit_cells(pathlib.Path(netlist).read_text(), kit)
+    cells = kit_cells(pathlib.Path(netlist).read_text(), standard_cells() / "spice/sky130_fd_sc_hd.spice")
 
     # block runs
     simulate(BENCHES / "model_rows.sp", folder / "rows", header, netlist, cells)
@@ -229,5 +234,4 @@ def measure(folder, vdd):
 
 
 if __name__ == "__main__":
-    from measure.waveforms import main
     main(measure)
