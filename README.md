@@ -30,7 +30,7 @@ An access starts at the rising clock edge with cs high. The control captures we,
 
 ## 2 Results
 
-The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 9ee9ec3 and 956a02c, which gave the same figures. The circuits are those of commits 013a3d1, 0ca0389 and e466af0, whose CI runs gave the same figures apart from standby (design notes 4.14). Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The slices (write, read margin, decoder, the model bench's block runs) are schematic, with the bitline and line wire of the drawn column taken from its extraction, except the model bench's read slice, which holds the drawn column itself. The cell benches are schematic. The model's figures come from the model, and the logic figures from the model and the control's RTL in Icarus. Rows marked unmet are listed in `signoff/pending` with their figures and attempts. The figures of the threshold experiment are in section 5.
+The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 9ee9ec3, 956a02c and bdb2cac, which gave the same figures. The circuits are those of commits 013a3d1, 0ca0389 and e466af0, whose CI runs gave the same figures apart from standby (design notes 4.14). Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The slices (write, read margin, decoder, the model bench's block runs) are schematic, with the bitline and line wire of the drawn column taken from its extraction, except the model bench's read slice, which holds the drawn column itself. The cell benches are schematic. The model's figures come from the model, and the logic figures from the model and the control's RTL in Icarus. Rows marked unmet are listed in `signoff/pending` with their figures and attempts. The figures of the threshold experiment are in section 5.
 
 The specification's rows are listed below.
 
@@ -92,7 +92,7 @@ The drawn column's own configuration gave the results below, with the verdict SI
 
 Read access is met on the extracted column with 124 ps to spare at ss and -40 C. The extraction added 0.28 ns to it against the schematic with estimated wire (4.60 ns, CI run of commit 90bdced), mostly in the sense stage's output and dout tracks (design notes 5.5), and raised the read energy from 4.35 to 5.24 pJ. Read energy and the bitline swing miss because the resized cell still discharges its bitline at 2.5 to 2.7 V/ns at tt, so the data bitline has swung about 0.68 V when the replica reaches the detector's trip and goes on for about 0.5 ns of detector and stop path, and because the wle line, the row stage, the replica, the sense stages and the line buffers each draw several times their share of the plan's budget (signoff/pending gives the breakdown). The control's setup slack misses at the slow Liberty corner (ss_100C_1v60) on the paths from the clock to en and addr_q, through the access clock gate (0.42 ns) and the registers' clock to Q on its slow edge (0.90 ns), against the plan's 1.0 ns from the edge. Moving those registers onto the ungated clock moved the miss to their inputs instead (design notes 6.3), and every path meets at the fast corner. The runs at the crossings between the specification's corners are in `doc/crossings.rst` and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`; both were run before the column was drawn, on the schematic with estimated wire, and have not been rerun on the extraction.
 
-The last whole CI run, `.ci/run` on a clean clone of commit 956a02c with an empty HOME and no other simulation on the machine, took 17.9 minutes on this machine's 8 cores and 77.1 minutes of CPU time (user 4481 s, system 147 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and exited 0. Every figure of its sign-off equals the run of commit 9ee9ec3 (below). The macro's sign-off ended in SIGNOFF OPEN, with read_energy, bitline_swing and flow_setup_slow as its only failing items, all listed in `signoff/pending`, and its three planted faults caught (187 s). The column's ended in SIGNOFF PASS, with its planted fault caught. signoff ran five simulations at once, as the free memory allows (a whole-macro run holds about 2.8 GB), and the column's sign-off beside them. The macro's rows took 830 s; the four decoder halves, about 11.5 minutes each beside the other runs, end the sign-off. On a machine of two cores these 77.1 CPU minutes would take at least 39 minutes, within CI's hard limit of 120; that estimate was not run. The run before it, on commit 9ee9ec3, took 19.0 minutes and 81.5 CPU minutes (user 4732 s, system 156 s) with a three-minute threshold run and one flow run beside it, and exited 0 with the same verdicts. The commit after 956a02c changes only the README and the datasheet's text.
+The last whole CI run, `.ci/run` on a clean clone of commit bdb2cac with an empty HOME and no other simulation on the machine, took 18.6 minutes on this machine's 8 cores and 80.1 minutes of CPU time (user 4661 s, system 147 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and exited 0. Every figure of its sign-off equals the runs of commits 9ee9ec3 and 956a02c. The macro's sign-off ended in SIGNOFF OPEN, with read_energy, bitline_swing and flow_setup_slow as its only failing items, all listed in `signoff/pending`, and its three planted faults caught (187 s). The column's ended in SIGNOFF PASS, with its planted fault caught. signoff ran five simulations at once, as the free memory allows (a whole-macro run holds about 2.8 GB), and the column's sign-off beside them. The macro's rows took 856 s; the four decoder halves, about 11.5 minutes each beside the other runs, end the sign-off. On a machine of two cores these 80.1 CPU minutes would take at least 40 minutes, within CI's hard limit of 120; that estimate was not run. Two earlier runs gave the same verdicts: commit 956a02c took 17.9 minutes and 77.1 CPU minutes on an idle machine, and commit 9ee9ec3 19.0 minutes and 81.5 CPU minutes with a three-minute threshold run and one flow run beside it. The commit after bdb2cac changes only the README.
 
 ## 3 Blocks and ports
 
