@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 
 .PHONY: all models control doe doe-check doe-full doe-spread stimulus netlist pytest \
         signoff pending test function generated crossings decoder-corners layout loads \
-        layout-picture model logic flow datasheet-plots
+        layout-picture model logic flow datasheet-plots readme-tables
 
 all: control layout loads doe
 
@@ -64,6 +64,11 @@ doe:
 
 doe-check:
 	$(PYTHON) -m doe.check build/doe
+
+# the README's threshold tables from a run's doe.rst, named by RUN
+# (make readme-tables RUN="CI run of commit 1234abc")
+readme-tables:
+	$(PYTHON) doc/doe_tables.py build/doe/doe.rst README.md "$(RUN)"
 
 doe-full:
 	$(PYTHON) -m doe --full --out build/doe-full --workers $(JOBS)
@@ -136,10 +141,11 @@ datasheet-plots: control layout loads
 	signoff sim $(CONFIG) read_snm --corner sf --samples 40 -j 2 --out $(DATASHEET)/read_snm
 	signoff sim $(CONFIG) write --corner ss --samples 40 -j 4 --out $(DATASHEET)/write
 	signoff sim $(CONFIG) read_access --corner ss --at temp=-40,0,40,85 -j 2 --out $(DATASHEET)/read_access
+	signoff sim $(CONFIG) energy_split --corner tt -j 1 --out $(DATASHEET)/energy_split
 	$(PYTHON) -m doe --out $(DATASHEET)/doe --workers 2
 	$(PYTHON) doc/plots.py --function $(DATASHEET)/function --doe $(DATASHEET)/doe \
 		--snm $(DATASHEET)/read_snm --access $(DATASHEET)/read_access \
-		--write $(DATASHEET)/write --energy
+		--write $(DATASHEET)/write --energy $(DATASHEET)/energy_split
 
 # each block's shortest bench at the corners between the specification's,
 # outside CI, one bench and corner a job (make -j8 crossings); the results are

@@ -7,14 +7,14 @@ column_read: wordline rise to dout fall in a read of 0, one column
 * column under test
 * ----------------------------------------------------------------------------
 * Row 5 stores 0 and every other row 1, so only the addressed cell pulls
-* on the bitline. sae is high before the wordline rises, which makes the
-* latch follow the sense stage: dout goes to 1 once pch_b enables the stage
-* and falls when the bitline passes the trip. The figure is the column's
-* own, with no replica or sae timing in it.
+* on the bitline. sae is high before the wordline rises and sen follows
+* pch_b, so the latch follows the sense stage: dout goes to 1 once pch_b
+* enables the stage and falls when the stage's output rises. The figure is
+* the column's own, with no replica or sae timing in it.
 xcol 0 0 0 0 0 wl5 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ pch_b 0 0 sae rst_n dout vdd vdd 0 column
++ pch_b 0 0 sae pch_b rst_n dout vdd vdd 0 column
 
 .ic v(xcol.q5)=0 v(xcol.qb5)={vdd}
 .ic v(xcol.q0)={vdd}  v(xcol.qb0)=0  v(xcol.q1)={vdd}  v(xcol.qb1)=0

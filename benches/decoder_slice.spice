@@ -27,7 +27,7 @@ xdecoder addr_q0 addr_q1 addr_q2 addr_q3 en done we_q lce enm wle
 + lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lcb7 lcb8 lcb9 lcb10 lcb11 lcb12 lcb13 lcb14 lcb15
 + vdd vss decoder
 
-xreplica wle enm we_q pch_b lce done sae rwl vdd vdda vss replica
+xreplica wle enm we_q pch_b lce done sae sen rwl vdd vdda vss replica
 
 * cells of 16 columns on each row
 xrow0  wl0  lc0  lcb0  vdda vss row_load cells=16
@@ -46,12 +46,13 @@ xrow12 wl12 lc12 lcb12 vdda vss row_load cells=16
 xrow13 wl13 lc13 lcb13 vdda vss row_load cells=16
 xrow14 wl14 lc14 lcb14 vdda vss row_load cells=16
 xrow15 wl15 lc15 lcb15 vdda vss row_load cells=16
-xcolumns pch_b wen sae vdd vdda vss column_gate_load columns=16
+xcolumns pch_b wen sae sen vdd vdda vss column_gate_load columns=16
 
 * wire of the 16 drawn columns, from the column's extraction
 cwire_pch_b pch_b vss {16*col_wire_pch_b}
 cwire_wen   wen   vss {16*col_wire_wen}
 cwire_sae   sae   vss {16*col_wire_sae}
+cwire_sen   sen   vss {16*col_wire_sen}
 cw_wl0   wl0    vss {16*col_wire_wl}
 cw_lc0   lc0    vss {16*col_wire_lc}
 cw_lcb0  lcb0   vss {16*col_wire_lcb}

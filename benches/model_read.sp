@@ -30,17 +30,17 @@ xrow5 vdd wle lce wl5 lc5 lcb5 vdd vss row_stage
 xother_rows wle lce vdd vss row_gate_load
 
 * replica timer
-xreplica wle enm we_q pch_b lce done sae rwl vdd vdda vss replica
+xreplica wle enm we_q pch_b lce done sae sen rwl vdd vdda vss replica
 
 * column 0 with its idle rows held closed
 xcol0 vss vss vss vss vss wl5 vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss lc5 vss vss vss vss vss vss vss vss vss vss
 + vdd vdd vdd vdd vdd lcb5 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ pch_b wen din_q0 sae rst_n dout0 vdd vdda vss column
++ pch_b wen din_q0 sae sen rst_n dout0 vdd vdda vss column
 
 * other columns
 xrow_load wl5 lc5 lcb5 vdda vss row_load
-xcolumns pch_b wen sae vdd vdda vss column_gate_load
+xcolumns pch_b wen sae sen vdd vdda vss column_gate_load
 
 * estimated wire of the decoder and control
 cw_wle wle vss 10f
@@ -54,6 +54,7 @@ cwire_en en vss 10f
 cwire_pch_b pch_b vss {15*col_wire_pch_b}
 cwire_wen   wen   vss {15*col_wire_wen}
 cwire_sae   sae   vss {15*col_wire_sae}
+cwire_sen   sen   vss {15*col_wire_sen}
 cw_wl5      wl5   vss {15*col_wire_wl}
 cw_lc5      lc5   vss {15*col_wire_lc}
 cw_lcb5     lcb5  vss {15*col_wire_lcb}

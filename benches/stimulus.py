@@ -97,11 +97,15 @@ SEQUENCES = {
     },
     "standby": {"cycles": [], "array": "pattern", "stop": 0.0},
     "retention": {
-        # idle clock edges once vdda is back from the hold supply
-        "cycles": [], "array": "checkerboard", "save": "array",
+        # a checkerboard held through vdda's fall to the hold supply and back
+        # (benches/retention.sp), then a read of each half of it; the clock
+        # stays low until vdda is back at 1.98 V, the highest corner supply
+        "cycles": [("R", 5, 0), ("R", 10, 0)],
+        "array": {r: (0xAAAA if r % 2 == 0 else 0x5555) for r in range(WORDS)},
+        "save": "array",
         "reset_end": SHORT_RESET_END,
-        "first_edge": 18.0,
-        "stop": 30.0,
+        "first_edge": 226.0,
+        "stop": 226.0 + PERIOD + SAMPLE + 0.5,
     },
     # writes only, at the shortest period that the slowest corner needs; the
     # slice has no columns and no din pins. At ss (1.62 V, -40 C) the en
@@ -123,16 +127,18 @@ SEQUENCES = {
         "stop": SHORT_FIRST_EDGE + 2 * PERIOD,
     },
     "read_margin": {
-        # one read of 0 from row 5 of the read slice, up to sae and the latch
-        "cycles": [("R", 5, 0)],
-        "array": {5: 0x0000},
+        # in row 5 of the read slice: a read of 1 after reset, a read of 0
+        # after that 1 and a read of 1 after that 0, with writes between
+        # them; the run ends once the last read's dout is sampled
+        "cycles": [("R", 5, 0), ("W", 5, 0x0000), ("R", 5, 0), ("W", 5, 0xFFFF), ("R", 5, 0)],
+        "array": {5: 0xFFFF},
         "reset_end": SHORT_RESET_END,
         "first_edge": SHORT_FIRST_EDGE,
-        "stop": SHORT_FIRST_EDGE + 6.0,
+        "stop": SHORT_FIRST_EDGE + 4 * PERIOD + SAMPLE + 0.5,
         "slice": True,
         "columns": [0],
         "rows": [5],
-        "pins": ["clk", "rst_n", "cs", "we"],
+        "pins": ["clk", "rst_n", "cs", "we", "din0"],
     },
     # model bench, row side: a read of row 5, then a write of row 10
     "model_rows": {
@@ -233,14 +239,9 @@ def deck_lines(bench, spec):
 
 def levels(array, row, bit):
     """.ic levels of q and qb. A fixed word gives rails of vdd; 'pattern' is
-    all zeros or all ones by the parameter pattern; 'checkerboard' is bit
-    (row + bit) mod 2, inverted by the parameter flip, on the hold supply."""
+    all zeros or all ones by the parameter pattern."""
     if array == "pattern":
         return "{pattern*vdd}", "{(1-pattern)*vdd}"
-    if array == "checkerboard":
-        one = (row + bit) % 2
-        high, low = ("{(1-flip)*vhold}", "{flip*vhold}") if one else ("{flip*vhold}", "{(1-flip)*vhold}")
-        return high, low
     return ("{vdd}", "0") if (array[row] >> bit) & 1 else ("0", "{vdd}")
 
 

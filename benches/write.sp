@@ -17,12 +17,12 @@ write: wordline rise to restored loop, one cell on the macro's own row, timer an
 * The parts of the column subcircuit, with the 15 idle cells and the drawn
 * column's bitline wire as the bitline load, so that the sample runs stay
 * short.
-.subckt write_column wl lc lcb pch_b wen din sae rst_n dout vdd vdda vss
+.subckt write_column wl lc lcb pch_b wen din sae sen rst_n dout vdd vdda vss
 x5     bl wl lc lcb q5 qb5 vdda vss sram7t
 xother bl vdda vss column_load
 cwire  bl vss {col_wire_bl}
 xpw    bl pch_b wen din vdd vdda vss precharge_write
-xsa    bl sae pch_b rst_n dout vdd vss sense
+xsa    bl sae sen rst_n dout vdd vdda vss sense
 .ends write_column
 
 * ----------------------------------------------------------------------------
@@ -45,14 +45,14 @@ xrow5 vdd wle lce wl5 lc5 lcb5 vdd vss row_stage
 xother_rows wle lce vdd vss row_gate_load
 
 * replica timer
-xreplica wle enm we_q pch_b lce done sae rwl vdd vdda vss replica
+xreplica wle enm we_q pch_b lce done sae sen rwl vdd vdda vss replica
 
 * column 0, row 5's cell with the bitline share of the other 15
-xcol0 wl5 lc5 lcb5 pch_b wen din_q0 sae rst_n dout0 vdd vdda vss write_column
+xcol0 wl5 lc5 lcb5 pch_b wen din_q0 sae sen rst_n dout0 vdd vdda vss write_column
 
 * other columns
 xrow_load wl5 lc5 lcb5 vdda vss row_load
-xcolumns pch_b wen sae vdd vdda vss column_gate_load
+xcolumns pch_b wen sae sen vdd vdda vss column_gate_load
 
 * estimated wire of the decoder and control
 cw_wle wle vss 10f
@@ -66,6 +66,7 @@ cwire_en en vss 10f
 cwire_pch_b pch_b vss {16*col_wire_pch_b}
 cwire_wen   wen   vss {16*col_wire_wen}
 cwire_sae   sae   vss {16*col_wire_sae}
+cwire_sen   sen   vss {16*col_wire_sen}
 cw_wl5      wl5   vss {16*col_wire_wl}
 cw_lc5      lc5   vss {16*col_wire_lc}
 cw_lcb5     lcb5  vss {16*col_wire_lcb}

@@ -4,7 +4,7 @@
 """``$PYTHON_EXE doc/column_layout.py build/layout/column.gds doc/column_layout.png``
 
 The whole column on the left, and on the right its lowest two pairs of
-cells with the precharge, write driver and sense stage, enlarged."""
+cells with the write driver, precharge, sense stage and latch, enlarged."""
 
 import os
 import sys
@@ -14,7 +14,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 HEIGHT_PX = 1000
-DETAIL = db.DBox(0.0, -22.0, 5.0, 12.6)  # periphery and pairs 0 and 1
+DETAIL_TOP = 12.6  # periphery and pairs 0 and 1
 ENLARGE = 2.2
 GAP = 1.5
 
@@ -27,12 +27,13 @@ def compose(gds):
     source = db.Layout()
     source.read(gds)
     column = source.top_cell()
+    detail_box = db.DBox(0.0, column.dbbox().bottom - 0.3, 5.0, DETAIL_TOP)
     picture = db.Layout()
     picture.dbu = source.dbu
     top = picture.create_cell("picture")
-    window = db.Region(db.DBox(DETAIL).to_itype(source.dbu))
-    shift = column.dbbox().right + GAP - DETAIL.left * ENLARGE
-    detail = db.DCplxTrans(ENLARGE, 0, False, shift, -DETAIL.bottom * ENLARGE + column.dbbox().bottom)
+    window = db.Region(detail_box.to_itype(source.dbu))
+    shift = column.dbbox().right + GAP - detail_box.left * ENLARGE
+    detail = db.DCplxTrans(ENLARGE, 0, False, shift, -detail_box.bottom * ENLARGE + column.dbbox().bottom)
     for layer, datatype in SHOWN:
         index = source.find_layer(layer, datatype)
         if index is None:

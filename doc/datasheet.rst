@@ -63,12 +63,13 @@ are listed below.
        its latch
      - drawn, simulated from its capacitance-only extraction
    * - decoder
-     - predecoders, matched en delay, wordline-enable line (wle), 16 row
+     - predecoders, four predecode lines gated by the access enable, 16 row
        gates with their wordline and loop-cut drivers
      - schematic with estimated wire
    * - replica
-     - replica row and bitline of two cells storing 0, detector, write timer,
-       done and sae drivers
+     - half-size replica row, replica bitline of two cells storing 0 built
+       like a data bitline, detector, sense enable, write timer, done and
+       sae drivers
      - schematic with estimated wire
    * - control
      - clock-gated address, write-enable and data registers, access flag,
@@ -133,10 +134,11 @@ An access starts at the rising edge of clk with cs high. The control captures
 we and addr, and din in a write, in clock-gated registers, and sets its access
 flag. A clock edge with cs low clocks no register and starts no access. The
 predecoders work from the captured address at once, while the flag raises en
-and pch_b, which turns the bitline precharge off. en reaches the last
-stage of the row drivers through a delay on its rise alone, matched to the
-path from the address registers to the row select, so no row is enabled while
-the selection is still changing.
+and pch_b, which turns the bitline precharge off. A short delay behind en
+gives the access enable, which raises one of four gated predecode lines. Each
+row gate combines a gated line with an ungated one, and the gated lines are
+low between accesses, so no row is enabled while the selection is still
+changing.
 
 In a write the row's loop-cut pair opens the cell's loop no later than its
 wordline rises, and the 16 write drivers set each bitline to din. A write
@@ -144,12 +146,17 @@ timer in the replica block first closes the loop while the wordline is still
 high and the bitline still held, and then raises done, which drops the
 wordline.
 
-In a read every cell of the row that stores 0 discharges its bitline. A
-replica bitline with two cells storing 0 and a load built like a data
-bitline's falls faster, and its detector raises done and sae together. done
-stops the wordline at its last driver stage and clears the access flag, and
-the rising edge of sae latches each column's sense stage onto dout, which
-then holds until the next read.
+In a read every cell of the row that stores 0 discharges its bitline. The
+replica wordline rises with the addressed one and raises the sense enable
+sen, which turns on the 16 sense stages and the replica's detector, all on
+vdda. The detector raises done and sae together, each two gates behind it.
+done drops the gated predecode line and so the wordline, and clears the
+access flag. While sae is high each column's latch takes its sense stage's
+output, and sen falls a fixed delay after sae, once the latches have taken
+the read. dout is driven from the latch by a stage of its own and holds until
+the next read. The detector's output sits above mid-rail whenever it is
+enabled, so sae follows the replica wordline by gate delays rather than the
+replica bitline (design notes 7.16).
 
 The access ends in a fixed order. The wordline falls first, and the precharge
 and write drivers are released only once the flag is clear and the replica
@@ -213,16 +220,16 @@ that was never written as unknown.
 ~~~~~~~~~~~~~
 
 With the periphery idle (cs low, vdd up), vdda can fall to 1.0 V. The
-bitlines follow vdda, and the sense stages and the replica's detector are
-idle with no path from vdd. done is low at the first clock edge after vdda
-has returned. The retention testbench starts with vdda at 1.0 V and both
-checkerboard patterns set in the array, holds it there to 15 ns, returns
-vdda to vdd by 16 ns and checks every cell's stored value after the idle
-clock edge at 18 ns. It reads no word back, and its hold of 14 ns is far
-shorter than the microsecond over which nodes held by leakage alone settle
-(design notes 4.14). The 0 bits lost of section 4.2 therefore show that the
-cells keep their values at 1.0 V, not for how long. No hold SNM has been
-simulated.
+bitlines follow vdda, and the sense stages and the replica's detector, which
+sit on vdda, are idle with sen low. done is low at the first clock edge after
+vdda has returned. The retention testbench starts with a checkerboard in the
+array at the full supply, ramps vdda from vdd to 1.0 V at 0.1 V/ns, holds it
+there to 213 ns (at least 200 ns at every corner supply), ramps it back at
+0.1 V/ns, checks all 256 cells, and then reads rows 5 and 10 back through the
+macro. The vdd current is averaged over the last 20 ns of the hold. The hold
+SNM of the cell at 1.0 V is the hold_snm row of section 4.3. The hold of
+200 ns is still shorter than the microsecond over which nodes held by
+leakage alone settle (design notes 4.14).
 
 4. Electrical characteristics
 -----------------------------

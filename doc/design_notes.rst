@@ -445,6 +445,43 @@ schematic unless a note says otherwise.
    longer ran. we_q was added while its wire loads were moved to the
    extraction. The bench has not been run since.
 
+5.8 Sense stage on vdda under the write driver
+   With the sense stage moved onto vdda it could not stay under the write
+   driver's vdd well without 1.27 um of nwell spacing. The write driver was
+   flipped so that its pfets face the array, and the precharge moved into
+   the stage's vdda well, which also shortened the bitline's run into the
+   periphery from 9.3 to 7.2 um and gave the seam's vdda a track of its own.
+
+5.9 Poly pads at adjacent levels
+   The precharge's pch_b pad sat 0.14 um diagonally from the stage's foot
+   pad (poly.2), and in the latch the hold_b pad sat 0.18 um from the pad
+   of the read of 1 branch's gate. The first pad moved 0.125 um, and the
+   sen and one levels of the latch were swapped.
+
+5.10 Storage nodes side by side
+   hold and hold_b ran in parallel in the latch's second row pair with
+   0.89 fF between them, a Miller load since they switch in opposite
+   directions. rst_n now runs between them, which leaves 0.51 fF.
+
+5.11 Bitline on metal 3
+   Moving the bitline to metal 3 cut its row-line crossings from 2.63 to
+   1.93 fF but raised its coupling to vss and the substrate from 2.56 to
+   4.31 fF, 9.83 against 9.64 fF in all, so it stays on metal 2 at
+   0.14 um with pads at its vias. Narrowing the row lines under it saved
+   only 0.12 fF, since the crossings are mostly fringe, and was not kept.
+
+5.12 Read of 0 on the extraction
+   With the latch of 7.6 drawn, column_read took 1912 ps at ss against its
+   1500 ps limit (617 ps at tt and 946 ps at ss on the schematic). hold_b
+   rose through two 0.42 um pfets in series into about 4 fF of wire and
+   gates (545 ps), one 0.42 um nfet drove dout (327 ps), and the stage's
+   0.42 um header slowed bl_n's rise. Widening hold_b's pull-up to 1.26 um
+   and dout's nfet to 0.84 um saved about 290 ps at ss, the header at
+   0.84 um 130 ps and the read of 0 sample at 0.84 um 37 ps, and column_read
+   is 1270 ps at ss (signoff run signoff/column.toml). Each column draws
+   about 10 fJ more in that read at tt. A 0.84 um nfet in the data inverter
+   loaded bl_n and made the read 22 ps slower, and was not kept.
+
 6. Model and logic
 ------------------
 
@@ -479,3 +516,130 @@ schematic unless a note says otherwise.
    kept. The plan's window of 0.5 ns input set-up and 1.0 ns clock to en is
    about 0.45 ns short at this corner whichever side the clock favours. It
    is not fixed and is listed in signoff/pending.
+
+7. Lean read
+------------
+
+7.1 Replica detector on a fast ramp
+   With the replica bitline built like a data bitline (two cells, the
+   drains of 14 cells that never turn on, a column's precharge and a copy
+   of the drawn bitline's wire), a standard inverter as its detector fired
+   only with rbl at 0.6 V, and one with a low-threshold pull-up near 0.7 V
+   at tt, since the pfet barely conducts 0.5 V below vdda. A diode foot, a
+   feedback pfet, a buffered two-stage detector and a dynamic rd_n changed
+   little, and sae came about 410 ps after the wordline at tt with margins
+   near 0.5 V. The detector is now a ratioed stage on vdda (a 2 um
+   pull-down over a diode foot against a 0.84 um pfet with its gate on
+   vss), which switches with rbl at 1.31 V at tt, where rbl still falls
+   fast. A 1.26 um pull-up brought sae to 271 ps at tt but failed the dout
+   load check in 4 of 40 samples at fs and left the ff margin negative, so
+   0.84 um was kept (read slice, signoff sim read_margin, 40 samples).
+
+7.2 Detector gate on the replica bitline
+   A detector input of 3 um added about 9 fF to rbl and cost 30 ps at tt,
+   and a 0.42/4 um nfet over 100 ps. The detector's pull-down sits on rbl
+   at the least width that fires it in time.
+
+7.3 sae behind the write enable
+   sae was a nor of rd_n and we_q with we_q in series, which took 220 ps
+   from rd_n. It is now a nand of rd_n and a hold term, hold_sae, with a
+   single 5 um pfet from rd_n, so it rises two gates behind the detector
+   and stays up until done falls.
+
+7.4 Sense enable names
+   The sense enable's delay chain first shared node names with the
+   enm_late chain (late0, late1), so sen never rose. Its nodes were renamed.
+
+7.5 Sense stage behind sae
+   The data stage's output reaches mid-rail 0.27 ns (ss) to 0.44 ns (fs)
+   after sae, even with the bitline 300 to 600 mV past its trip, and the
+   latch follows the stage while sen is high. A read of 0 after a read of
+   1 therefore needs sen high at least 0.5 ns after sae's rise with the
+   stage's 0.84 um pfet (0.7 ns with 0.42 um, which was tried and not
+   kept). sen falls a fixed delay after sae, two inverters with 0.45 um
+   slow devices, about 0.76 ns after sae at fs. The read of 0 is now the
+   slower read from sae (896 against 449 ps at ss, read slice).
+
+7.6 Charge sharing in the latch
+   The first latch had the data inverter's output at the top of its read
+   of 1 branch, so hold_b shared charge with the discharged tail node each
+   time it rose after a read, a 0.23 V dip and 76 fJ over 16 columns at
+   tt. sen now sits at the top of that branch.
+
+7.7 dout driver
+   A 0.84 um pfet in the dout driver cost 27 fJ a read at tt over a
+   0.42 um one, which adds 72 ps to a read of 1. The driver is 0.42/0.42 um.
+
+7.8 Stop path through the gated lines
+   With the predecode lines gated by the access enable, done's load grew
+   by each line's stop nfet and the shared pull-up, and done to the
+   wordline's fall went from 218 to 248 ps at ss. Wider stop nfets and a
+   2 um wle pfet in the row gate brought it to 210 ps. A 4 um done pfet in
+   the shared pull-up saved 3 ps there but cost 115 ps of clock to
+   wordline, and was not kept.
+
+7.9 Predecode pull-ups
+   With 0.64 um predecode pfets the new select rose only 26 ps before the
+   access enable at ss, so they stay at 0.84 um: the old select then falls
+   below 0.3 V about 450 ps before the gated line reaches 0.3 V in a write
+   at ss.
+
+7.10 Replica row behind a data row
+   With the replica's copy of a gated line at 2.0 um the replica row
+   lagged a data row by 34 ps at ss, and by 10 ps at 2.3 um. After the
+   decoder's sizing pass it is 1.7 um, and the replica wordline rises 2.4%
+   to 3.4% behind a data row's at tt, ss, sf and fs, measured from the
+   enable line.
+
+7.11 Energy split of the whole macro
+   The stimulus names each cell's qr as the drawn column's flat extraction
+   does, which is a syntax error for the column's schematic, so the energy
+   split renames those probes when its netlist holds the schematic. With a
+   ramped source of its own for each part, the split ran without the
+   'timestep too small' stall that 0 V sources in series with vdd met.
+
+7.12 Retention bench step
+   The retention bench holds vdda at 1.0 V for 200 ns, where a 20 ps
+   largest step took 453 s of CPU at tt against 110 s with 100 ps, with
+   the same bits lost, read-back and done figures and a vdd current at the
+   hold's end of 0.045 against 0.047 uA (schematic column, run once each).
+
+7.13 Stop path at tt
+   With sae 290 ps after the wordline's rise at tt, the 166 ps from done to
+   the wordline's fall left the bitlines swinging 992 mV at tt on the read
+   slice, against 900 mV. The gated lines' stop nfets went from 3 to 5 um,
+   the replica's copy from 1.6 to 2.7 um, done's pull-up from 6 to 12 um
+   and rd_n's pull-down from 1.5 to 3 um, which gave 137 ps and 877 mV
+   (read slice, nominal). Wider stop devices (a 3 um row nand pfet, 7 um
+   line nfets, a 7 um wordline nfet) cost rise time or gained nothing.
+
+7.14 Replica row scaled
+   A replica row at a quarter of a data row's driver and load (0.42 um
+   devices) rose 6.7% late at ss and 4.6% early at ff, from the
+   narrow-width threshold shift at 1.62 V and -40 C. A half row with a data
+   row's nand rose 15 to 18% early, and one with 0.42 and 0.64 um nand
+   nfets 10 to 17% late. row_stage_half (a 2.5 um driver and 0.64 um nand
+   nfets on 8 cells' load) rises within 3% of a data row at tt, ss, ff, sf
+   and fs, measured from the enable line, and saves about 120 fJ a read.
+
+7.15 Power-up state of the sense enable
+   With the detector's pull-up at 1.2 um, one of 40 samples at sf started
+   with done, sae and sen near mid-rail and lost its first read. The loop
+   from sae through the sense enable and the detector back to sae has a
+   second state at power-up, which only the ready term breaks, a few ns
+   later. The pull-up stays at 1.0 um, where no sample showed it; a reset
+   term in the loop would remove it and is not built.
+
+7.16 Replica detector without tracking
+   With rbl held at vdda and the detector enabled, its output sits at
+   1.46 V at tt and 1.13 V at ff, above mid-rail at every corner, because
+   its diode-footed pull-down cannot beat the always-on pfet. sae is
+   therefore timed by the replica wordline, the sense enable and the
+   detector's gate delays, not by rbl: cutting rbl's wire by 1.3 fF moved
+   sae by 1 ps. The read margins hold at ss, sf and fs over 40 samples
+   with that timing. A skewed CMOS detector on rbl (a low-threshold pfet of
+   1.68 or 2.52 um at 0.35 um against a 0.84 or 0.42 um footed nfet) tracks
+   rbl but fires later, with a nominal read margin of 535 to 576 mV at tt
+   and 646 to 682 mV at ss against 263 and 411 mV, and so a larger swing
+   (read slice, nominal). It was not kept. The detector's tracking is open
+   in signoff/pending.

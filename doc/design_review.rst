@@ -278,3 +278,125 @@ The first design review's second pass added the two cases below.
      - serious
      - The write bench's 40 samples also run at sf.
      - The project row write_sf, 40 samples at sf.
+
+The review of the second cut, by its read slice with the drawn column's
+wire and its energy read with every block on its own supply, added the
+findings below (T), and the review of the plan's lean-read changes, by
+reading and hand calculation, added those after them (U).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - sae came 0.63 ns (tt) to 1.07 ns (ss) after a nominal data bitline
+       had passed the sense trip, so every bitline swung 1.5 V before the
+       latch sampled, read_margin was 1155 mV at ss, and wordline to sae
+       took 1.30 of the 4.88 ns access at ss.
+     - serious
+     - A replica bitline built like a data bitline that falls k times
+       faster, a detector that switches where it still falls fast, and
+       done and sae each at most two gates behind it, set against the
+       weakest data bitline at ss, sf and fs.
+     - The project rows read_margin and read_margin_3sigma at ss, sf and
+       fs (40 samples each), bitline_swing (at most 900 mV at tt), and the
+       rows read_access and read_energy.
+   * - T2
+     - At fs the sense stage's trip lay 81 mV below vdd, and with its input
+       held at vdd the enabled stage's output settled at 0.84 V, about the
+       next inverter's trip. No row looked at a read of 1 under mismatch.
+     - serious
+     - The stage conducts only from the replica wordline's rise until sae
+       has latched, with its header on vdda.
+     - The project rows read_one_margin and read_one_margin_3sigma, 40
+       samples at fs with vdda 20 mV below vdd.
+   * - T3
+     - dout was the latch's storage node. At fs, 30 fF more on dout turned
+       a read of 0 after a read of 1 into a 1.
+     - serious
+     - dout is driven by a stage of its own.
+     - The project row dout_load, 40 samples at fs and ss with 50 fF more
+       on dout beside one flop input.
+   * - T4
+     - The periphery alone drew 2.96 pJ of the 5.24 pJ read energy, more
+       than the specification's 2 pJ.
+     - serious
+     - Each part has a budget in energy and capacitance, and the energy of
+       each part is measured with every block on its own supply.
+     - Rows read_energy and bitline_swing, and the energy_split bench,
+       which prints each part's energy at tt.
+   * - T5
+     - The retention bench started at 1.0 V from .ic, held for 14 ns and
+       read nothing back, so it could not lose a bit.
+     - serious
+     - The bench ramps vdda from vdd to 1.0 V and back at 0.1 V/ns, holds
+       it for at least 200 ns, checks all 256 cells and reads two words
+       back; a cell bench gives the hold SNM.
+     - Rows retention (stretch), retention_current (at the hold's end),
+       retention_read and retention_done, and the project row hold_snm
+       (mean minus 3 sigma of 40 samples at tt).
+   * - T6
+     - The README's threshold tables were from an earlier run.
+     - lesser
+     - doc/doe_tables.py writes them from a run's build/doe/doe.rst and
+       names that run.
+     - tests/test_doe_tables.py; the README names the run.
+   * - T7
+     - pch_b, the bitline and the sense output and dout tracks carried
+       more wire than their jobs need.
+     - lesser
+     - These lines on tracks with little under them, and the latch placed
+       so that the stage's output lands on its input.
+     - The column's extraction (build/layout/column_loads.spice), which
+       feeds every bench, and rows read_energy and read_access.
+   * - T8
+     - The slices summed every coupling as a load to ground, so each row's
+       loop-cut pair was about 8 fF light in the write slice.
+     - lesser
+     - A coupling between two lines that switch in opposite directions
+       counts twice.
+     - tests/test_extracted_loads.py and the write rows.
+   * - T9
+     - The detector's matching is not drawn.
+     - lesser
+     - None yet. The replica column is the first block to draw once the
+       specification is built.
+     - Nothing yet.
+   * - T10
+     - An idle sense stage draws 4.45 nA at fs, 71 nA for 16 stages in
+       standby.
+     - lesser
+     - Leakage, not a path, so it stays a note in the datasheet.
+     - The project row sense_idle at tt.
+   * - U1
+     - No sae time met both the read margin and a 0.7 V swing at tt.
+     - serious
+     - The swing budget is 0.9 V with a bitline of at most 14.5 fF.
+     - Rows bitline_swing and read_margin at sf.
+   * - U2
+     - Three parts of the read energy were budgeted under their floors.
+     - serious
+     - Each part's budget is set from its floor, 1,980 fJ in all.
+     - Row read_energy and the energy_split bench.
+   * - U3
+     - A detector enabled on pch_b could drift at fs and raise done as the
+       wordline rose.
+     - serious
+     - The sense stages and the detector conduct only from the replica
+       wordline's rise until sae has latched.
+     - Row read_margin at fs, whose read slice holds the replica.
+   * - U4
+     - "Above 0 mV in every sample" of 40 certifies about 2.2 sigma.
+     - serious
+     - The margin rows also hold the mean minus 3 sigma above 0 mV.
+     - The project rows read_margin_3sigma and read_one_margin_3sigma.
+   * - U5
+     - A read of 1 at fs needed vdda within about 20 mV of vdd.
+     - serious
+     - The sense stages' and the detector's headers sit on vdda.
+     - The project row read_one_margin, run with vdda 20 mV below vdd.

@@ -406,29 +406,45 @@ def write_plot(run):
 # latches and dout stages, and the row side with the decoder. The slice
 # drives its row selects from the bench, so its row side holds no
 # predecoder.
+# parts of the energy split, the figures that each adds, and its budget in fJ
 ENERGY_PARTS = [
-    # part, measured fJ, budget fJ
-    ("bitlines", 840, 380),
-    ("sense stages,\nlatches, dout", 850, 190 + 320),
-    ("pch_b line", 300, 160),
-    ("row side,\ndecoder", 810, 190 + 250),
-    ("replica", 880, 300),
-    ("control", 180, 190),
+    ("columns' vdda:\nbitlines, stages", ("columns_vdda_fj",), 380 + 190),
+    ("columns' vdd:\nlatches, dout", ("columns_fj",), 320),
+    ("pch_b line\nand buffer", ("pch_b_buffer_fj",), 160),
+    ("rows", ("rows_fj",), 190),
+    ("decoder", ("decoder_fj",), 250),
+    ("replica", ("replica_fj", "replica_vdda_fj"), 300),
+    ("control and\nen buffer", ("control_fj", "en_buffer_fj"), 190),
 ]
 
 
-def energy_plot():
+def energy_parts(folder):
+    """Energy of each part (fJ) from the energy_split bench's command.log
+    at tt under a signoff run folder, in the order of ENERGY_PARTS, and the
+    split's own total."""
+    logs = sorted(pathlib.Path(folder).glob("**/energy_split/tt/command.log"))
+    if len(logs) != 1:
+        raise PlotError(f"{folder}: {len(logs)} energy_split runs at tt, not one")
+    figures = read_figures(logs[0])
+    missing = [name for _, names, _ in ENERGY_PARTS for name in names + ("total_fj",) if name not in figures]
+    if missing:
+        raise PlotError(f"{logs[0]}: no {', '.join(sorted(set(missing)))}")
+    parts = [sum(figures[name] for name in names) for _, names, _ in ENERGY_PARTS]
+    return parts, figures["total_fj"]
+
+
+def energy_plot(folder):
     labels = [part for part, _, _ in ENERGY_PARTS]
-    measured = [value for _, value, _ in ENERGY_PARTS]
+    measured, total = energy_parts(folder)
     budget = [value for _, _, value in ENERGY_PARTS]
     position = np.arange(len(labels))
 
     figure, axis = plt.subplots(figsize=(7, 3.4))
     axis.bar(position - 0.2, measured, 0.4, color="tab:blue",
-             label=f"column energy bench, typed ({sum(measured)} fJ)")
+             label=f"energy split, extracted column ({total:.0f} fJ)")
     axis.bar(position + 0.2, budget, 0.4, color="tab:grey", label=f"budget ({sum(budget)} fJ)")
     axis.set_xticks(position)
-    axis.set_xticklabels(labels, fontsize=8)
+    axis.set_xticklabels(labels, fontsize=7)
     axis.set_ylabel("energy a read (fJ)")
     axis.set_ylim(0, 1.3 * max(measured + budget))
     axis.legend(loc="upper center", fontsize=7, ncol=2)
@@ -448,7 +464,7 @@ def main(argv=None):
     parser.add_argument("--snm", help="run holding read_snm samples")
     parser.add_argument("--access", help="run holding read_access at several temperatures")
     parser.add_argument("--write", help="run holding write samples")
-    parser.add_argument("--energy", action="store_true", help="read energy by part, typed figures")
+    parser.add_argument("--energy", help="run holding the energy_split bench at tt")
     args = parser.parse_args(argv)
 
     plots = []
@@ -463,7 +479,7 @@ def main(argv=None):
     if args.write:
         plots.append(lambda: write_plot(args.write))
     if args.energy:
-        plots.append(energy_plot)
+        plots.append(lambda: energy_plot(args.energy))
     if not plots:
         parser.error("no plot asked for")
 

@@ -51,20 +51,31 @@ PAD_SHIFT    = 0.125   # poly contact moved off the gate, away from a drain stri
 LINE         = 0.30    # signal line across the column
 RAIL         = 0.34    # supply rail across the column
 STEP         = 0.46    # between met1 levels in a gate channel
+WIDE_STEP    = 0.60    # between the latch's storage nodes and rst_n
+SKEW_WIDTH   = 2.10    # sense stage pfet, from its schematic
+HEAD_WIDTH   = 1.68    # sense stage header
+PULL_UP      = 1.26    # hold_b pull-up pair, xm7 and xm8
+DOUT_N       = 0.84    # dout driver nfet
+ZERO_N       = 0.84    # read of 0 sample, xm3
 
 # met2 at the array seam
 STUB_VSS     = (0.30, 0.60)
-STUB_BL      = (2.35, 2.65)
+STUB_BL      = (2.43, 2.57)    # least met2 width, with pads at its vias
 STUB_VDDA    = (4.40, 4.70)
 SEAM_BAR     = (-0.50, -0.20)
 
 # met2 tracks down the column
+# Tracks that share an x hold disjoint spans: vdda ends at the stage's tap
+# above sen, and p1 ends above dout.
 STUB_DIN     = (1.445, 1.745)
-STUB_EN      = (3.85, 4.15)
+TRACK_SEN    = (3.93, 4.07)
+TRACK_VDDA   = (3.85, 4.15)
 TRACK_VDD    = (4.40, 4.70)
-TRACK_BL_N   = (0.74, 1.00)
-TRACK_DOUT   = (2.025, 2.285)
-TRACK_DOUT_B = (2.825, 3.085)
+TRACK_BL_N   = (1.03, 1.17)
+TRACK_HOLD   = (2.085, 2.225)
+TRACK_HOLD_B = (2.885, 3.025)
+TRACK_P1     = (3.35, 3.61)
+TRACK_DOUT   = (3.35, 3.61)
 
 
 # ----------------------------------------------------------------------------
@@ -298,15 +309,18 @@ def draw_cell(layout):
     for pad in (WL_PAD, LC_PAD, LCB_PAD):
         mcon_cut(cell, *pad)
 
+    # bitline contact, with pads for the narrow bl rail
     mcon_cut(cell, N_CONTACT_X, BL_Y)
     via_cut(cell, N_CONTACT_X, BL_Y)
-    box(cell, "met1", 2.34, BL_Y - 0.16, 2.66, BL_Y + 0.16)
+    for layer in ("met1", "met2"):
+        box(cell, layer, N_CONTACT_X - 0.13, BL_Y - 0.16, N_CONTACT_X + 0.13, BL_Y + 0.16)
 
-    for x in WIDE_CONTACT_X:
+    # The vss strap stops short of the bitline, so the contact under it is left off.
+    for x in WIDE_CONTACT_X[:-1]:
         mcon_cut(cell, x, VSS_Y)
     via_cut(cell, sum(STUB_VSS) / 2, VSS_Y)
     box(cell, "met1", STUB_VSS[0] - 0.01, VSS_Y - 0.13,
-        WIDE_CONTACT_X[-1] + half + 0.06, VSS_Y + 0.13)
+        WIDE_CONTACT_X[-2] + half + 0.06, VSS_Y + 0.13)
 
     mcon_cut(cell, P_CONTACT_X, VDDA_Y)
     via_cut(cell, sum(STUB_VDDA) / 2, VDDA_Y)
@@ -450,7 +464,8 @@ def strip_to_track(cell, strip, y, track):
     square(cell, "via", x_track, y, VIA_CUT)
     box(cell, "met1", min(x_li - 0.145, x_track - 0.13), y - 0.16,
         max(x_li + 0.145, x_track + 0.13), y + 0.16)
-    box(cell, "met2", track[0], y - 0.16, track[1], y + 0.16)
+    half = max(0.13, (track[1] - track[0]) / 2)
+    box(cell, "met2", x_track - half, y - 0.16, x_track + half, y + 0.16)
 
 
 def jumper(cell, x1, x2, y):
@@ -487,41 +502,28 @@ def line(cell, y):
 # precharge and write driver
 # ----------------------------------------------------------------------------
 def precharge_write_body(cell, seam):
-    """Draws precharge_write from y = 0 down; returns its height and lines."""
+    """Write driver from y = 0 down, pfets on top; returns its height and lines."""
 
-    # precharge pfet in the vdda well
-    y_pch = -0.85
-    pre_top = -1.20
-    pre = island(cell, 2.35, pre_top, 0.64, [0.15], "top")
-    gate_pad(cell, pre["gates"][0], pre_top, y_pch)
-    mcon(cell, centre(pre["gates"][0]), y_pch)
-    line(cell, y_pch)
-    box(cell, "npc", 0.0, y_pch - 0.185, WIDTH, y_pch + 0.185)
+    # vdd tap below the array's keepout
+    vdd_tap = -KEEPOUT - 0.18
+    y_vdd = tap_row(cell, vdd_tap)
+    rail(cell, y_vdd)
 
-    vdda_tap = pre["y"][0] - 0.27
-    y_vdda = tap_row(cell, vdda_tap)
-    rail(cell, y_vdda)
-    li_column(cell, pre["right"], y_vdda, pre["li_y"][1])
-    vdda_well = vdda_tap - TAP_HEIGHT - 0.18
+    # inverters and stacks, pfets above the gate channel, nfets below
+    # The pfets face the array, whose vdda well is 1.32 um away, and the vss
+    # tap faces the sense stage's vdda well.
+    y_p = vdd_tap - TAP_HEIGHT - 0.27 - 0.84
+    y_2 = y_p - 0.33
+    y_mid = y_2 - 0.45
+    y_1 = y_mid - 0.45
+    y_n = y_1 - 0.36
 
-    # vss tap
-    vss_tap = vdda_well - 0.22
-    y_vss = tap_row(cell, vss_tap)
-    rail(cell, y_vss)
-
-    # inverters and stacks, nfets above the gate channel, pfets below
-    y_n = vss_tap - TAP_HEIGHT - 0.27 - 0.64
-    y_1 = y_n - 0.36
-    y_mid = y_1 - 0.45
-    y_2 = y_mid - 0.45
-    y_p = y_2 - 0.33
-
-    wen_n = island(cell, 0.355, y_n, 0.42, [0.15], "bottom")
-    din_n = island(cell, 1.355, y_n, 0.42, [0.15], "bottom")
-    stack_n = island(cell, 2.355, y_n, 0.64, [0.15, 0.15], "bottom")
-    wen_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
-    din_p = island(cell, 1.355, y_p, 0.42, [0.15], "top")
-    stack_p = island(cell, 2.355, y_p, 0.84, [0.15, 0.15], "top")
+    wen_p = island(cell, 0.355, y_p, 0.42, [0.15], "bottom")
+    din_p = island(cell, 1.355, y_p, 0.42, [0.15], "bottom")
+    stack_p = island(cell, 2.355, y_p, 0.84, [0.15, 0.15], "bottom")
+    wen_n = island(cell, 0.355, y_n, 0.42, [0.15], "top")
+    din_n = island(cell, 1.355, y_n, 0.42, [0.15], "top")
+    stack_n = island(cell, 2.355, y_n, 0.64, [0.15, 0.15], "top")
 
     for gate in (wen_n["gates"][0], din_n["gates"][0], stack_n["gates"][1]):
         box(cell, "poly", gate[0], y_p, gate[1], y_n)
@@ -537,58 +539,55 @@ def precharge_write_body(cell, seam):
     x = gate_pad(cell, din_n["gates"][0], y_n, y_mid, -PAD_SHIFT)
     li_to_met2(cell, x, y_mid)
     din_y = y_mid
-    li_column(cell, din_n["right"], din_p["li_y"][0], din_n["li_y"][1])
+    li_column(cell, din_n["right"], din_n["li_y"][1], din_p["li_y"][0])
     x = gate_pad(cell, stack_n["gates"][1], y_n, y_mid, PAD_SHIFT)
     box(cell, "li", din_n["right"][0], y_mid - 0.085, x + 0.085, y_mid + 0.085)
 
     # wen_b
-    li_column(cell, wen_n["right"], wen_p["li_y"][0], wen_n["li_y"][1])
+    li_column(cell, wen_n["right"], wen_n["li_y"][1], wen_p["li_y"][0])
     x = gate_pad(cell, stack_p["gates"][0], y_p, y_2, -PAD_SHIFT)
     mcon(cell, x, y_2)
     mcon(cell, centre(wen_n["right"]), y_2)
     box(cell, "met1", centre(wen_n["right"]) - 0.145, y_2 - LINE / 2,
         x + 0.145, y_2 + LINE / 2)
-    box(cell, "npc", 0.0, y_2 - 0.185, WIDTH, y_1 + 0.185)
+    box(cell, "npc", 0.0, y_1 - 0.185, WIDTH, y_2 + 0.185)
 
     # sources to the taps
-    for device in (wen_n, din_n):
-        li_column(cell, device["left"], device["li_y"][0], y_vss)
-    li_column(cell, stack_n["right"], stack_n["li_y"][0], y_vss)
-
-    vdd_tap = stack_p["y"][0] - 0.27
-    y_vdd = tap_row(cell, vdd_tap)
     for device in (wen_p, din_p):
         li_column(cell, device["left"], y_vdd, device["li_y"][1])
     li_column(cell, stack_p["right"], y_vdd, stack_p["li_y"][1])
-    bottom = vdd_tap - TAP_HEIGHT - 0.18
-    box(cell, "met1", 0.0, bottom, WIDTH, y_vdd + RAIL / 2)
+
+    vss_tap = stack_n["y"][0] - 0.27
+    y_vss = tap_row(cell, vss_tap)
+    rail(cell, y_vss)
+    for device in (wen_n, din_n):
+        li_column(cell, device["left"], device["li_y"][0], y_vss)
+    li_column(cell, stack_n["right"], stack_n["li_y"][0], y_vss)
+    bottom = vss_tap - TAP_HEIGHT - 0.22
 
     # bitline
-    for device in (pre, stack_n, stack_p):
+    for device in (stack_n, stack_p):
         li_to_met2(cell, centre(device["left"]), device["mid"])
 
     # wells and implants
-    box(cell, "nwell", 0.0, vdda_well, WIDTH, -KEEPOUT)
-    box(cell, "psdm", 0.0, pre["y"][0] - 0.125, WIDTH, pre_top + 0.125)
-    box(cell, "nsdm", 0.0, vdda_tap - TAP_HEIGHT - 0.125, WIDTH, pre["y"][0] - 0.125)
-    box(cell, "psdm", 0.0, vss_tap - TAP_HEIGHT - 0.135, WIDTH, vdda_tap - TAP_HEIGHT - 0.125)
-    box(cell, "nsdm", 0.0, y_mid, WIDTH, vss_tap - TAP_HEIGHT - 0.135)
-    box(cell, "nwell", 0.0, bottom, WIDTH, y_mid)
-    box(cell, "psdm", 0.0, vdd_tap + 0.135, WIDTH, y_mid)
-    box(cell, "nsdm", 0.0, bottom, WIDTH, vdd_tap + 0.135)
+    tap_edge = vdd_tap - TAP_HEIGHT - 0.135
+    box(cell, "nwell", 0.0, y_mid, WIDTH, -KEEPOUT)
+    box(cell, "nsdm", 0.0, tap_edge, WIDTH, -KEEPOUT)
+    box(cell, "psdm", 0.0, y_mid, WIDTH, tap_edge)
+    box(cell, "nsdm", 0.0, vss_tap + 0.135, WIDTH, y_mid)
+    box(cell, "psdm", 0.0, bottom, WIDTH, vss_tap + 0.135)
 
-    # met2 stubs and straps
+    # met2 tracks and straps
     box(cell, "met2", STUB_BL[0], bottom, STUB_BL[1], SEAM_BAR[1])
     box(cell, "met2", STUB_VSS[0], bottom, STUB_VSS[1], SEAM_BAR[1])
     via(cell, centre(STUB_VSS), y_vss)
-    box(cell, "met2", STUB_VDDA[0], y_vdda - 0.16, STUB_VDDA[1], SEAM_BAR[1])
-    via(cell, centre(STUB_VDDA), y_vdda)
+    box(cell, "met2", TRACK_VDDA[0], bottom, TRACK_VDDA[1], SEAM_BAR[1])
     seam_stubs(cell, seam)
-    box(cell, "met2", STUB_EN[0], bottom, STUB_EN[1], y_pch + 0.16)
-    via(cell, centre(STUB_EN), y_pch)
+    box(cell, "met2", TRACK_VDD[0], bottom, TRACK_VDD[1], y_vdd + 0.16)
+    via(cell, centre(TRACK_VDD), y_vdd)
     box(cell, "met2", STUB_DIN[0], bottom, STUB_DIN[1], din_y + 0.16)
 
-    lines = {"pch_b": y_pch, "wen": y_1, "vdda": y_vdda, "vss": y_vss, "vdd": y_vdd}
+    lines = {"wen": y_1, "vss": y_vss, "vdd": y_vdd}
     return round(-bottom, 3), lines
 
 
@@ -596,7 +595,7 @@ def seam_stubs(cell, seam):
     """met2 from each internal track up to the array's stub at y = 0."""
     spans = []
     for internal, external in ((STUB_VSS, seam["vss"]), (STUB_BL, seam["bl"]),
-                               (STUB_VDDA, seam["vdda"])):
+                               (TRACK_VDDA, seam["vdda"])):
         x1, x2 = min(internal[0], external[0]), max(internal[1], external[1])
         box(cell, "met2", x1, SEAM_BAR[0], x2, SEAM_BAR[1])
         box(cell, "met2", external[0], SEAM_BAR[0], external[1], 0.0)
@@ -617,24 +616,27 @@ def draw_precharge_write(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA)
 # sense stage and latch
 # ----------------------------------------------------------------------------
 def sense_stage_body(cell):
-    """Skewed inverter on bl with its enable, from y = 0 down."""
+    """Skewed inverter on bl with its enable and the precharge, from y = 0 down."""
 
-    # vdd tap along the top edge
-    vdd_tap = -0.18
-    y_vdd = tap_row(cell, vdd_tap)
-    box(cell, "met1", 0.0, y_vdd - RAIL / 2, WIDTH, 0.0)
+    # vdda tap along the top edge
+    vdda_tap = -0.18
+    y_vdda = tap_row(cell, vdda_tap)
+    rail(cell, y_vdda)
 
-    # pfets
-    y_p = vdd_tap - TAP_HEIGHT - 0.27
+    # pfets and the precharge
+    # The bitline's precharge shares the stage's vdda well, so the bitline
+    # ends at the stage's input and the write driver needs no vdda well.
+    y_p = vdda_tap - TAP_HEIGHT - 0.27
     en_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
-    head_p = island(cell, 1.355, y_p, 0.42, [0.15], "top")
-    skew = island(cell, 2.355, y_p, 0.84, [0.35], "top")
-    # lvtn stops 0.65 um short of xm3's gate, past the 0.415 um that Magic
-    # asks between thin and low-threshold gates along the diffusion.
+    head_p = island(cell, 1.355, y_p, HEAD_WIDTH, [0.15], "top")
+    skew = island(cell, 2.355, y_p, SKEW_WIDTH, [0.35], "top")
+    pre = island(cell, 3.555, y_p, 0.64, [0.15], "top")
+    # lvtn stops 0.46 um short of the neighbouring gates, past the 0.415 um
+    # that Magic asks between thin and low-threshold gates.
     box(cell, "lvtn", skew["x"][0] - 0.1, skew["y"][0] - 0.18,
         skew["x"][1] + 0.1, skew["y"][1] + 0.18)
 
-    y_1 = skew["y"][0] - 0.36
+    y_1 = min(pre["y"][0], skew["y"][0]) - 0.36
     y_2 = y_1 - STEP
     y_3 = y_2 - STEP
     y_4 = y_3 - STEP
@@ -649,7 +651,7 @@ def sense_stage_body(cell):
     for gate in (en_p["gates"][0], head_p["gates"][0]):
         box(cell, "poly", gate[0], y_n, gate[1], y_p)
 
-    # bl on the shared input gate
+    # bl on the shared input gate and the precharge drain
     gate = skew["gates"][0]
     box(cell, "poly", gate[0], y_1 - 0.165, gate[1], skew["y"][0])
     gate_pad(cell, input_n["gates"][0], y_n, y_1)
@@ -657,7 +659,13 @@ def sense_stage_body(cell):
     square(cell, "licon", x, y_1, CUT)
     box(cell, "li", x - 0.085, y_1 - 0.165, x + 0.085, y_1 + 0.165)
     strip_to_track(cell, (x - 0.085, x + 0.085), y_1, STUB_BL)
+    strip_to_track(cell, pre["left"], pre["mid"], STUB_BL)
     box(cell, "met2", STUB_BL[0], y_1, STUB_BL[1], 0.0)
+
+    # pch_b
+    line(cell, y_3)
+    x = gate_pad(cell, pre["gates"][0], pre["y"][0], y_3, PAD_SHIFT)
+    mcon(cell, x, y_3)
 
     # out
     li_column(cell, skew["right"], y_2 - 0.1, skew["li_y"][1])
@@ -673,12 +681,11 @@ def sense_stage_body(cell):
     x = gate_pad(cell, head_p["gates"][0], y_n, y_3, -PAD_SHIFT)
     jumper(cell, en_p["right"][0], x + 0.085, y_3)
 
-    # en
+    # sen
+    line(cell, y_4)
     x = gate_pad(cell, en_p["gates"][0], y_n, y_4, -PAD_SHIFT)
     mcon(cell, x, y_4)
-    met1_run(cell, x, centre(STUB_EN), y_4)
-    via(cell, centre(STUB_EN), y_4)
-    box(cell, "met2", STUB_EN[0], y_4, STUB_EN[1], 0.0)
+    via(cell, centre(TRACK_SEN), y_4)
 
     # head and foot
     jumper(cell, head_p["right"][0], skew["left"][1], head_p["mid"])
@@ -690,184 +697,210 @@ def sense_stage_body(cell):
 
     # sources
     for device in (en_p, head_p):
-        li_column(cell, device["left"], y_vdd, device["li_y"][1])
+        li_column(cell, device["left"], y_vdda, device["li_y"][1])
+    li_column(cell, pre["right"], y_vdda, pre["li_y"][1])
     vss_tap = y_n - 0.42 - 0.27
     y_vss = tap_row(cell, vss_tap)
+    rail(cell, y_vss)
     for device in (en_n, out_n):
         li_column(cell, device["left"], device["li_y"][0], y_vss)
     li_column(cell, foot_n["right"], foot_n["li_y"][0], y_vss)
 
+    # vdda from the seam
+    via(cell, centre(TRACK_VDDA), y_vdda)
+    box(cell, "met2", TRACK_VDDA[0], y_vdda - 0.16, TRACK_VDDA[1], 0.0)
+
     # wells and implants
-    nsdm_edge = vdd_tap - TAP_HEIGHT - 0.135
+    nsdm_edge = vdda_tap - TAP_HEIGHT - 0.135
     psdm_edge = vss_tap + 0.135
     box(cell, "nwell", 0.0, y_2, WIDTH, 0.0)
     box(cell, "nsdm", 0.0, nsdm_edge, WIDTH, 0.0)
     box(cell, "psdm", 0.0, y_2, WIDTH, nsdm_edge)
     box(cell, "nsdm", 0.0, psdm_edge, WIDTH, y_2)
 
-    return {"vdd": y_vdd, "vss": y_vss, "vss_tap": vss_tap, "psdm_edge": psdm_edge,
-            "bl_n": y_2, "en": y_4}
+    return {"vdda": y_vdda, "vss": y_vss, "vss_tap": vss_tap, "psdm_edge": psdm_edge,
+            "bl_n": y_2, "en": y_4, "pch_b": y_3, "sen": y_4}
 
 
 def latch_body(cell, stage):
-    """Read stacks, keepers and reset below the stage."""
+    """Sample branches, storage pair and dout stage below the stage."""
 
-    # vss tap of the latch beside the stage's
-    vss_tap = stage["vss_tap"] - TAP_HEIGHT - 0.29
-    y_vss = tap_row(cell, vss_tap)
-    box(cell, "met1", 0.0, y_vss - RAIL / 2, WIDTH, stage["vss"] + RAIL / 2)
+    # first pair, nfets above the channel, on the stage's vss tap
+    y_n = stage["vss_tap"] - TAP_HEIGHT - 0.27 - ZERO_N
+    data_n = island(cell, 0.355, y_n, 0.42, [0.15], "bottom")
+    zero_n = island(cell, 1.355, y_n, ZERO_N, [0.15], "bottom")
+    one_n = island(cell, 2.355, y_n, 0.42, [0.15, 0.15], "bottom")
+    sample_n = island(cell, 3.715, y_n, 0.42, [0.15], "bottom")
 
-    # first pair, nfets above the channel
-    y_n = vss_tap - TAP_HEIGHT - 0.27 - 0.64
-    inv_n = island(cell, 0.355, y_n, 0.42, [0.15], "bottom")
-    zero_n = island(cell, 1.355, y_n, 0.64, [0.15, 0.15], "bottom")
-    one_n = island(cell, 2.715, y_n, 0.42, [0.15], "bottom")
-    enable_n = island(cell, 3.715, y_n, 0.64, [0.15, 0.15], "bottom")
+    y_bl_n = y_n - 0.36
+    y_sae = y_bl_n - STEP
+    y_hold = y_sae - STEP
+    y_hold_b = y_hold - STEP
+    y_sen = y_hold_b - STEP
+    y_one = y_sen - STEP
+    y_p = y_one - 0.36
 
-    y_sae = y_n - 0.36
-    y_one = y_sae - STEP
-    y_mid = y_one - STEP
-    y_dout = y_mid - STEP
-    y_dout_b = y_dout - STEP
-    y_p = y_dout_b - 0.36
+    data_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
+    cut_p = island(cell, 1.355, y_p, 0.42, [0.15, 0.15], "top")
+    idle_p = island(cell, 2.715, y_p, 0.42, [0.15], "top")
+    zero_p = island(cell, 3.715, y_p, PULL_UP, [0.15], "top")
 
-    inv_p = island(cell, 0.355, y_p, 0.42, [0.15], "top")
-    up_p = island(cell, 1.355, y_p, 1.00, [0.15, 0.15], "top")
-    back_p = island(cell, 2.715, y_p, 0.42, [0.15, 0.15], "top")
-
-    for gate in (inv_n["gates"][0], zero_n["gates"][1], one_n["gates"][0]):
+    # gates shared across the channel: bl_n twice, then sen
+    for gate in (data_n["gates"][0], zero_n["gates"][0], one_n["gates"][1]):
         box(cell, "poly", gate[0], y_p, gate[1], y_n)
 
     # sae
     line(cell, y_sae)
-    for gate in (zero_n["gates"][0], enable_n["gates"][0]):
-        x = gate_pad(cell, gate, y_n, y_sae, -PAD_SHIFT)
-        mcon(cell, x, y_sae)
+    x = gate_pad(cell, sample_n["gates"][0], y_n, y_sae)
+    mcon(cell, x, y_sae)
 
-    # en
-    x = gate_pad(cell, enable_n["gates"][1], y_n, y_one)
-    mcon(cell, x, y_one)
-    met1_run(cell, centre(STUB_EN), x, y_one)
-    via(cell, centre(STUB_EN), y_one)
-    box(cell, "met2", STUB_EN[0], y_one, STUB_EN[1], stage["en"])
+    # bl_n from the stage
+    x1 = gate_pad(cell, data_n["gates"][0], y_n, y_bl_n, -PAD_SHIFT)
+    x2 = gate_pad(cell, zero_n["gates"][0], y_n, y_bl_n, PAD_SHIFT)
+    mcon(cell, x1, y_bl_n)
+    mcon(cell, x2, y_bl_n)
+    met1_run(cell, x1, x2, y_bl_n)
+    via(cell, centre(TRACK_BL_N), y_bl_n)
+    box(cell, "met2", TRACK_BL_N[0], y_bl_n, TRACK_BL_N[1], stage["bl_n"])
 
     # one
-    li_column(cell, inv_n["right"], inv_p["li_y"][0], inv_n["li_y"][1])
-    x = gate_pad(cell, one_n["gates"][0], y_n, y_one)
-    mcon(cell, x, y_one)
-    mcon(cell, centre(inv_n["right"]), y_one)
-    met1_run(cell, centre(inv_n["right"]), x, y_one)
+    li_column(cell, data_n["right"], data_p["li_y"][0], data_n["li_y"][1])
+    x1 = gate_pad(cell, one_n["gates"][0], y_n, y_one, -PAD_SHIFT)
+    x2 = gate_pad(cell, zero_p["gates"][0], y_p, y_one)
+    mcon(cell, centre(data_n["right"]), y_one)
+    mcon(cell, x1, y_one)
+    mcon(cell, x2, y_one)
+    met1_run(cell, centre(data_n["right"]), x2, y_one)
 
-    # bl_n
-    x1 = gate_pad(cell, inv_n["gates"][0], y_n, y_mid, -PAD_SHIFT)
-    x2 = gate_pad(cell, zero_n["gates"][1], y_n, y_mid)
-    mcon(cell, x1, y_mid)
-    mcon(cell, x2, y_mid)
-    via(cell, centre(TRACK_BL_N), y_mid)
-    met1_run(cell, x1, x2, y_mid)
-    box(cell, "met2", TRACK_BL_N[0], y_mid, TRACK_BL_N[1], stage["bl_n"])
+    # sen from the stage's line
+    x = gate_pad(cell, one_n["gates"][1], y_n, y_sen, PAD_SHIFT)
+    mcon(cell, x, y_sen)
+    met1_run(cell, x, centre(TRACK_SEN), y_sen)
+    via(cell, centre(TRACK_SEN), y_sen)
+    box(cell, "met2", TRACK_SEN[0], y_sen, TRACK_SEN[1], stage["sen"])
 
-    # dout
-    strip_to_track(cell, zero_n["right"], zero_n["mid"], TRACK_DOUT)
-    strip_to_track(cell, up_p["left"], up_p["mid"], TRACK_DOUT)
-    x = gate_pad(cell, back_p["gates"][1], y_p, y_dout, PAD_SHIFT)
-    mcon(cell, x, y_dout)
-    via(cell, centre(TRACK_DOUT), y_dout)
-    met1_run(cell, centre(TRACK_DOUT), x, y_dout)
+    # tail
+    y_tail = max(one_n["mid"], zero_n["li_y"][0] + 0.085)
+    jumper(cell, zero_n["right"][0], one_n["left"][1], y_tail)
+    mcon(cell, centre(one_n["left"]), one_n["mid"])
+    mcon(cell, centre(sample_n["left"]), one_n["mid"])
+    met1_run(cell, centre(one_n["left"]), centre(sample_n["left"]), one_n["mid"])
 
-    # dout_b
-    strip_to_track(cell, one_n["left"], one_n["mid"], TRACK_DOUT_B)
-    strip_to_track(cell, back_p["right"], back_p["mid"], TRACK_DOUT_B)
-    x = gate_pad(cell, up_p["gates"][0], y_p, y_dout_b, -PAD_SHIFT)
-    mcon(cell, x, y_dout_b)
-    via(cell, centre(TRACK_DOUT_B), y_dout_b)
-    met1_run(cell, x, centre(TRACK_DOUT_B), y_dout_b)
+    # hold_b
+    li_column(cell, one_n["right"], y_hold_b - 0.085, one_n["li_y"][1])
+    x = gate_pad(cell, cut_p["gates"][1], y_p, y_hold_b, PAD_SHIFT)
+    mcon(cell, x, y_hold_b)
+    mcon(cell, centre(one_n["right"]), y_hold_b)
+    met1_run(cell, x, centre(one_n["right"]), y_hold_b)
+    via(cell, centre(TRACK_HOLD_B), y_hold_b)
 
-    # s1
-    jumper(cell, one_n["right"][0], enable_n["left"][1], one_n["mid"])
-    box(cell, "npc", 0.0, y_dout_b - 0.185, WIDTH, y_sae + 0.185)
+    # hold
+    li_column(cell, zero_n["left"], y_hold - 0.085, zero_n["li_y"][1])
+    mcon(cell, centre(zero_n["left"]), y_hold)
+    via(cell, centre(TRACK_HOLD), y_hold)
+    met1_run(cell, centre(zero_n["left"]), centre(TRACK_HOLD), y_hold)
+    strip_to_track(cell, cut_p["right"], cut_p["mid"], TRACK_HOLD)
+
+    # p1
+    jumper(cell, idle_p["right"][0], zero_p["left"][1], idle_p["mid"])
+    strip_to_track(cell, idle_p["right"], idle_p["mid"], TRACK_P1)
+    box(cell, "npc", 0.0, y_one - 0.185, WIDTH, y_bl_n + 0.185)
 
     # sources of the first pair
-    for device in (inv_n, zero_n):
-        li_column(cell, device["left"], device["li_y"][1], y_vss)
-    li_column(cell, enable_n["right"], enable_n["li_y"][1], y_vss)
-
-    vdd_tap = up_p["y"][0] - 0.27
+    li_column(cell, data_n["left"], data_n["li_y"][0], stage["vss"])
+    li_column(cell, sample_n["right"], sample_n["li_y"][0], stage["vss"])
+    vdd_tap = y_p - PULL_UP - 0.27
     y_vdd = tap_row(cell, vdd_tap)
     rail(cell, y_vdd)
-    li_column(cell, inv_p["left"], y_vdd, inv_p["li_y"][1])
-    li_column(cell, up_p["right"], y_vdd, up_p["li_y"][1])
-    li_column(cell, back_p["left"], y_vdd, back_p["li_y"][1])
+    for device in (data_p, cut_p, idle_p):
+        li_column(cell, device["left"], y_vdd, device["li_y"][1])
+    li_column(cell, zero_p["right"], y_vdd, zero_p["li_y"][1])
 
     # second pair, pfets above the channel
-    y_p2 = vdd_tap - TAP_HEIGHT - 0.27 - 1.00
-    reset_p = island(cell, 0.355, y_p2, 1.00, [0.15], "bottom")
-    keep_p = island(cell, 2.00, y_p2, 0.42, [0.50], "bottom")
+    y_p2 = vdd_tap - TAP_HEIGHT - 0.27 - PULL_UP
+    keep_p = island(cell, 0.355, y_p2, PULL_UP, [0.15], "bottom")
+    reset_p = island(cell, 1.355, y_p2, 0.42, [0.15], "bottom")
+    out_p = island(cell, 2.355, y_p2, 0.42, [0.15], "bottom")
 
-    y_rst = y_p2 - 0.36
-    y_dout_b2 = y_rst - STEP
-    y_dout2 = y_dout_b2 - STEP
-    y_n2 = y_dout2 - 0.36
+    # rst_n runs between hold and hold_b, which switch together
+    y_hold2 = y_p2 - 0.36
+    y_rst = y_hold2 - WIDE_STEP
+    y_hold_b2 = y_rst - WIDE_STEP
+    y_n2 = y_hold_b2 - 0.36
 
-    hold_n = island(cell, 0.355, y_n2, 0.42, [0.15], "top")
-    keep_n = island(cell, 1.80, y_n2, 0.42, [0.70], "top")
+    keep_n = island(cell, 0.355, y_n2, 0.42, [0.15], "top")
+    reset_n = island(cell, 1.355, y_n2, 0.42, [0.15], "top")
+    out_n = island(cell, 2.355, y_n2, DOUT_N, [0.15], "top")
+    hold_n = island(cell, 3.355, y_n2, 0.42, [0.15], "top")
+
+    # gates shared across the channel: hold, rst_n, hold_b
+    for gate in (keep_p["gates"][0], reset_p["gates"][0], out_p["gates"][0]):
+        box(cell, "poly", gate[0], y_n2, gate[1], y_p2)
 
     # rst_n
     line(cell, y_rst)
     x = gate_pad(cell, reset_p["gates"][0], y_p2, y_rst, -PAD_SHIFT)
     mcon(cell, x, y_rst)
 
-    # dout_b
-    li_column(cell, reset_p["right"], y_dout2, reset_p["li_y"][0])
-    gate_pad(cell, hold_n["gates"][0], y_n2, y_dout2, PAD_SHIFT)
-    li_column(cell, keep_p["right"], keep_n["li_y"][1], keep_p["li_y"][0])
-    mcon(cell, centre(reset_p["right"]), y_dout_b2)
-    mcon(cell, centre(keep_p["right"]), y_dout_b2)
-    via(cell, centre(TRACK_DOUT_B), y_dout_b2)
-    met1_run(cell, centre(reset_p["right"]), centre(TRACK_DOUT_B), y_dout_b2)
-    box(cell, "met2", TRACK_DOUT_B[0], y_dout_b2, TRACK_DOUT_B[1], one_n["mid"])
+    # hold
+    x = gate_pad(cell, keep_p["gates"][0], y_p2, y_hold2, PAD_SHIFT)
+    mcon(cell, x, y_hold2)
+    li_column(cell, hold_n["left"], y_hold2 + 0.085, hold_n["li_y"][1])
+    mcon(cell, centre(hold_n["left"]), y_hold2)
+    via(cell, centre(TRACK_HOLD), y_hold2)
+    met1_run(cell, x, centre(hold_n["left"]), y_hold2)
+    box(cell, "met2", TRACK_HOLD[0], y_hold2, TRACK_HOLD[1], y_hold)
+
+    # hold_b
+    li_column(cell, keep_p["left"], keep_n["li_y"][1], keep_p["li_y"][0])
+    li_column(cell, reset_p["right"], y_hold_b2 - 0.085, reset_p["li_y"][0])
+    x1 = gate_pad(cell, out_p["gates"][0], y_p2, y_hold_b2, -PAD_SHIFT)
+    x2 = gate_pad(cell, hold_n["gates"][0], y_n2, y_hold_b2, PAD_SHIFT)
+    for x in (centre(keep_p["left"]), centre(reset_p["right"]), x1, x2):
+        mcon(cell, x, y_hold_b2)
+    via(cell, centre(TRACK_HOLD_B), y_hold_b2)
+    met1_run(cell, centre(keep_p["left"]), x2, y_hold_b2)
+    box(cell, "met2", TRACK_HOLD_B[0], y_hold_b2, TRACK_HOLD_B[1], y_hold_b)
+
+    # p1 and n1
+    strip_to_track(cell, keep_p["right"], keep_p["mid"], TRACK_P1)
+    box(cell, "met2", TRACK_P1[0], keep_p["mid"], TRACK_P1[1], idle_p["mid"])
+    jumper(cell, keep_n["right"][0], reset_n["left"][1], keep_n["mid"])
 
     # dout
-    box(cell, "poly", keep_n["gates"][0][0], y_n2, keep_n["gates"][0][1], y_p2 - ENDCAP)
-    box(cell, "poly", keep_p["gates"][0][0], y_n2, keep_p["gates"][0][1], y_p2)
-    x = keep_p["gates"][0][0] + 0.085
-    square(cell, "licon", x, y_dout2, CUT)
-    box(cell, "li", x - 0.085, y_dout2 - 0.165, x + 0.085, y_dout2 + 0.165)
-    mcon(cell, x, y_dout2)
-    via(cell, centre(TRACK_DOUT), y_dout2)
-    met1_run(cell, centre(TRACK_DOUT), x, y_dout2)
-    strip_to_track(cell, hold_n["right"], hold_n["mid"], TRACK_DOUT)
-    box(cell, "npc", 0.0, y_dout2 - 0.185, WIDTH, y_rst + 0.185)
+    li_column(cell, out_p["right"], out_n["li_y"][1], out_p["li_y"][0])
+    strip_to_track(cell, out_n["right"], out_n["mid"], TRACK_DOUT)
+    box(cell, "npc", 0.0, y_hold_b2 - 0.185, WIDTH, y_hold2 + 0.185)
 
     # sources of the second pair
-    li_column(cell, reset_p["left"], reset_p["li_y"][0], y_vdd)
-    li_column(cell, keep_p["left"], keep_p["li_y"][0], y_vdd)
-    bottom_tap = y_n2 - 0.42 - 0.27
+    for device in (reset_p, out_p):
+        li_column(cell, device["left"], device["li_y"][1], y_vdd)
+    bottom_tap = y_n2 - DOUT_N - 0.27
     y_vss2 = tap_row(cell, bottom_tap)
     rail(cell, y_vss2)
-    li_column(cell, hold_n["left"], hold_n["li_y"][0], y_vss2)
-    li_column(cell, keep_n["left"], keep_n["li_y"][0], y_vss2)
+    li_column(cell, reset_n["right"], reset_n["li_y"][0], y_vss2)
+    li_column(cell, out_n["left"], out_n["li_y"][0], y_vss2)
+    li_column(cell, hold_n["right"], hold_n["li_y"][0], y_vss2)
     bottom = bottom_tap - TAP_HEIGHT - 0.34
 
     # wells and implants
-    top_edge = stage["psdm_edge"]
-    box(cell, "psdm", 0.0, vss_tap - TAP_HEIGHT - 0.135, WIDTH, top_edge)
-    box(cell, "nsdm", 0.0, y_mid, WIDTH, vss_tap - TAP_HEIGHT - 0.135)
-    box(cell, "nwell", 0.0, y_dout_b2, WIDTH, y_mid)
-    box(cell, "psdm", 0.0, vdd_tap + 0.135, WIDTH, y_mid)
+    tap_edge = stage["vss_tap"] - TAP_HEIGHT - 0.135
+    box(cell, "psdm", 0.0, tap_edge, WIDTH, stage["psdm_edge"])
+    box(cell, "nsdm", 0.0, y_hold_b, WIDTH, tap_edge)
+    box(cell, "nwell", 0.0, y_rst, WIDTH, y_hold_b)
+    box(cell, "psdm", 0.0, vdd_tap + 0.135, WIDTH, y_hold_b)
     box(cell, "nsdm", 0.0, vdd_tap - TAP_HEIGHT - 0.135, WIDTH, vdd_tap + 0.135)
-    box(cell, "psdm", 0.0, y_dout_b2, WIDTH, vdd_tap - TAP_HEIGHT - 0.135)
-    box(cell, "nsdm", 0.0, bottom_tap + 0.135, WIDTH, y_dout_b2)
+    box(cell, "psdm", 0.0, y_rst, WIDTH, vdd_tap - TAP_HEIGHT - 0.135)
+    box(cell, "nsdm", 0.0, bottom_tap + 0.135, WIDTH, y_rst)
     box(cell, "psdm", 0.0, bottom_tap - TAP_HEIGHT - 0.125, WIDTH, bottom_tap + 0.135)
 
-    # supply straps and the dout stub
-    box(cell, "met2", TRACK_DOUT[0], bottom, TRACK_DOUT[1], zero_n["mid"])
+    # supply straps and the dout track
+    box(cell, "met2", TRACK_DOUT[0], bottom, TRACK_DOUT[1], out_n["mid"])
     box(cell, "met2", STUB_VSS[0], y_vss2, STUB_VSS[1], 0.0)
-    for y in (stage["vss"], y_vss, y_vss2):
+    for y in (stage["vss"], y_vss2):
         via(cell, centre(STUB_VSS), y)
     box(cell, "met2", TRACK_VDD[0], y_vdd, TRACK_VDD[1], 0.0)
-    for y in (stage["vdd"], y_vdd):
-        via(cell, centre(TRACK_VDD), y)
+    via(cell, centre(TRACK_VDD), y_vdd)
 
     return round(-bottom, 3), {"sae": y_sae, "rst_n": y_rst, "vdd": y_vdd, "vss": y_vss2}
 
@@ -876,6 +909,8 @@ def draw_sense(layout):
     cell = layout.create_cell("sense")
     stage = sense_stage_body(cell)
     height, lines = latch_body(cell, stage)
+    for name in ("pch_b", "sen", "vdda"):
+        lines[name] = stage[name]
     return cell, height, lines
 
 
@@ -895,8 +930,7 @@ def draw_periphery(layout, bl_x=STUB_BL, vss_x=STUB_VSS, vdda_x=STUB_VDDA):
     box(top, "met2", STUB_DIN[0], -height, STUB_DIN[1], -driver_height)
 
     lines = dict(driver_lines)
-    lines["vdd"] = -driver_height
-    for name in ("sae", "rst_n"):
+    for name in ("pch_b", "sen", "vdda", "sae", "rst_n"):
         lines[name] = sense_lines[name] - driver_height
     return top, height, lines
 
@@ -920,7 +954,7 @@ def draw_column(layout):
         for name, span in (("wl", WL_Y), ("lc", LC_Y), ("lcb", LCB_Y)):
             y0, y1 = span_at(edge, mirrored, span)
             label(column, "met1", f"{name}{k}", 0.0, y0, 0.2, y1)
-    for name in ("pch_b", "wen", "sae", "rst_n", "vdd", "vdda", "vss"):
+    for name in ("pch_b", "wen", "sae", "sen", "rst_n", "vdd", "vdda", "vss"):
         y = lines[name]
         label(column, "met1", name, 0.05, y - 0.1, 0.25, y + 0.1)
     for name, track in (("din", STUB_DIN), ("dout", TRACK_DOUT)):

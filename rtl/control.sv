@@ -57,8 +57,8 @@ module control (
     // Access flag
     // ------------------------------------------------------------------------
     // The flag shares the gated clock of addr_q so that en and addr_q leave
-    // identical registers on the same edge. The decoder's matched en delay
-    // is built on that alignment.
+    // identical registers on the same edge. The short delay of the
+    // decoder's access enable behind en is built on that alignment.
     logic flag;
     logic flag_clear_n;
 

@@ -7,7 +7,7 @@
 .subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14 lc15
 + lcb0 lcb1 lcb2 lcb3 lcb4 lcb5 lcb6 lcb7 lcb8 lcb9 lcb10 lcb11 lcb12 lcb13 lcb14 lcb15
-+ pch_b wen din sae rst_n dout vdd vdda vss
++ pch_b wen din sae sen rst_n dout vdd vdda vss
 
 * cells
 x0  bl wl0  lc0  lcb0  q0  qb0  vdda vss sram7t
@@ -29,6 +29,6 @@ x15 bl wl15 lc15 lcb15 q15 qb15 vdda vss sram7t
 
 * periphery
 xpw   bl pch_b wen din vdd vdda vss precharge_write
-xsa   bl sae pch_b rst_n dout vdd vss sense   $ enabled while precharge is off
+xsa   bl sae sen rst_n dout vdd vdda vss sense
 
 .ends column

@@ -23,27 +23,27 @@ xaccess bl vss vss vss  sky130_fd_pr__nfet_01v8_lvt  w={cells*cell_w1} l={cell_l
 .ends column_load
 
 * ----------------------------------------------------------------------------
-* column_gate_load  gates of columns on pch_b, wen and sae
+* column_gate_load  gates of columns on pch_b, wen, sae and sen
 * ----------------------------------------------------------------------------
 * Drains and sources sit on the rails, so only the gate and overlap charge
 * loads each line. Precharge and write-driver widths come from the column's
-* parameters. The sense stage's enable inverter (0.42 um) and the latch's
-* enable and sample nfets (0.64 um) are fixed sizes in the sense block, and
-* a test compares them with it.
-.subckt column_gate_load pch_b wen sae vdd vdda vss params: columns=15
+* parameters. The sense block's gates are fixed sizes, and a test compares
+* them with it: on sen the stage's enable inverter and the latch's window
+* pfet and nfet, all 0.42 um, and on sae the latch's one 0.42 um nfet.
+.subckt column_gate_load pch_b wen sae sen vdd vdda vss params: columns=15
 
 * precharge gates
 xprecharge vdda pch_b vdda vdda sky130_fd_pr__pfet_01v8 w={columns*col_w_pre} l={col_l_pre}
 + ad={0.29*columns*col_w_pre} as={0.29*columns*col_w_pre}
 + pd={columns*(2*col_w_pre+0.58)} ps={columns*(2*col_w_pre+0.58)}
 
-* sense stage enable inverters
-xenable_p vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8  w={columns*0.42} l=0.15
-+ ad={0.29*columns*0.42} as={0.29*columns*0.42}
-+ pd={columns*(2*0.42+0.58)} ps={columns*(2*0.42+0.58)}
-xenable_n vss pch_b vss vss sky130_fd_pr__nfet_01v8  w={columns*(0.42+0.64)} l=0.15
-+ ad={0.29*columns*(0.42+0.64)} as={0.29*columns*(0.42+0.64)}
-+ pd={columns*(2*(0.42+0.64)+1.16)} ps={columns*(2*(0.42+0.64)+1.16)}
+* sense enables
+xenable_p vdd sen vdd vdd sky130_fd_pr__pfet_01v8  w={columns*2*0.42} l=0.15
++ ad={0.29*columns*2*0.42} as={0.29*columns*2*0.42}
++ pd={columns*(4*0.42+1.16)} ps={columns*(4*0.42+1.16)}
+xenable_n vss sen vss vss sky130_fd_pr__nfet_01v8  w={columns*2*0.42} l=0.15
++ ad={0.29*columns*2*0.42} as={0.29*columns*2*0.42}
++ pd={columns*(4*0.42+1.16)} ps={columns*(4*0.42+1.16)}
 
 * write driver enables
 xwrite_n vss wen vss vss    sky130_fd_pr__nfet_01v8  w={columns*(col_w_wn+col_w_inv_n)} l={col_l_wn}
@@ -53,9 +53,9 @@ xwen_p vdd wen vdd vdd      sky130_fd_pr__pfet_01v8  w={columns*col_w_inv_p} l={
 + ad={0.29*columns*col_w_inv_p} as={0.29*columns*col_w_inv_p}
 + pd={columns*(2*col_w_inv_p+0.58)} ps={columns*(2*col_w_inv_p+0.58)}
 
-* latch sample nfets
-xsample vss sae vss vss     sky130_fd_pr__nfet_01v8  w={columns*2*0.64} l=0.15
-+ ad={0.29*columns*2*0.64} as={0.29*columns*2*0.64}
-+ pd={columns*(4*0.64+1.16)} ps={columns*(4*0.64+1.16)}
+* latch sample nfet
+xsample vss sae vss vss     sky130_fd_pr__nfet_01v8  w={columns*0.42} l=0.15
++ ad={0.29*columns*0.42} as={0.29*columns*0.42}
++ pd={columns*(2*0.42+0.58)} ps={columns*(2*0.42+0.58)}
 
 .ends column_gate_load

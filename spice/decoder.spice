@@ -1,5 +1,5 @@
 * ============================================================================
-* decoder.spice  4-to-16 row decoder, wordline-enable line and row drivers
+* decoder.spice  4-to-16 row decoder, gated enable lines and row drivers
 * ============================================================================
 
 .subckt decoder addr_q0 addr_q1 addr_q2 addr_q3 en done we_q lce enm wle
@@ -53,29 +53,32 @@ xs14 lo2_n hi3_n sel14 vdd vss row_select
 xs15 lo3_n hi3_n sel15 vdd vss row_select
 
 * ----------------------------------------------------------------------------
-* wordline enable
+* gated enable lines
 * ----------------------------------------------------------------------------
-xenable en done we_q enm wle vdd vss wordline_enable
+* Each of the low pair's lines carries four rows and rises only in an access
+* to one of them. wle runs to the replica's row alone.
+xaccess en we_q enm acc_b vdd vss access_enable
+xlines done acc_b lo0_n lo1_n lo2_n lo3_n line0 line1 line2 line3 wle vdd vss enable_lines
 
 * ----------------------------------------------------------------------------
 * rows
 * ----------------------------------------------------------------------------
-xr0  sel0 wle lce wl0 lc0 lcb0 vdd vss row_stage
-xr1  sel1 wle lce wl1 lc1 lcb1 vdd vss row_stage
-xr2  sel2 wle lce wl2 lc2 lcb2 vdd vss row_stage
-xr3  sel3 wle lce wl3 lc3 lcb3 vdd vss row_stage
-xr4  sel4 wle lce wl4 lc4 lcb4 vdd vss row_stage
-xr5  sel5 wle lce wl5 lc5 lcb5 vdd vss row_stage
-xr6  sel6 wle lce wl6 lc6 lcb6 vdd vss row_stage
-xr7  sel7 wle lce wl7 lc7 lcb7 vdd vss row_stage
-xr8  sel8 wle lce wl8 lc8 lcb8 vdd vss row_stage
-xr9  sel9 wle lce wl9 lc9 lcb9 vdd vss row_stage
-xr10 sel10 wle lce wl10 lc10 lcb10 vdd vss row_stage
-xr11 sel11 wle lce wl11 lc11 lcb11 vdd vss row_stage
-xr12 sel12 wle lce wl12 lc12 lcb12 vdd vss row_stage
-xr13 sel13 wle lce wl13 lc13 lcb13 vdd vss row_stage
-xr14 sel14 wle lce wl14 lc14 lcb14 vdd vss row_stage
-xr15 sel15 wle lce wl15 lc15 lcb15 vdd vss row_stage
+xr0  sel0  line0 lce wl0 lc0 lcb0 vdd vss row_stage
+xr1  sel1  line1 lce wl1 lc1 lcb1 vdd vss row_stage
+xr2  sel2  line2 lce wl2 lc2 lcb2 vdd vss row_stage
+xr3  sel3  line3 lce wl3 lc3 lcb3 vdd vss row_stage
+xr4  sel4  line0 lce wl4 lc4 lcb4 vdd vss row_stage
+xr5  sel5  line1 lce wl5 lc5 lcb5 vdd vss row_stage
+xr6  sel6  line2 lce wl6 lc6 lcb6 vdd vss row_stage
+xr7  sel7  line3 lce wl7 lc7 lcb7 vdd vss row_stage
+xr8  sel8  line0 lce wl8 lc8 lcb8 vdd vss row_stage
+xr9  sel9  line1 lce wl9 lc9 lcb9 vdd vss row_stage
+xr10 sel10 line2 lce wl10 lc10 lcb10 vdd vss row_stage
+xr11 sel11 line3 lce wl11 lc11 lcb11 vdd vss row_stage
+xr12 sel12 line0 lce wl12 lc12 lcb12 vdd vss row_stage
+xr13 sel13 line1 lce wl13 lc13 lcb13 vdd vss row_stage
+xr14 sel14 line2 lce wl14 lc14 lcb14 vdd vss row_stage
+xr15 sel15 line3 lce wl15 lc15 lcb15 vdd vss row_stage
 
 * ----------------------------------------------------------------------------
 * estimated wire
@@ -99,7 +102,12 @@ cw_hi0 hi0_n vss 10f
 cw_hi1 hi1_n vss 10f
 cw_hi2 hi2_n vss 10f
 cw_hi3 hi3_n vss 10f
+cw_line0 line0 vss 10f
+cw_line1 line1 vss 10f
+cw_line2 line2 vss 10f
+cw_line3 line3 vss 10f
 cw_wle wle vss 10f
+cw_acc acc_b vss 5f    $ across the five line gates
 cw_lce lce vss 10f
 cw_done done vss 10f
 cw_enm enm vss 10f   $ to the replica

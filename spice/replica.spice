@@ -1,50 +1,93 @@
 * ============================================================================
-* replica.spice  replica bitline timer, write timer, done and sae
+* replica.spice  replica bitline timer, write timer, done, sae and sen
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * sizes (um)
 * ----------------------------------------------------------------------------
 
-.subckt replica wle enm we_q pch_b lce done sae rwl vdd vdda vss
+.subckt replica wle enm we_q pch_b lce done sae sen rwl vdd vdda vss
 
 * ----------------------------------------------------------------------------
 * replica row
 * ----------------------------------------------------------------------------
 * The row gate sits on wle like a data row's, with its select tied high.
-* Its loop-cut outputs carry a row's load and tell the timer when a data
-* row's loop has closed.
-xrow vdd wle lce rwl rlc rlcb vdd vss row_stage
-xrow_load rwl rlc rlcb vdda vss row_load
-cwire_rwl rwl vss 20f    $ estimated wire, as a data row
-cwire_rlc rlc vss 20f
-cwire_rlcb rlcb vss 20f
+* The stage and its load are half a data row's, eight cells on each line
+* with the two bitline cells and half the drawn row's wire. Its loop-cut
+* outputs tell the timer when a data row's loop has closed.
+xrow vdd wle lce row_wl rlc rlcb vdd vss row_stage_half
+xrow_load row_wl rlc rlcb vdda vss row_load cells=6
+xcut_load vss rlc rlcb vdda vss row_load cells=2    $ bitline cells' share on rlc and rlcb
+cwire_rwl row_wl vss 10.9f
+cwire_rlc rlc vss 10.9f
+cwire_rlcb rlcb vss 10.9f
 
 * ----------------------------------------------------------------------------
 * replica bitline
 * ----------------------------------------------------------------------------
 * Two cells hold 0 through the closed loop (qb tied high, loop gate on), so
-* their current takes the path of a data cell's read of 0. C_rbl must be at
-* least 1.4 k C_bl / (1 - 3 sigma_I) = 61 fF for k = 2, C_bl = 16.4 fF at ss
-* and 3 sigma_I = 0.25. A 1.8 to 1.0 V ramp of rbl at ss, -40 C gives 63 fF
-* with the 4.5 um capacitor (74 fF at 5 um).
-xcell0 rbl rwl vss vdda rq0 vdda vdda vss sram7t
-xcell1 rbl rwl vss vdda rq1 vdda vdda vss sram7t
+* their current takes the path of a data cell's read of 0. The rest of the
+* line is a data bitline's: the drains of the cells that never turn on, a
+* column's precharge device and the drawn column's wire, so rbl follows the
+* data bitline over corners and extraction and falls about 1.8 times as
+* fast at tt.
+xcell0 rbl row_wl vss vdda rq0 vdda vdda vss sram7t
+xcell1 rbl row_wl vss vdda rq1 vdda vdda vss sram7t
+xunselected rbl vdda vss column_load cells=14
 
-xpre rbl pch_b vdda vdda sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ restores rbl within the idle half cycle
-xload rbl vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4   $ with devices and wire, C_rbl
-cwire_rbl rbl vss 10f    $ estimated wire, as a bitline
+xpre rbl pch_b vdda vdda sky130_fd_pr__pfet_01v8  w=0.64  l=0.15 ad=0.1856 as=0.1856 pd=1.86   ps=1.86   $ a column's precharge
+cwire_rbl rbl vss 9.86f    $ drawn column's bitline wire, col_wire_bl of its extraction
 
-* The detector is enabled in reads alone, while the precharge is off, so it
-* is idle in retention and needs no read gating behind it.
-xe1 pch_n pch_b vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xe2 pch_n pch_b vss vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xe3 sense_en pch_n ep1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xe4 ep1 we_q vdd vdd     sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xe5 sense_en pch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xe6 sense_en we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xdetect rbl fired sense_n vdda vss replica_detector
 
-xdetect rbl fired sense_en vdd vss replica_detector
+* ----------------------------------------------------------------------------
+* sense enable
+* ----------------------------------------------------------------------------
+* sen = (rwl | sae) & ~we_q & ~sampled. The data stages and the detector
+* are enabled from the replica wordline's rise and turned off a fixed delay
+* after sae's rise, once the latches have taken the read. sae keeps them on
+* after rwl has fallen. In a write, in standby and in retention sense_n is
+* high, so every stage and the detector are cut off from vdda.
+
+* sampled delay
+* At fs the latch of a read of 0 settles 0.59 ns after sae, behind the
+* data stage's slow rise, and sen falls 0.76 ns after sae (read slice,
+* nominal). The slow devices are 0.45 um long to keep that gap.
+xk1 sampling sae vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xk2 sampling sae vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.45 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xk3 sampled sampling vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xk4 sampled sampling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ready = ~(we_q | sampled), settled before rwl rises
+xr1 ready we_q rp1 vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xr2 rp1 sampled vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xr3 ready we_q vss vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xr4 ready sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* sense_n = ~((rwl | sae) & ready)
+xn1 sense_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xn2 sense_n row_wl np1 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xn3 np1 sae vdd vdd      sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xn4 sense_n row_wl nn1 vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ starts the read
+xn5 sense_n sae nn1 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds only
+xn6 nn1 ready vss vss    sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ starts the read
+
+xn7 sen sense_n vdd vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 16 stage enables and wire
+xn8 sen sense_n vss vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
+
+* ----------------------------------------------------------------------------
+* precharge hold
+* ----------------------------------------------------------------------------
+* rwl tells the control when the precharge may return. It stays high while
+* sen is, so the bitlines are not restored under a sense stage that is still
+* answering: at ss, 85 C the stage's output takes about 0.8 ns after sae to
+* set the latch with the bitline held near 1.0 V.
+xq1 rwl_n row_wl qp1 vdd sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xq2 qp1 sen vdd vdd      sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xq3 rwl_n row_wl vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xq4 rwl_n sen vss vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xq5 rwl rwl_n vdd vdd    sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ control's input and wire
+xq6 rwl rwl_n vss vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
 * write timer
@@ -57,9 +100,9 @@ xdetect rbl fired sense_en vdd vss replica_detector
 * qr crosses mid-rail. Each is long-channel only on the side that switches
 * as the timer runs, so the chain resets within a few gate delays once rwl
 * falls. The chain is gated by we_q, so it stays quiet in a read.
-xt1 timer0 rwl vdd vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
+xt1 timer0 row_wl vdd vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt2 timer0 we_q vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
-xt3 timer0 rwl tn1 vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
+xt3 timer0 row_wl tn1 vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt4 tn1 we_q vss vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt5 timer1 timer0 vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l=0.4 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xt6 timer1 timer0 vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -98,14 +141,16 @@ xl10 lce lce_b vss vss   sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87   as=0.
 * done is set by the detector in a read, and in a write once the timer has
 * run out and the replica's loop-cut pair has closed. It holds until the
 * precharge is back on and enm has fallen, so it cannot fall while a row is
-* still being stopped.
+* still being stopped. In a read the detector is turned off well before
+* then, and hold_n alone keeps done high.
 xd1 rlc_n rlc vdd vdd    sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xd2 rlc_n rlc vss vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * read set, rd_n = ~fired
-* The detector's output is weak, so it sees this small inverter alone.
+* rd_n drives done's and sae's pull-ups, and the detector sees its inverter
+* alone.
 xd3 rd_n fired vdd vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xd4 rd_n fired vss vss   sky130_fd_pr__nfet_01v8  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ stop path
+xd4 rd_n fired vss vss   sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ stop path
 
 * write set, wr_n = ~(expire & rlcb & rlc_n)
 xd5 wr_n expire vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -116,7 +161,7 @@ xd9 wn1 rlc_n wn2 vss   sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3
 xd10 wn2 expire vss vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 
 * done = ~(rd_n & wr_n & hold_n), hold_n = ~(done & (pch_b | enm_late))
-xd11 done rd_n vdd vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ wle nor, flag clear, sae and wire; stop path
+xd11 done rd_n vdd vdd   sky130_fd_pr__pfet_01v8  w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ line stop nfets, flag clear and wire; stop path
 xd12 done wr_n vdd vdd   sky130_fd_pr__pfet_01v8  w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
 xd13 done hold_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xd14 done rd_n dn1 vss   sky130_fd_pr__nfet_01v8  w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
@@ -142,30 +187,45 @@ xh7 enm_late late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xh8 enm_late late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
-* sae = fired & ~we_q
+* sae = fired | (done & ~we_q)
 * ----------------------------------------------------------------------------
-* Taken from rd_n rather than done, two stages sooner. Both fall together
-* when the precharge turns the detector off.
-xs1 sp1 we_q vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 16 latch clocks and wire
-xs2 sae rd_n sp1 vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xs3 sae rd_n vss vss     sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xs4 sae we_q vss vss     sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+* rd_n raises sae through one pfet, two gates behind the detector. hold_sae
+* keeps sae high once the detector has been turned off, until done falls
+* with the precharge. In a write the detector is idle and hold_sae stays
+* high, so sae stays low.
+xb1 we_n we_q vdd vdd    sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xb2 we_n we_q vss vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xb3 hold_sae done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xb4 hold_sae we_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xb5 hold_sae done bn1 vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xb6 bn1 we_n vss vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+xs1 sae rd_n vdd vdd     sky130_fd_pr__pfet_01v8  w=5     l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 35 fF of latch clocks and wire
+xs2 sae hold_sae vdd vdd sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ hold only
+xs3 sae rd_n sn1 vss     sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xs4 sn1 hold_sae vss vss sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends replica
 
 * ----------------------------------------------------------------------------
-* replica_detector  sense stage of the replica bitline
+* replica_detector  ratioed stage on the replica bitline
 * ----------------------------------------------------------------------------
-* The data columns' stage with four times the pull-up and twice the
-* pull-down width, so its trip stays within 30 mV of the stage's at tt and
-* ss while its output, which starts the stop path, rises about twice as
-* fast. The extra gate on rbl is taken out of the capacitor.
-.subckt replica_detector in out en vdd vss
-xm1 en_b en vdd vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two gates
-xm2 en_b en vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3 head en_b vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ drops little under xm5's current
-xm4 out en_b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, idle only
-xm5 out in head vdd  sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ charges rd_n's gate soon after the trip
-xm6 out in foot vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=0.3 $ keeps the stage's trip against xm5
-xm7 foot foot vss vss sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.126 as=0.2436 pd=0.3 ps=2.26 $ second threshold
+* The pull-down conducts only while in is two thresholds up (diode foot,
+* as in the data stage), and a fixed pull-up takes out high once it lets
+* go. out crosses mid-rail with rbl at 1.28 V at tt (0.75 V at sf, 1.49 V
+* at ff), where rbl falls fastest. An inverter with a low-threshold
+* pull-up answered only with rbl near 0.7 V at tt, since its pfet barely
+* conducts 0.5 V below vdda. The pull-up draws current only from the
+* enable until rbl crosses the trip. The header is on vdda, so the trip
+* follows the precharge level, and en_b cuts it off whenever no read is
+* being sensed. Note that xm3 cannot pull out below its foot, so with rbl
+* still at vdda an enabled stage settles near 1.5 V at tt (1.45 V at sf).
+* out therefore rises a fixed time after en_b falls even without cell
+* current, and rbl's fall only sharpens the edge.
+.subckt replica_detector in out en_b vdda vss
+xm1 head en_b vdda vdda sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ switch, drops little
+xm2 out vss head vdda  sky130_fd_pr__pfet_01v8   w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ load, sets the trip with xm3
+xm3 out in foot vss    sky130_fd_pr__nfet_01v8   w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ pull-down against xm2
+xm5 foot foot vss vss  sky130_fd_pr__nfet_01v8   w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ second threshold
+xm4 out en_b vss vss   sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, idle only
 .ends replica_detector

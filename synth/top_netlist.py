@@ -49,7 +49,7 @@ def netlist():
         "+ vdd vss decoder",
         "",
         "* replica timer",
-        "xreplica wle enm we_q pch_b lce done sae rwl vdd vdda vss replica",
+        "xreplica wle enm we_q pch_b lce done sae sen rwl vdd vdda vss replica",
         "",
         "* columns",
     ]
@@ -58,7 +58,7 @@ def netlist():
             f"xcol{bit} {bus('wl', WORDS)}",
             f"+ {bus('lc', WORDS)}",
             f"+ {bus('lcb', WORDS)}",
-            f"+ pch_b wen din_q{bit} sae rst_n dout{bit} vdd vdda vss column",
+            f"+ pch_b wen din_q{bit} sae sen rst_n dout{bit} vdd vdda vss column",
         ]
     lines += ["", "* estimated wire to the array"]
     for net, farads in WIRE_FF.items():

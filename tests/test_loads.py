@@ -54,12 +54,11 @@ def gate_widths(text, subckt, net):
 def test_column_gate_load_matches_the_sense_block():
     sense = (ROOT / "spice" / "sense.spice").read_text()
     load = (ROOT / "spice" / "column_load.spice").read_text()
-    assert gate_widths(sense, "sense", "sae") == [0.64, 0.64]
+    assert gate_widths(sense, "sense", "sae") == [0.42]
     assert gate_widths(sense, "sense_stage", "en") == [0.42, 0.42]
-    assert gate_widths(sense, "sense", "en") == [0.64]
-    assert "w={columns*2*0.64}" in load
+    assert gate_widths(sense, "sense", "sen") == [0.42, 0.42]
     assert "w={columns*0.42}" in load
-    assert "w={columns*(0.42+0.64)}" in load
+    assert "w={columns*2*0.42}" in load
 
 
 def test_gate_widths_of_a_missing_subcircuit_fail():

@@ -239,3 +239,46 @@ def test_garbled_waveform_exits_non_zero(tmp_path, capsys):
     (folder / "ss_sample_1" / "write.dat").write_text("time v(xmem.wl5)\n0 0\n1e-9 x\n")
     assert plots.main(["--write", str(tmp_path)]) == 1
     assert "unreadable number" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# energy by part
+# ----------------------------------------------------------------------------
+SPLIT = {"control_fj": 300, "en_buffer_fj": 50, "wen_buffer_fj": 0, "pch_b_buffer_fj": 90,
+         "decoder_fj": 600, "rows_fj": 160, "replica_fj": 800, "replica_vdda_fj": 80,
+         "columns_fj": 310, "columns_vdda_fj": 680, "total_fj": 3070}
+
+
+def split_run(tmp_path, figures, corner="tt"):
+    folder = tmp_path / "spec" / "energy_split" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
+    return tmp_path
+
+
+def test_energy_parts_add_their_figures(tmp_path):
+    parts, total = plots.energy_parts(split_run(tmp_path, SPLIT))
+    labels = [label for label, _, _ in plots.ENERGY_PARTS]
+    by_label = dict(zip(labels, parts))
+    assert by_label["replica"] == 880
+    assert by_label["control and\nen buffer"] == 350
+    # the columns' two supplies stay apart
+    assert by_label["columns' vdda:\nbitlines, stages"] == 680
+    assert by_label["columns' vdd:\nlatches, dout"] == 310
+    assert total == 3070
+
+
+def test_energy_budgets_add_to_the_plan():
+    assert sum(budget for _, _, budget in plots.ENERGY_PARTS) == 1980
+
+
+def test_energy_split_missing_part_fails(tmp_path):
+    figures = dict(SPLIT)
+    del figures["replica_vdda_fj"]
+    with pytest.raises(plots.PlotError):
+        plots.energy_parts(split_run(tmp_path, figures))
+
+
+def test_energy_split_at_another_corner_only_fails(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.energy_parts(split_run(tmp_path, SPLIT, corner="ss"))

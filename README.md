@@ -26,7 +26,7 @@ One word is one row, so there is no column multiplexer and no half-selected cell
                                     | dout[15:0]
 ```
 
-An access starts at the rising clock edge with cs high. The control captures we, addr and (in a write) din in clock-gated registers and sets its access flag. The predecoders work from addr_q at once, while the flag turns the precharge off and raises en. en reaches the last stage of the row drivers through a delay on its rise alone, matched to the path from addr_q to the row select, so that no row is enabled while the selection is still changing. In a write the row's loop-cut pair opens the loop no later than its wordline and the write drivers set each bitline to din. In a read the cells storing 0 discharge their bitlines, and a replica bitline with k cells storing 0 and a scaled load times the sense clock sae. A write timer of its own ends a write. Either way done stops the wordline and loop-cut lines at their last driver stage, fires sae in a read and clears the flag. The precharge and write drivers are released only once the flag is clear and the replica wordline has fallen.
+An access starts at the rising clock edge with cs high. The control captures we, addr and (in a write) din in clock-gated registers and sets its access flag. The predecoders work from addr_q at once, while the flag turns the precharge off and raises en. The rows are selected by four predecode lines gated by the access enable, a short delay behind en, and four ungated ones, so the gated lines are all low between accesses and no row is enabled while the selection is still changing. In a write the row's loop-cut pair opens the loop no later than its wordline and the write drivers set each bitline to din. In a read the cells storing 0 discharge their bitlines, and a replica bitline, built like a data bitline but discharged by two cells, falls about twice as fast. Its detector fires sae and raises done side by side, each two gates behind it, and the sense stages conduct only from the replica wordline's rise until the latches have taken the read. A write timer of its own ends a write. Either way done drops the gated line and so the wordline and loop-cut lines, fires sae in a read and clears the flag. The precharge and write drivers are released only once the flag is clear and the replica wordline has fallen.
 
 ## 2 Results
 
@@ -106,7 +106,7 @@ The ports are listed in the table below.
 | we | input | write enable, 1 writes and 0 reads |
 | addr[3:0] | input | word address |
 | din[15:0] | input | write data |
-| dout[15:0] | output | read data, held until the next read |
+| dout[15:0] | output | read data, held until the next read, driven by a stage of its own |
 | vdd | supply | periphery, 1.62 to 1.98 V |
 | vdda | supply | array, bitline precharge and replica column; equal to vdd in operation, down to 1.0 V in retention |
 | vss | ground | |
@@ -117,10 +117,10 @@ Every block is one hand-written SPICE subcircuit in `spice/`, except the control
 |---|---|---|
 | sram7t | spice/sram7t.spice | bit cell |
 | precharge_write | spice/precharge_write.spice | precharge pfet on vdda and write driver, bl = din |
-| sense | spice/sense.spice | sense stage enabled while the precharge is off, latch sampled by sae whose storage node is dout, cleared by rst_n |
+| sense | spice/sense.spice | sense stage on vdda, enabled by sen from the replica wordline's rise until the read is latched; latch sampled by sae and cleared by rst_n; dout driver of its own |
 | column | spice/column.spice, layout/column.py | 16 cells, precharge_write, sense; drawn, and simulated from its extraction |
-| decoder | spice/decoder.spice, spice/row_driver.spice | predecoders, two-input row gates on the wordline-enable line (wle) and the loop-cut enable line (lce), matched en delay, wordline and loop-cut drivers |
-| replica | spice/replica.spice | replica row gate on wle, replica bitline of two cells and detector, write timer driving lce, done and sae |
+| decoder | spice/decoder.spice, spice/row_driver.spice | address buffers, predecoders, four predecode lines gated by the access enable and stopped by done, row gates, wordline and loop-cut drivers |
+| replica | spice/replica.spice | replica row on its copy of a gated line (wle), replica bitline of two cells built like a data bitline, ratioed detector on vdda, sense enable sen, write timer driving lce, done and sae |
 | row_load, column_load | spice/row_load.spice, spice/column_load.spice | one-device loads of a row's lines, of a bitline's cells and of the column lines, for the slices and the replica |
 | control | rtl/control.sv | clock-gated registers, access flag, precharge and write-driver release |
 | model | model/sram16x16.sv | real-number model of the memory around rtl/control.sv |
@@ -171,7 +171,15 @@ The project's tests are run by the command below, which CI (`.ci/run`) also runs
 
 The seven transistors are the factors of a Taguchi L8(2^7) array. Level 0 is nfet_01v8 or pfet_01v8 and level 1 is nfet_01v8_lvt or pfet_01v8_lvt at the same size. Each run gives four responses from ngspice on the schematic cell alone. Leakage is the mean current into vdda of both stored values at ff, 1.98 V and 85 C, with the bitline held at vdda through a precharge pfet. Read SNM is mean minus 3 sigma over 20 seeded mismatch samples at tt, 1.62 V and 27 C. Read current is taken at ss and 1.62 V, the weaker of -40 and 85 C, with q storing 0 through the closed loop. The flip time is the time for a write of 1 to flip the cell alone, from the wordline's 50% rise to qr crossing mid-rail with the wordline held high and the loop held open, at 1.62 V and -40 C, the worse of sf and ss.
 
-The L8 is completed by its fold-over, runs 9 to 16 with every level inverted, which frees the main effects from two-factor interactions. The fits are least squares over the 16 runs, with leakage weighted to relative error. The flip time spans 0.4 to 2.8 ns over the runs and its factors multiply, so it is fitted to its logarithm: each effect is a factor on the intercept. The figures below come from `make doe` (`python3 -m doe`, schematic cell at the committed sizes, with the drawn junctions), which writes them to build/doe/doe.rst, run on commit 7f4d9bc; CI reruns it on every landing.
+The L8 is completed by its fold-over, runs 9 to 16 with every level inverted, which frees the main effects from two-factor interactions. The fits are least squares over the 16 runs, with leakage weighted to relative error. The flip time spans 0.4 to 2.8 ns over the runs and its factors multiply, so it is fitted to its logarithm: each effect is a factor on the intercept. The figures below come from `make doe` (`python3 -m doe`, schematic cell at the committed sizes, with the drawn junctions), which writes them to build/doe/doe.rst; CI reruns it on every landing.
+
+The ILP (scipy.optimize.milp) minimises the fitted leakage under a read SNM of at least 160 mV, a read current of at least 10.76 uA (the current that swings a 22 fF bitline by 0.55 V in 1.5 ns, raised by three sigma of its mismatch, 0.75) and a fitted flip time of at most 0.9 ns, the write budget's first step. It chose 1000001: the access device and the loop-cut pfet are low-threshold. The low-threshold access device passes a higher level to q in a write of 1 and cuts the flip time by the factor of M1 in the table of main effects, while it adds only a few picoamperes of fitted leakage at its length of 0.6 um. The loop-cut pfet conducts in hold, so its flavour costs no leakage.
+
+The L8 alone chose the same cell, but its leakage fit misses the 10% confirmation, because each main effect of the L8 is aliased with two-factor interactions and a low-threshold pfet in an inverter leaks over a thousand times the whole cell. It does not set the cell. `make doe-full` runs the full 2^7 factorial, which checks the choice against the true optimum.
+
+<!-- doe tables -->
+
+The tables below are written by doc/doe_tables.py from build/doe/doe.rst of the run of make datasheet-plots on commit 9ee9ec3.
 
 The runs are listed below. M1 is the access nfet, M2 and M3 inverter A, M4 and M5 inverter B, and M6 and M7 the loop-cut nfet and pfet.
 
@@ -203,7 +211,7 @@ The main effects below give each response as the intercept plus the change of ea
 | Read current (uA) | 21.17 | 2.159 | 3.54e-05 | -0.001782 | -0.0005729 | 0.3779 | 1.035 | 0.0009444 |
 | Flip time (ns) | 1.964 | x0.3949 | x1.223 | x0.5891 | x0.7102 | x0.9891 | x1.012 | x0.9967 |
 
-The ILP (scipy.optimize.milp) minimises the fitted leakage under a read SNM of at least 160 mV, a read current of at least 10.76 uA (the current that swings a 22 fF bitline by 0.55 V in 1.5 ns, raised by three sigma of its mismatch, 0.75) and a fitted flip time of at most 0.9 ns, the write budget's first step. It chose 1000001: the access device and the loop-cut pfet are low-threshold. The low-threshold access device passes a higher level to q in a write of 1 and cuts the flip time by a factor of 0.39, while it adds only 7 pA of fitted leakage at its length of 0.6 um. The loop-cut pfet conducts in hold, so its flavour costs no leakage. The confirming simulation of that cell is below, beside the L8 alone.
+The confirming simulation of the chosen cell is below, beside the L8 alone.
 
 | Response | Predicted | Simulated | Error | L8 alone: predicted | L8 alone: simulated | L8 alone: error |
 |---|---|---|---|---|---|---|
@@ -212,14 +220,14 @@ The ILP (scipy.optimize.milp) minimises the fitted leakage under a read SNM of a
 | Read current (uA) | 23.33 | 23.3 | -0.1% | 23.32 | 23.3 | -0.1% |
 | Flip time (ns) | 0.773 | 0.7704 | -0.3% | 0.783 | 0.7704 | -1.6% |
 
-The L8 alone chose the same cell, but its leakage fit misses the 10% confirmation, because each main effect of the L8 is aliased with two-factor interactions and a low-threshold pfet in an inverter leaks over a thousand times the whole cell. It does not set the cell. `make doe-full` runs the full 2^7 factorial, which checks the choice against the true optimum.
-
-The confirming run also writes the chosen cell at 1.62 V and -40 C through the budget's wordline pulse, with the times below from the 50% wordline rise to q and qb within 10% of their new levels.
+The confirming run also writes the chosen cell at 1.62 V and -40 C through the budget's wordline pulse, with the times from the 50% wordline rise to q and qb within 10% of their new levels.
 
 | Corner | Write of 1 (ns) | Write of 0 (ns) |
 |---|---|---|
 | sf | 1.460 | 0.585 |
 | ss | 1.480 | 0.590 |
+
+<!-- end doe tables -->
 
 Over 40 mismatch samples of the committed cell alone (`make doe-spread`, seed 1, run on commit 9ee9ec3 outside CI), the slowest flip of a write of 1 is 1.007 ns at ss (mean 0.767 ns, sigma 0.081 ns) and 0.401 ns at sf, and the slowest write of 0 flips in 0.511 ns at ss. The write timer is set to outlast the slowest of these by the budget's 0.3 ns.
 
