@@ -643,3 +643,21 @@ schematic unless a note says otherwise.
    and 646 to 682 mV at ss against 263 and 411 mV, and so a larger swing
    (read slice, nominal). It was not kept. The detector's tracking is open
    in signoff/pending.
+
+7.17 Read of 0 at ss, 85 C on the extraction
+   On the redrawn column the whole macro lost the read of zeros after a
+   read of ones at ss, 1.62 V, 85 C (read_access 9.85 ns, all 16 bits
+   late), while -40 C passed. The bitline stops near 0.9 V once the
+   wordline falls, and the stage's low-threshold pfet, with about 0.7 V of
+   gate drive through its header and against its own footed nfet, raised
+   bl_n at about 1.2 V/ns. The precharge returned about 0.8 ns after sae
+   and pulled bl_n back before the data inverter switched. With the stage's
+   pfet at 1.68 um and its header at 1.26 um the read passed, but the
+   latch's hold fell 125 ps after the precharge began; at 2.10 and 1.68 um
+   37 ps after, and a faster stop then lost it again with the bitline
+   stopping at 1.02 V. The replica's rwl, which releases the precharge, now
+   stays high while sen is high, so no bitline is restored under a stage
+   that is still answering. read_access at ss is 3.71 ns at -40 C and
+   4.01 ns at 85 C on the extraction (CI run of commit 0a67335). The
+   stage's trip rose from 1.453 to 1.489 V at tt and its idle current from
+   0.019 to 0.242 nA (sense_trip bench).

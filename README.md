@@ -127,11 +127,11 @@ Every block is one hand-written SPICE subcircuit in `spice/`, except the control
 
 ### 3.1 Drawn column
 
-One column, 16 cells with the precharge and write driver and the sense stage below them, is drawn under ordinary logic rules by one klayout.db script, `layout/column.py`, which `make layout` runs to write build/layout/column.gds. It is 5.00 um wide and 69.95 um tall (349.75 um^2), so sixteen columns abut at a 5.00 um pitch without mirroring. The picture below (`doc/column_layout.png`, made from the GDS by `doc/column_layout.py`) shows the whole column on the left and its lowest two pairs of cells with the periphery enlarged on the right.
+One column, 16 cells with the precharge and write driver and the sense stage below them, is drawn under ordinary logic rules by one klayout.db script, `layout/column.py`, which `make layout` runs to write build/layout/column.gds. It is 5.00 um wide and 70.58 um tall (352.9 um^2), so sixteen columns abut at a 5.00 um pitch without mirroring. The picture below (`doc/column_layout.png`, made from the GDS by `doc/column_layout.py`) shows the whole column on the left and its lowest two pairs of cells with the periphery enlarged on the right.
 
 ![drawn column](doc/column_layout.png)
 
-The cell is 5.00 um by 2.835 um, with its nfets in one column of diffusion and its pfets in an nwell strip that runs the height of the array. Cells are mirrored in pairs about their bitline edge, so the two cells of a pair share one bitline contact and one row of substrate and well taps, and the eight pairs are the same drawing stepped at 5.94 um. The cell's vss contact lies inside it, between transistors 5 and 3 of its nfet chain, so pairs meet at their qb ends 0.27 um apart and share no vss contact. wl, lc and lcb run across the column on metal 1, and bl, vss and vdda run down it on metal 2. Below the array are the precharge and write driver (7.17 um tall) in a vdda well of their own and a vdd well, and the sense stage and latch (14.50 um), whose stage sits with its own substrate tap. pch_b, wen, sae, rst_n, vdd, vdda and vss cross the column on metal 1, and din and dout leave its bottom edge on metal 2. Every device is drawn at its schematic width and length, and the schematic's device lines carry the drawn junction areas and perimeters. Three columns placed side by side at the 5.00 um pitch were found clean in both DRC decks in one run outside CI (`signoff run --only drc` on a scratch configuration of the three).
+The cell is 5.00 um by 2.835 um, with its nfets in one column of diffusion and its pfets in an nwell strip that runs the height of the array. Cells are mirrored in pairs about their bitline edge, so the two cells of a pair share one bitline contact and one row of substrate and well taps, and the eight pairs are the same drawing stepped at 5.94 um. The cell's vss contact lies inside it, between transistors 5 and 3 of its nfet chain, so pairs meet at their qb ends 0.27 um apart and share no vss contact. wl, lc and lcb run across the column on metal 1, and bl, vss and vdda run down it on metal 2, the bitline at 0.14 um with pads at its vias and each cell's vss strap ended short of it. Below the array are the write driver, turned so that its pfets face the array, then the precharge in the sense stage's vdda well beside the stage, and the latch and dout driver in two pairs of rows. pch_b touches only the precharge gate on a short line in the stage's gate channel. pch_b, wen, sae, sen, rst_n, vdd, vdda and vss cross the column on metal 1, rst_n runs between the latch's two storage nodes, and din and dout leave its bottom edge on metal 2. Every device is drawn at its schematic width and length, and the schematic's device lines carry the drawn junction areas and perimeters. Three columns of the earlier drawing placed side by side at the 5.00 um pitch were found clean in both DRC decks in one run outside CI (`signoff run --only drc` on a scratch configuration of the three); that check has not been rerun on the present drawing.
 
 ### 3.2 Model
 
