@@ -110,9 +110,9 @@ sky130_fd_sc_hd__buf_2 drivers on a supply of their own.
      - write data
    * - dout[15:0]
      - output
-     - read data, held until the next read. dout is the storage node of the
-       column's sense latch, simulated with one sky130_fd_sc_hd__dfxtp_1
-       input and 10 fF as its load.
+     - read data, held until the next read, driven from the column's sense
+       latch by a stage of its own. Reads hold with one
+       sky130_fd_sc_hd__dfxtp_1 input and 60 fF on it (dout_load row).
    * - vdd
      - supply
      - periphery, 1.62 to 1.98 V
@@ -190,7 +190,7 @@ of the pins is characterised beyond it.
 
 The figure below shows the same two accesses from the whole-macro function
 bench at tt, a write of 0xA5A5 to address 5 and its read-back, from the
-sign-off run of commit 7f4d9bc (extracted column, schematic periphery).
+CI run of commit 0a67335 (extracted column, schematic periphery).
 
 .. figure:: timing.png
 
@@ -203,7 +203,7 @@ run.
 
 .. figure:: function.png
 
-   Function bench at tt, sign-off run of commit 7f4d9bc.
+   Function bench at tt, CI run of commit 0a67335.
 
 3.3 Reset
 ~~~~~~~~~
@@ -278,9 +278,7 @@ Every figure of this section is taken at one or more of the corners below.
 ~~~~~~~~~~~~~~~~~
 
 The specification's rows are listed below with their figure at each corner.
-The figures come from the CI run of commit 9ee9ec3, which the CI run of
-commit 956a02c repeated figure for figure, and the circuits' figures
-are the same as in the sign-off run of commit 7f4d9bc. A dash marks a corner
+The figures come from the CI run of commit 0a67335. A dash marks a corner
 at which the row is not specified and was not run. The logic and flow rows
 run once, with no process corner, and are listed under tt. The source column
 says whether a figure comes from the extracted column under the schematic
@@ -322,7 +320,7 @@ Icarus, or the routed control logic.
    * - read_access, address to data (ns) at -40 and 85 C
      - at most 5
      - -
-     - 4.88, 4.70
+     - 3.71, 4.01
      - -
      - -
      - -
@@ -340,7 +338,7 @@ Icarus, or the routed control logic.
    * - write_time, slowest of 40 samples (ns)
      - at most 2
      - -
-     - 1.73
+     - 1.745
      - -
      - -
      - -
@@ -350,14 +348,14 @@ Icarus, or the routed control logic.
      - at most 1
      - -
      - -
-     - 0.109
+     - 0.376
      - -
      - -
      - extracted
      - met
    * - read_energy, one read of a word of zeros (pJ)
      - at most 2
-     - 5.24
+     - 4.63
      - -
      - -
      - -
@@ -375,11 +373,11 @@ Icarus, or the routed control logic.
      - met
    * - model_agreement, model read access against the transistors (%)
      - at most 10
-     - 0.40
-     - 0.51
+     - 0.23
+     - 0.32
      - 0.60
-     - 0.73
-     - 0.19
+     - 0.32
+     - 0.44
      - model against extracted
      - met
    * - logic_bench, failures of the self-checking bench
@@ -450,8 +448,8 @@ Icarus, or the routed control logic.
 ~~~~~~~~~~~~~~~~~~~
 
 The sign-off configuration adds the rows below, which cover the access order,
-reset, the decoder and the read and write margins. Their figures come from
-the CI run of commit 9ee9ec3.
+reset, the decoder, the read and write margins, the read of 1, the dout load
+and retention. Their figures come from the CI run of commit 0a67335.
 
 .. list-table::
    :header-rows: 1
@@ -468,11 +466,11 @@ the CI run of commit 9ee9ec3.
      - Status
    * - access_order, last wordline fall to precharge on (ps)
      - at least 0
-     - 307
-     - 544
-     - 216
-     - 504
-     - 361
+     - 367
+     - 639
+     - 262
+     - 578
+     - 432
      - extracted
      - met
    * - reset_dout, dout bits not 0 after reset
@@ -514,7 +512,7 @@ the CI run of commit 9ee9ec3.
    * - write_order, wordline fall minus loop close, least of 40 samples (ps)
      - at least 1
      - -
-     - 709
+     - 825
      - -
      - -
      - -
@@ -523,21 +521,66 @@ the CI run of commit 9ee9ec3.
    * - read_margin, weakest data bitline past the sense trip at sae, least of 40 samples (mV)
      - at least 1
      - -
-     - 1155
+     - 307
+     - -
+     - 303
+     - 270
+     - schematic, extracted wire
+     - met
+   * - read_margin_3sigma, mean minus 3 sigma of the same 40 samples (mV)
+     - at least 1
+     - -
+     - 272
+     - -
+     - 261
+     - 244
+     - schematic, extracted wire
+     - met
+   * - read_one_margin, next gate's trip less the sense output in a read of 1 with vdda 20 mV low, least of 40 samples (mV)
+     - at least 1
      - -
      - -
      - -
-     - schematic, extracted bitline wire
+     - -
+     - 671
+     - schematic, extracted wire
+     - met
+   * - read_one_margin_3sigma, mean minus 3 sigma of the same (mV)
+     - at least 1
+     - -
+     - -
+     - -
+     - -
+     - 669
+     - schematic, extracted wire
+     - met
+   * - dout_load, wrong reads with 50 fF more on dout, over 40 samples
+     - 0
+     - -
+     - 0
+     - -
+     - -
+     - 0
+     - schematic, extracted wire
+     - met
+   * - hold_snm, hold SNM at 1.0 V, mean minus 3 sigma of 40 samples (mV)
+     - at least 1
+     - 335
+     - -
+     - -
+     - -
+     - -
+     - schematic cell
      - met
    * - bitline_swing, largest data bitline swing at the wordline's fall (mV)
-     - at most 1200
-     - 1648
+     - at most 900
+     - 816
      - -
      - -
      - -
      - -
      - extracted
-     - unmet
+     - met
    * - read_energy_swing, bitlines past the sense trip in the energy read
      - at least 16
      - 16
@@ -547,16 +590,34 @@ the CI run of commit 9ee9ec3.
      - -
      - extracted
      - met
-   * - retention_current, vdd current with vdda at 1.0 V (uA)
+   * - read_energy_parts, the energy split's total (fJ)
+     - at most 2000
+     - 4629
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - unmet
+   * - retention_current, vdd current at the end of the 1.0 V hold (uA)
      - at most 1
-     - 0.211
+     - 0.036
      - -
      - -
      - -
      - -
      - extracted
      - met
-   * - retention_done, clock edges with done high after vdda returns
+   * - retention_read, dout bits wrong in two reads after the hold
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - extracted
+     - met
+   * - retention_done, first clock edge after vdda returns with done high
      - 0
      - 0
      - -
@@ -567,7 +628,7 @@ the CI run of commit 9ee9ec3.
      - met
    * - sense_trip, sense stage trip (V)
      - at least 1.35
-     - 1.453
+     - 1.489
      - -
      - -
      - -
@@ -576,7 +637,7 @@ the CI run of commit 9ee9ec3.
      - met
    * - sense_idle, vdd current of a disabled sense stage (nA)
      - at most 1
-     - 0.019
+     - 0.242
      - -
      - -
      - -
@@ -588,8 +649,7 @@ the CI run of commit 9ee9ec3.
 ~~~~~~~~~~~~~~~~
 
 The drawn column has a sign-off configuration of its own, whose figures below
-come from the CI runs of commits 013a3d1, 0ca0389 and e466af0, which gave the
-same figures. That configuration ended in SIGNOFF PASS in each of them.
+come from the CI run of commit 0a67335, in which it ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -605,19 +665,19 @@ same figures. That configuration ended in SIGNOFF PASS in each of them.
      - layout
    * - lvs, against the column's schematic
      - match
-     - 143 devices match
+     - 145 devices and 58 ports match
      - layout
    * - pex, capacitance-only extraction
      - runs
-     - 753 capacitors, 10.9 fF of wire on the bitline
+     - 126.7 fF of wiring, 9.86 fF of it on the bitline
      - layout
    * - column_read, wordline rise to dout fall in a read of 0 (ps)
      - at most 1500
-     - 942 at tt, 1309 at ss, 719 at ff
+     - 775 at tt, 1125 at ss, 579 at ff
      - extracted column alone
    * - area (um^2)
      - -
-     - 349.75 (5.00 by 69.95 um)
+     - 352.9 (5.00 by 70.58 um)
      - layout
 
 4.5 Read stability
@@ -640,10 +700,10 @@ of the 40 mismatch samples at sf, the worst corner, from a run of
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Read access is the time from the first address edge to the 50% crossing of
-the last dout bit that changes. The figures below come from runs of
-``signoff sim signoff/sram16x16.toml read_access --corner ss --at
-temp=-40,0,40,85`` on commit 7f4d9bc (extracted column, schematic periphery,
-ss, 1.62 V). The end points agree with the sign-off run.
+the last dout bit that changes. The figures below come from the CI run of
+commit 0a67335 (extracted column, schematic periphery, ss, 1.62 V), which
+simulates the two ends of the temperature range. Between them the ss corner
+is not run on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -653,17 +713,15 @@ ss, 1.62 V). The end points agree with the sign-off run.
      - Address to dout (ns)
      - Clock to wordline (ns)
    * - -40
-     - 4.88
-     - 2.23
-   * - 0
-     - 4.81
-     - 2.16
-   * - 40
-     - 4.76
-     - 2.11
+     - 3.71
+     - 1.93
    * - 85
-     - 4.70
-     - 2.06
+     - 4.01
+     - 1.80
+
+At 85 C the read of zeros is the slower read: the sense stage answers a
+bitline held near 1.0 V, and the latch takes its output about 0.8 ns after
+sae (design notes 7.17).
 
 .. figure:: read_access.png
 
@@ -676,8 +734,7 @@ ss, 1.62 V). The end points agree with the sign-off run.
 The write time runs from the 50% rise of the addressed wordline to the later
 of the loop closing and q and qb both lying within 10% of their new levels.
 The figure below shows the slowest of the 40 mismatch samples at ss, 1.62 V
-and -40 C, from a run of ``signoff sim signoff/sram16x16.toml write --corner
-ss`` on commit 7f4d9bc. The write bench is a slice: a schematic cell in
+and -40 C, from the CI run of commit 0a67335. The write bench is a slice: a schematic cell in
 column 0 with the bitline share of the other 15 cells and the drawn column's
 extracted bitline wire, driven by the macro's own control, row stage and write
 timer. The bench does not record the bitline, so qr, the output of inverter B,
@@ -685,65 +742,73 @@ is shown in its place.
 
 .. figure:: write.png
 
-   Write of 1 in the slowest sample (sample 6, 1.725 ns), ss, 1.62 V, -40 C.
+   Write in the slowest sample (sample 7, 1.745 ns), ss, 1.62 V, -40 C.
    The shaded span is the write time.
 
 4.8 Read energy by part
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The read energy row (5.24 pJ against 2 pJ) is unmet. Its parts were measured
-on the column energy bench at tt, a read slice in which every block draws
-from a supply of its own. That bench was last run before the read path
-changes of design notes 2.8 to 3.5 and before the column was drawn, so its
-figures are typed here from the pending list, where they are recorded. They
-add to 3.86 pJ, less than the whole macro's 5.24 pJ. The slice drives its
-row selects from the bench, so no predecoder or address buffer is counted,
-and the pending list does not say where the en and wen buffers, which the
-bench also puts on supplies of their own, were counted. The budgets are the
-plan's. The bench's parts are coarser than the budget's, so the budget's
-parts are grouped to match as listed below.
+The read energy row (4.63 pJ against 2 pJ) is unmet. Its parts come from the
+energy_split bench, which reruns the energy read of zeros on a copy of the
+top level typed by synth/energy_netlist.py, with each block, each control
+buffer, the decoder's rows and the columns' vdd and vdda on a supply of its
+own. The figures below come from the CI run of commit 0a67335 (extracted
+column, schematic periphery), whose split adds to the whole read's 4.63 pJ.
+The wen buffer draws nothing in a read. The budgets are the plan's, grouped
+to the split's parts as listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 42 15 15
+   :widths: 24 46 15 15
 
    * - Part in the chart
      - Budget parts grouped
      - Measured (fJ)
      - Budget (fJ)
-   * - bitlines
-     - 16 bitlines
-     - 840
-     - 380
-   * - sense stages, latches, dout
-     - 16 sense stages (190), latches and dout stages (320)
-     - 850
-     - 510
-   * - pch_b line
-     - pch_b line
-     - 300
+   * - columns' vdda
+     - 16 bitlines (380), 16 sense stages (190)
+     - 1193
+     - 570
+   * - columns' vdd
+     - latches, data and enable inverters, dout drivers
+     - 769
+     - 320
+   * - pch_b line and buffer
+     - pch_b line and its buffer
+     - 181
      - 160
-   * - row side, decoder
-     - wordline and row stage (190), decoder (250)
-     - 810
-     - 440
+   * - rows
+     - wordline and its row stage
+     - 213
+     - 190
+   * - decoder
+     - address buffers, predecode, access enable, gated lines
+     - 690
+     - 250
    * - replica
-     - replica
-     - 880
+     - replica row, bitline, detector, sen, done and sae
+     - 1181
      - 300
-   * - control
-     - control
-     - 180
+   * - control and en buffer
+     - control registers, clock gates and en buffer
+     - 402
      - 190
    * - total
      -
-     - 3860
+     - 4629
      - 1980
+
+Every part is over its share. The bitlines swing 816 mV at tt, within their
+budget, but the columns' vdda also carries the 16 sense stages, which sit on
+vdda and conduct from the replica wordline's rise until sen falls about
+0.7 to 1.0 ns after sae. The replica's row, done and sae drivers and sen's
+line, the decoder's address path, and the latches' storage nodes each draw
+two to four times their budget (design notes 7).
 
 .. figure:: read_energy.png
 
-   Read energy by part at tt. Measured values are typed from the column
-   energy bench's figures in the pending list; budgets are the plan's.
+   Read energy by part at tt, energy split of the CI run of commit 0a67335,
+   against the plan's budget.
 
 4.9 Real-number model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -756,7 +821,7 @@ timer. A read slice with the drawn column gives wordline to sae and sae to
 dout for a bit reading 1 and for one reading 0. The model's access time
 comes from the model in Icarus on the read_access bench's sequence, and the
 transistors' from the same read on the whole macro. The figures below come
-from the CI run of commit 9ee9ec3.
+from the CI run of commit 0a67335.
 
 .. list-table::
    :header-rows: 1
@@ -771,49 +836,50 @@ from the CI run of commit 9ee9ec3.
      - Transistor access (ns)
      - Error (%)
    * - tt
-     - 1.401
-     - 0.816
-     - 0.500, 0.240
-     - 1.243
-     - 3.217
-     - 3.230
-     - 0.40
+     - 1.208
+     - 0.271
+     - 0.469, 0.636
+     - 1.292
+     - 2.615
+     - 2.621
+     - 0.23
    * - ss
-     - 2.233
-     - 1.305
-     - 0.813, 0.331
-     - 1.917
-     - 4.851
-     - 4.876
-     - 0.51
+     - 1.944
+     - 0.427
+     - 0.746, 0.852
+     - 2.013
+     - 3.723
+     - 3.711
+     - 0.32
    * - ff
-     - 1.073
-     - 0.556
-     - 0.362, 0.210
-     - 0.947
-     - 2.491
-     - 2.506
+     - 0.919
+     - 0.205
+     - 0.340, 0.466
+     - 0.986
+     - 2.090
+     - 2.103
      - 0.60
    * - sf
-     - 1.979
-     - 1.053
-     - 0.703, 0.256
-     - 1.762
-     - 4.235
-     - 4.266
-     - 0.73
+     - 1.704
+     - 0.385
+     - 0.640, 0.608
+     - 1.857
+     - 3.230
+     - 3.240
+     - 0.32
    * - fs
-     - 1.707
-     - 0.853
-     - 0.664, 0.408
-     - 1.492
-     - 3.726
-     - 3.733
-     - 0.19
+     - 1.475
+     - 0.318
+     - 0.604, 0.859
+     - 1.539
+     - 3.152
+     - 3.166
+     - 0.44
 
 Read access in the model is the address set-up of 0.5 ns plus clock to
-wordline, wordline to sae and the slower of the two sae to dout delays, so
-the read of 1 sets it at every corner.
+wordline, wordline to sae and the slower of the two sae to dout delays. The
+read of 0 sets it at tt, ss, ff and fs, where the sense stage answers after
+sae, and the read of 1 at sf.
 
 5. Threshold assignment
 -----------------------
@@ -881,14 +947,15 @@ It runs outside CI, and no result of it is recorded here.
 6. Drawn column
 ---------------
 
-One column, 16 cells above the precharge and write driver and the sense stage,
-is drawn by a klayout.db script under ordinary logic rules. It is 5.00 um
-wide and 69.95 um tall (349.75 um^2), so sixteen columns abut at a 5.00 um
-pitch without mirroring. The cell is 5.00 um by 2.835 um. Cells are mirrored
+One column, 16 cells above the write driver, the precharge and the sense
+stage, latch and dout driver, is drawn by a klayout.db script under ordinary
+logic rules. It is 5.00 um wide and 70.58 um tall (352.9 um^2), so sixteen
+columns abut at a 5.00 um pitch without mirroring. The cell is 5.00 um by 2.835 um. Cells are mirrored
 in pairs about their bitline edge, so a pair shares one bitline contact and
 one row of substrate and well taps. wl, lc and lcb cross the column on
-metal 1, and bl, vss and vdda run down it on metal 2. din and dout leave the
-bottom edge on metal 2.
+metal 1, and bl (0.14 um wide, with pads at its vias), vss and vdda run down
+it on metal 2. pch_b, wen, sae, sen, rst_n and the supplies cross the
+periphery on metal 1. din and dout leave the bottom edge on metal 2.
 
 .. figure:: column_layout.png
 
@@ -896,8 +963,9 @@ bottom edge on metal 2.
    periphery, enlarged (right).
 
 The column is clean in the kit's KLayout DRC deck and in Magic's full rules,
-and matches its schematic in LVS (section 4.4). Three columns placed side by
-side at the 5.00 um pitch were clean in both DRC decks in one run outside CI.
+and matches its schematic in LVS (section 4.4). Three columns of the earlier
+drawing placed side by side at the 5.00 um pitch were clean in both DRC decks
+in one run outside CI; that check has not been rerun on the present drawing.
 Every whole-macro figure in this datasheet simulates the column's
 capacitance-only extraction, and the slices take their bitline and line wire
 from it. The decoder, replica and control are not drawn.
@@ -920,34 +988,40 @@ and flow benches are part of the macro sign-off.
      - Contents and result
      - Run
    * - macro sign-off, ``signoff run signoff/sram16x16.toml``
-     - lock (2 of 2 items), rebuilt (25 of 25 generated files equal to
-       their generators), spec (25 of 28 rows met, read_energy,
-       bitline_swing and flow_setup_slow on the pending list) and faults
-       (3 of 3 caught). The liberty, logic, arcs and reference checks do
+     - rebuilt (25 of 25 generated files equal to their generators), spec
+       (33 of 36 items met; read_energy, read_energy_parts and
+       flow_setup_slow on the pending list) and faults (3 of 3 caught). The liberty, logic, arcs and reference checks do
        not apply, because the macro ships no Liberty view and is judged by
        its specification table and its model. Verdict SIGNOFF OPEN.
-     - CI run of commit 9ee9ec3
+     - CI run of commit 0a67335
    * - column sign-off, ``signoff run signoff/column.toml``
      - DRC, LVS, extraction, the column_read row at tt, ss and ff, and the
        layout fault. Verdict SIGNOFF PASS.
-     - CI run of commit 9ee9ec3
+     - CI run of commit 0a67335
    * - unit tests and threshold experiment
      - pytest over the measurement scripts, the model bench's timing, the
        logic runner, the flow's report reading, the plots, the generators
        and the loads, the threshold experiment (``make doe``) and the check
        that the committed cell carries its chosen devices
-     - CI run of commit 9ee9ec3
+     - CI run of commit 0a67335
    * - datasheet plots
-     - read_snm at sf, read_access at ss over four temperatures, write at
-       ss with 40 samples, the threshold experiment
-     - ``signoff sim`` and ``python3 -m doe`` on commit 7f4d9bc
+     - the function and timing plots, read access at ss, the slowest write
+       at ss and the energy by part, drawn by doc/plots.py from the CI run's
+       folders; the read SNM plot and the threshold experiment's plot, whose
+       cell has not changed since
+     - CI run of commit 0a67335; ``signoff sim`` and ``python3 -m doe`` on
+       commit 7f4d9bc
    * - abutment
-     - three columns side by side at the 5.00 um pitch, clean in both DRC
-       decks
-     - one run outside CI
-   * - crossings and decoder corners
+     - three columns of the earlier drawing side by side at the 5.00 um
+       pitch, clean in both DRC decks
+     - one run outside CI, not rerun on the present drawing
+   * - decoder corners
+     - the decoder bench at ff, sf and fs, 0 bad cycles at each
+     - ``make decoder-corners`` outside CI on the present decoder
+       (doc/decoder_corners.rst)
+   * - crossings
      - each block's shortest bench at the corners between the
-       specification's, and the decoder bench at ff, sf and fs
+       specification's
      - outside CI, on the schematic with estimated wire before the column
        was drawn, not rerun since
 
@@ -970,33 +1044,33 @@ listed below.
      - the write driver's data stacks are gated by din instead of its
        complement, so every write drives the complement of din
      - write_sf
-     - caught (CI run of commit 9ee9ec3)
+     - caught (CI run of commit 0a67335)
    * - wordline_driver_weak
-     - the wordline driver's pull-up is drawn at a quarter of its width, so
-       every wordline and the replica wordline rise late. On the model
-       bench at ss it moved clock to wordline from 2.233 to 2.457 ns and
-       wordline to sae from 1.305 to 1.528 ns (signoff sim on a patched
-       copy of commit 9ee9ec3).
+     - the data rows' wordline driver pull-up is drawn at a quarter of its
+       width, so every data wordline rises late while the replica's own
+       row is unchanged. On the read_access bench at ss, -40 C it moved
+       clock to wordline from 1.93 to 2.12 ns, and the read of zeros failed
+       in every bit (signoff sim on a patched copy outside CI).
      - read_access
-     - caught, 5.32 ns at -40 C (CI run of commit 9ee9ec3)
+     - caught (CI run of commit 0a67335)
    * - bitline_via_missing
      - the via from the cell's bitline contact to the bl rail is left out,
        so no access device reaches the bitline
      - the column's LVS
-     - caught (CI run of commit 9ee9ec3)
+     - caught (CI run of commit 0a67335)
    * - precharge_on_flag
      - the precharge is released on the access flag alone, without the
        replica wordline, so it turns on while the wordline is still high
      - logic_bench
-     - caught (CI run of commit 9ee9ec3)
+     - caught (CI run of commit 0a67335)
 
 7.3 Pending list
 ~~~~~~~~~~~~~~~~
 
-The pending list holds the keys below. Three rows of the specification are
-measured and unmet after three or more recorded attempts each: read_energy,
-bitline_swing and flow_setup_slow. The other keys are rows of the plan that
-are not built yet.
+The pending list holds the keys below. Two rows of the specification are
+measured and unmet after three or more recorded attempts each, read_energy
+and flow_setup_slow, and the project's row read_energy_parts misses with
+read_energy. The other keys are faults of the design that are not mended.
 
 .. list-table::
    :header-rows: 1
@@ -1006,42 +1080,30 @@ are not built yet.
      - Figure
      - State
    * - sram16x16:spec:read_energy
-     - 5.24 pJ at tt, against at most 2 pJ
+     - 4.63 pJ at tt, against at most 2 pJ
      - unmet
-   * - sram16x16:spec:bitline_swing
-     - 1648 mV at tt (683 mV at the detector's trip), against at most
-       1200 mV
+   * - sram16x16:spec:read_energy_parts
+     - 4629 fJ at tt, against at most 2000 fJ
      - unmet
    * - sram16x16:spec:flow_setup_slow
      - -0.435 ns at the slow Liberty corner, against at least 0 ns
      - unmet
-   * - read_margin_corners
-     - the read margin at sf and fs, and as mean minus 3 sigma
-     - not built
-   * - read_one_margin
-     - the sense output's level in a read of 1 with vdda 20 mV low, at fs
-     - not built
-   * - dout_load
-     - reads with 50 fF more on dout, at fs and ss
-     - not built
-   * - hold_snm
-     - the cell's hold SNM at 1.0 V, and a retention bench that ramps vdda
-       and reads back
-     - not built
-   * - bitline_swing_900
-     - the plan's 900 mV limit on the bitline swing
-     - not built
+   * - replica_tracking
+     - the detector's output sits above mid-rail whenever it is enabled,
+       so sae does not follow the replica bitline
+     - not mended
+   * - sense_enable_reset
+     - the loop through sae, the sense enable and the detector has a second
+       state at power-up
+     - not mended
 
-Read energy and the bitline swing miss together. The cell discharges its
-bitline at 2.5 to 2.7 V/ns at tt, so a data bitline has swung about 0.68 V
-when the replica bitline reaches the detector's trip, and the detector and
-the stop path take about 0.5 ns more. The row side, the replica and the sense
-stages and latches each draw several times their share of the budget
-(section 4.8). The control's setup slack misses at the slow Liberty corner
-(ss_100C_1v60) on the paths from the clock to en and addr_q, which the plan
-wants valid 1.0 ns after the edge: the access clock gate takes 0.42 ns and
-the registers' clock to Q on its slow edge 0.90 ns there. With the registers
-on the ungated clock the miss moved to their inputs instead.
+Read energy misses because every part draws more than its share of the
+budget (section 4.8), while the bitline swing itself now meets its 900 mV.
+The control's setup slack misses at the slow Liberty corner (ss_100C_1v60)
+on the paths from the clock to en and addr_q, which the plan wants valid
+1.0 ns after the edge: the access clock gate takes 0.42 ns and the registers'
+clock to Q on its slow edge 0.90 ns there. With the registers on the ungated
+clock the miss moved to their inputs instead.
 
 7.4 Limits of the verification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1052,7 +1114,10 @@ every figure carries their estimated wire. The setup and hold times of the
 inputs are not characterised beyond the flow's budgets, and no Liberty view
 is made. The flow times the control on its nominal extraction at both
 Liberty corners. dout has been
-simulated with one flip-flop input and 10 fF as its load only. The read
-margin is held at ss only, and retention is checked over a 14 ns hold with no
-word read back and no hold SNM (section 3.4). The crossings and the decoder
-bench at ff, sf and fs predate the drawn column.
+simulated with one flip-flop input and 10 fF on the whole macro, and with
+50 fF more on the read slice (dout_load). The read slices carry the drawn
+column's bitline and line wire but not the wire inside its sense block, so
+the read of zeros at ss, 85 C is covered by read_access on the whole macro
+alone. Retention holds the array at 1.0 V for 200 ns, shorter than the
+microsecond over which leakage settles. The crossings predate the drawn
+column.

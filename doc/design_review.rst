@@ -267,8 +267,10 @@ The first design review's second pass added the two cases below.
        while en rises can select a third row briefly, whose loop is cut
        and whose wordline pulses with the bitlines driven.
      - serious
-     - The last stage sees en through a delay on its rise alone, built as
-       a copy of the path from addr_q to the row select.
+     - The last stage saw en through a delay on its rise alone, built as
+       a copy of the path from addr_q to the row select. The rows are now
+       selected by predecode lines gated by the access enable, a short
+       delay behind en, which are all low between accesses.
      - The project rows decoder_rows_first and decoder_rows_second, all
        240 address changes with the control's own en, at tt and ss, and
        make decoder-corners (doc/decoder_corners.rst) at ff, sf and fs.
@@ -305,7 +307,10 @@ reading and hand calculation, added those after them (U).
        weakest data bitline at ss, sf and fs.
      - The project rows read_margin and read_margin_3sigma at ss, sf and
        fs (40 samples each), bitline_swing (at most 900 mV at tt), and the
-       rows read_access and read_energy.
+       rows read_access and read_energy. The detector built does not follow
+       the replica bitline (design notes 7.16): sae is timed by the replica
+       wordline and gate delays, which the margin rows hold at their
+       corners, and the tracking is open in signoff/pending.
    * - T2
      - At fs the sense stage's trip lay 81 mV below vdd, and with its input
        held at vdd the enabled stage's output settled at 0.84 V, about the

@@ -30,7 +30,7 @@ An access starts at the rising clock edge with cs high. The control captures we,
 
 ## 2 Results
 
-The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 9ee9ec3, 956a02c and bdb2cac, which gave the same figures. The circuits are those of commits 013a3d1, 0ca0389 and e466af0, whose CI runs gave the same figures apart from standby (design notes 4.14). Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The slices (write, read margin, decoder, the model bench's block runs) are schematic, with the bitline and line wire of the drawn column taken from its extraction, except the model bench's read slice, which holds the drawn column itself. The cell benches are schematic. The model's figures come from the model, and the logic figures from the model and the control's RTL in Icarus. Rows marked unmet are listed in `signoff/pending` with their figures and attempts. The figures of the threshold experiment are in section 5.
+The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 0a67335 and 1af2a8e, which gave the same figures; commit 1af2a8e changes only signoff/pending and the design notes. Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The slices (write, read margin, decoder, the model bench's block runs) are schematic, with the bitline and line wire of the drawn column taken from its extraction, except the model bench's read slice, which holds the drawn column itself. The cell benches are schematic. The model's figures come from the model, and the logic figures from the model and the control's RTL in Icarus. Rows marked unmet are listed in `signoff/pending` with their figures and attempts. The figures of the threshold experiment are in section 5.
 
 The specification's rows are listed below.
 
@@ -38,13 +38,13 @@ The specification's rows are listed below.
 |---|---|---|---|---|---|
 | function_tt, write and read back a pattern | 0 bit errors | 0 | tt | extracted column, schematic periphery | met |
 | function, the same at every corner | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | extracted column, schematic periphery | met |
-| read_access, address to data | at most 5 ns | 4.88 ns at -40 C, 4.70 ns at 85 C (clock to wordline 2.23 ns at -40 C) | ss, 1.62 V | extracted column, schematic periphery | met |
+| read_access, address to data | at most 5 ns | 3.71 ns at -40 C, 4.01 ns at 85 C (clock to wordline 1.93 ns at -40 C) | ss, 1.62 V | extracted column, schematic periphery | met |
 | read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 126.7 mV at sf; tt 167.2, ss 197.2, ff 135.4, fs 191.6 | every corner, 1.62 V | schematic cell | met |
-| write_time, each of 40 samples | at most 2 ns | 1.73 ns worst, 1.59 ns least | ss, 1.62 V, -40 C | schematic slice with the extracted bitline wire | met |
-| standby_leakage, per bit | at most 1 nA | 0.109 nA (all zeros; 0.033 nA all ones) | ff, 1.98 V, 85 C | extracted column, schematic periphery | met |
-| read_energy, one read of zeros | at most 2 pJ | 5.24 pJ | tt | extracted column, schematic periphery | unmet |
-| model_agreement, model read access against the transistors | at most 10% | 0.73% at sf; tt 0.40%, ss 0.51%, ff 0.60%, sf 0.73%, fs 0.19% | every corner | model against the whole macro (extracted column, schematic periphery) | met |
-| retention (stretch), bits lost at 1.0 V | 0 | 0 | tt | extracted column, schematic periphery | met |
+| write_time, each of 40 samples | at most 2 ns | 1.745 ns worst, 1.606 ns least | ss, 1.62 V, -40 C | schematic slice with the extracted bitline wire | met |
+| standby_leakage, per bit | at most 1 nA | 0.376 nA (all zeros; 0.299 nA all ones) | ff, 1.98 V, 85 C | extracted column, schematic periphery | met |
+| read_energy, one read of zeros | at most 2 pJ | 4.63 pJ | tt | extracted column, schematic periphery | unmet |
+| model_agreement, model read access against the transistors | at most 10% | 0.60% at ff; tt 0.23%, ss 0.32%, sf 0.32%, fs 0.44% | every corner | model against the whole macro (extracted column, schematic periphery) | met |
+| retention (stretch), bits lost after 200 ns at 1.0 V | 0 | 0 | tt | extracted column, schematic periphery | met |
 | logic_bench, failures of the self-checking bench | 0 | 0 (4,000 random cycles, seed 1) | one run | model and control RTL, Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 (59 output bits after four resets) | one run | model and control RTL, Icarus | met |
 | flow_setup_slow, setup slack | at least 0 ns | -0.435 ns | slow Liberty corner, 5% derate | routed control | unmet |
@@ -57,42 +57,63 @@ The model bench gave the figures below at each corner. Its delays come from the 
 
 | Corner | Clock to wordline (ns) | Wordline to sae (ns) | sae to dout, 1 / 0 (ns) | Write timer (ns) | Model access (ns) | Transistor access (ns) | Error |
 |---|---|---|---|---|---|---|---|
-| tt | 1.401 | 0.816 | 0.500 / 0.240 | 1.243 | 3.217 | 3.230 | 0.40% |
-| ss | 2.233 | 1.305 | 0.813 / 0.331 | 1.917 | 4.851 | 4.876 | 0.51% |
-| ff | 1.073 | 0.556 | 0.362 / 0.210 | 0.947 | 2.491 | 2.506 | 0.60% |
-| sf | 1.979 | 1.053 | 0.703 / 0.256 | 1.762 | 4.235 | 4.266 | 0.73% |
-| fs | 1.707 | 0.853 | 0.664 / 0.408 | 1.492 | 3.726 | 3.733 | 0.19% |
+| tt | 1.208 | 0.271 | 0.469 / 0.636 | 1.292 | 2.615 | 2.621 | 0.23% |
+| ss | 1.944 | 0.427 | 0.746 / 0.852 | 2.013 | 3.723 | 3.711 | 0.32% |
+| ff | 0.919 | 0.205 | 0.340 / 0.466 | 0.986 | 2.090 | 2.103 | 0.60% |
+| sf | 1.704 | 0.385 | 0.640 / 0.608 | 1.857 | 3.230 | 3.240 | 0.32% |
+| fs | 1.475 | 0.318 | 0.604 / 0.859 | 1.539 | 3.152 | 3.166 | 0.44% |
 
 The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| access_order, last wordline fall to precharge on | at least 0 ps | 216 ps at ff, 307 at tt, 361 at fs, 504 at sf, 544 at ss | every corner | extracted column, schematic periphery | met |
+| access_order, last wordline fall to precharge on | at least 0 ps | 262 ps at ff, 367 at tt, 432 at fs, 578 at sf, 639 at ss | every corner | extracted column, schematic periphery | met |
 | reset_dout, dout bits not 0 after reset | 0 | 0 at every corner | every corner | extracted column, schematic periphery | met |
 | decoder_rows_first, decoder_rows_second, bad accesses over all 240 address changes | 0 | 0 in both halves | tt, ss | schematic row side, extracted row wire | met |
 | write_sf, incomplete writes of 40 samples | 0 | 0 in every sample | sf, 1.62 V, -40 C | schematic slice, extracted bitline wire | met |
-| write_order, wordline fall minus loop-cut close | at least 1 ps | 709 ps least of 40 samples | ss, 1.62 V, -40 C | schematic slice, extracted bitline wire | met |
-| read_margin, weakest data bitline past the trip at sae | at least 1 mV | 1155 mV least of 40 samples | ss, 1.62 V, -40 C | schematic read slice, extracted bitline wire | met |
-| bitline_swing, largest data bitline swing at the wordline's fall | at most 1200 mV | 1648 mV (683 mV at the detector's trip) | tt | extracted column, schematic periphery | unmet |
+| write_order, wordline fall minus loop-cut close | at least 1 ps | 825 ps least of 40 samples | ss, 1.62 V, -40 C | schematic slice, extracted bitline wire | met |
+| read_margin, weakest data bitline past the trip at sae, every sample | at least 1 mV | 307 mV at ss, 303 mV at sf, 270 mV at fs, least of 40 samples | ss, sf, fs | schematic read slice, extracted wire | met |
+| read_margin_3sigma, mean minus 3 sigma of the same | at least 1 mV | 272 mV at ss, 261 mV at sf, 244 mV at fs | ss, sf, fs | schematic read slice, extracted wire | met |
+| read_one_margin, next gate's trip less the sense output in a read of 1, vdda 20 mV low | at least 1 mV | 671 mV least of 40 samples | fs | schematic read slice, extracted wire | met |
+| read_one_margin_3sigma, mean minus 3 sigma of the same | at least 1 mV | 669 mV | fs | schematic read slice, extracted wire | met |
+| dout_load, wrong reads with 50 fF more on dout | 0 | 0 in every sample | fs, ss | schematic read slice, extracted wire | met |
+| hold_snm, hold SNM at 1.0 V, mean minus 3 sigma of 40 samples | at least 1 mV | 335 mV | tt | schematic cell | met |
+| bitline_swing, largest data bitline swing at the wordline's fall | at most 900 mV | 816 mV (150 mV at the replica bitline's trip crossing) | tt | extracted column, schematic periphery | met |
 | read_energy_swing, bitlines past the sense trip | at least 16 | 16 | tt | extracted column, schematic periphery | met |
-| retention_current, vdd current on the hold supply | at most 1 uA | 0.211 uA | tt | extracted column, schematic periphery | met |
-| retention_done, clock edges after vdda returns with done high | 0 | 0 | tt | extracted column, schematic periphery | met |
-| sense_trip, sense stage trip | at least 1.35 V | 1.453 V | tt | schematic | met |
-| sense_idle, vdd current of a disabled sense stage | at most 1 nA | 0.019 nA | tt | schematic | met |
+| read_energy_parts, the energy split's total | at most 2000 fJ | 4629 fJ | tt | extracted column, schematic periphery | unmet |
+| retention_current, vdd current at the hold's end | at most 1 uA | 0.036 uA | tt | extracted column, schematic periphery | met |
+| retention_read, dout bits wrong in two reads after the hold | 0 | 0 | tt | extracted column, schematic periphery | met |
+| retention_done, first clock edge after vdda returns with done high | 0 | 0 | tt | extracted column, schematic periphery | met |
+| sense_trip, sense stage trip | at least 1.35 V | 1.489 V | tt | schematic | met |
+| sense_idle, vdd current of a disabled sense stage | at most 1 nA | 0.242 nA | tt | schematic | met |
+
+The energy split (bench energy_split, a copy of the top level typed by `synth/energy_netlist.py` with each part on a supply of its own) gave the parts below in the same run, against the budget of each.
+
+| Part | Energy (fJ) | Budget (fJ) |
+|---|---|---|
+| columns' vdda: 16 bitlines and 16 sense stages | 1193 | 570 |
+| columns' vdd: latches, data and enable inverters, dout drivers | 769 | 320 |
+| replica, vdd and vdda | 1181 | 300 |
+| decoder: address buffers, predecoders, access enable, gated lines | 690 | 250 |
+| control and en buffer | 402 | 190 |
+| rows: wordline and row stage | 213 | 190 |
+| pch_b line and buffer | 181 | 160 |
+| wen buffer | 0 | |
+| total | 4629 | 1980 |
 
 The drawn column's own configuration gave the results below, with the verdict SIGNOFF PASS.
 
 | Check or row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | drc, kit KLayout deck and Magic's full rules | 0 errors | 0 | | layout | met |
-| lvs, against spice/column.spice and its blocks | match | 143 devices match | | layout | met |
-| pex, capacitance only | runs | 753 capacitors, 10.9 fF of wire on the bitline | | layout | met |
-| column_read, wordline rise to dout fall in a read of 0 | at most 1500 ps | 942 ps at tt, 1309 ps at ss, 719 ps at ff | tt, ss, ff | extracted column | met |
-| area | | 349.75 um^2 (5.00 by 69.95 um) | | layout | |
+| lvs, against spice/column.spice and its blocks | match | 145 devices and 58 ports match | | layout | met |
+| pex, capacitance only | runs | 126.7 fF of wiring, 9.86 fF of it on the bitline | | layout | met |
+| column_read, wordline rise to dout fall in a read of 0 | at most 1500 ps | 775 ps at tt, 1125 ps at ss, 579 ps at ff | tt, ss, ff | extracted column | met |
+| area | | 352.9 um^2 (5.00 by 70.58 um) | | layout | |
 
-Read access is met on the extracted column with 124 ps to spare at ss and -40 C. The extraction added 0.28 ns to it against the schematic with estimated wire (4.60 ns, CI run of commit 90bdced), mostly in the sense stage's output and dout tracks (design notes 5.5), and raised the read energy from 4.35 to 5.24 pJ. Read energy and the bitline swing miss because the resized cell still discharges its bitline at 2.5 to 2.7 V/ns at tt, so the data bitline has swung about 0.68 V when the replica reaches the detector's trip and goes on for about 0.5 ns of detector and stop path, and because the wle line, the row stage, the replica, the sense stages and the line buffers each draw several times their share of the plan's budget (signoff/pending gives the breakdown). The control's setup slack misses at the slow Liberty corner (ss_100C_1v60) on the paths from the clock to en and addr_q, through the access clock gate (0.42 ns) and the registers' clock to Q on its slow edge (0.90 ns), against the plan's 1.0 ns from the edge. Moving those registers onto the ungated clock moved the miss to their inputs instead (design notes 6.3), and every path meets at the fast corner. The runs at the crossings between the specification's corners are in `doc/crossings.rst` and the decoder bench at ff, sf and fs in `doc/decoder_corners.rst`; both were run before the column was drawn, on the schematic with estimated wire, and have not been rerun on the extraction.
+Read access is met on the extracted column with 0.99 ns to spare at ss and 85 C, against 0.12 ns before the read path was rebuilt: the gated predecode lines took 0.3 ns out of clock to wordline, and sae now comes 0.43 ns after the wordline at ss in place of 1.30 ns. The bitline swing at the wordline's fall is 816 mV at tt, against 1648 mV before. The read energy still misses, at 4.63 pJ against 5.24 pJ before, because every part is over its share of the budget (table above, design notes 7): the replica's row, done and sae drivers, the decoder's address path and access enable, the latches and dout drivers, and the bitlines with the stages, which now sit on vdda. The replica's detector does not follow the replica bitline: its output sits above mid-rail whenever it is enabled, so sae is timed by the replica wordline and gate delays (design notes 7.16, listed in `signoff/pending`). The read margins hold over 40 samples at ss, sf and fs with that timing, but they are about 300 mV, not the sense offset's worth that a tracking detector would allow. Standby leakage rose from 0.109 to 0.376 nA a bit at ff, since the 16 idle sense stages and the replica's detector now draw their leakage from vdda. The control's setup slack misses at the slow Liberty corner (ss_100C_1v60) on the paths from the clock to en and addr_q, through the access clock gate (0.42 ns) and the registers' clock to Q on its slow edge (0.90 ns), against the plan's 1.0 ns from the edge (design notes 6.3). The decoder bench at ff, sf and fs (`make decoder-corners`, `doc/decoder_corners.rst`) gave 0 bad cycles on the present decoder. The runs at the crossings between the specification's corners (`doc/crossings.rst`) were made before the column was drawn and have not been rerun on the present circuit.
 
-The last whole CI run, `.ci/run` on a clean clone of commit bdb2cac with an empty HOME and no other simulation on the machine, took 18.6 minutes on this machine's 8 cores and 80.1 minutes of CPU time (user 4661 s, system 147 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and exited 0. Every figure of its sign-off equals the runs of commits 9ee9ec3 and 956a02c. The macro's sign-off ended in SIGNOFF OPEN, with read_energy, bitline_swing and flow_setup_slow as its only failing items, all listed in `signoff/pending`, and its three planted faults caught (187 s). The column's ended in SIGNOFF PASS, with its planted fault caught. signoff ran five simulations at once, as the free memory allows (a whole-macro run holds about 2.8 GB), and the column's sign-off beside them. The macro's rows took 856 s; the four decoder halves, about 11.5 minutes each beside the other runs, end the sign-off. On a machine of two cores these 80.1 CPU minutes would take at least 40 minutes, within CI's hard limit of 120; that estimate was not run. Two earlier runs gave the same verdicts: commit 956a02c took 17.9 minutes and 77.1 CPU minutes on an idle machine, and commit 9ee9ec3 19.0 minutes and 81.5 CPU minutes with a three-minute threshold run and one flow run beside it. The commit after bdb2cac changes only the README.
+The last whole CI run, `.ci/run` on a clean clone of commit 1af2a8e with an empty HOME and no other simulation on the machine, took 24.4 minutes on this machine's 8 cores and 104.1 minutes of CPU time (user 6066 s, system 181 s, from /usr/bin/time -v), within the 30 minutes and 150 CPU minutes that CI aims at, and exited 0. Its sign-off figures, values.csv and energy split equal those of the CI run of commit 0a67335 (25.5 minutes, 109.9 CPU minutes), which ended in SIGNOFF FAIL only because signoff/pending still held the bitline_swing row that it had met. The macro's sign-off ended in SIGNOFF OPEN, with read_energy, read_energy_parts and flow_setup_slow as its only failing items, all listed in `signoff/pending`, and its three planted faults caught (187 s). The column's ended in SIGNOFF PASS, with its planted fault caught. signoff ran as many simulations at once as the free memory allows (a whole-macro run holds about 2.8 GB), and the column's sign-off beside them. The macro's rows took 1211 s. On a machine of two cores these 104 CPU minutes would take at least 52 minutes, within CI's hard limit of 120; that estimate was not run. The commit after 1af2a8e changes only the README, the datasheet, the design review and its plots.
 
 ## 3 Blocks and ports
 
@@ -165,7 +186,7 @@ The project's tests are run by the command below, which CI (`.ci/run`) also runs
 
 `make layout` draws the column alone, and `make layout-picture` redraws `doc/column_layout.png` from it. Three more targets run outside CI. `make doe-spread` simulates 40 mismatch samples of the committed cell alone at ss and sf and gives the slowest flip, from which the write timer is set. `make decoder-corners` runs the decoder bench at ff, sf and fs and writes `doc/decoder_corners.rst`. `make -j5 crossings` runs each block's shortest bench at the crossings between the specification's corners, whose results are kept in `doc/crossings.rst`.
 
-`make model` runs the model bench at tt, `make logic` the logic bench and reset test, and `make flow` the control through the OpenROAD flow into build/flow. `make datasheet-plots` reruns the runs behind the datasheet's plots, outside CI, and redraws them with `doc/plots.py`.
+`make model` runs the model bench at tt, `make logic` the logic bench and reset test, and `make flow` the control through the OpenROAD flow into build/flow. `make datasheet-plots` reruns the runs behind the datasheet's plots, outside CI, and redraws them with `doc/plots.py`, which can also draw them from a CI run's folder. `make readme-tables RUN="CI run of commit ..."` writes the threshold tables of section 5 from build/doe/doe.rst and names the run.
 
 ## 5 Threshold assignment
 
@@ -179,7 +200,7 @@ The L8 alone chose the same cell, but its leakage fit misses the 10% confirmatio
 
 <!-- doe tables -->
 
-The tables below are written by doc/doe_tables.py from build/doe/doe.rst of the run of make datasheet-plots on commit 9ee9ec3.
+The tables below are written by doc/doe_tables.py from build/doe/doe.rst of the CI run of commit 0a67335.
 
 The runs are listed below. M1 is the access nfet, M2 and M3 inverter A, M4 and M5 inverter B, and M6 and M7 the loop-cut nfet and pfet.
 
@@ -233,7 +254,7 @@ Over 40 mismatch samples of the committed cell alone (`make doe-spread`, seed 1,
 
 ## 6 Verification
 
-All locked rows of the specification are in `signoff/sram16x16.limits.toml`, an unchanged copy of the specification's limits, which `signoff/sram16x16.toml` includes. The configuration is of kind models and lists the leaf blocks column, decoder, replica and control below the generated top level. The column is listed with its layout, so every bench that instances it simulates its extraction (capacitance only, by Magic through signoff), while the decoder, replica and control are simulated from their schematics with estimated wire. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). Each bench is a plain ngspice deck in `benches/`, fed through sky130_fd_sc_hd__buf_2 drivers on a supply of their own with the stimulus that `benches/stimulus.py` generates, with every dout loaded by a sky130_fd_sc_hd__dfxtp_1 input and 10 fF. The figures are read by the scripts in `measure/`, which have their own tests in `tests/`.
+All locked rows of the specification are in `signoff/sram16x16.limits.toml`, an unchanged copy of the specification's limits, which `signoff/sram16x16.toml` includes. The configuration is of kind models and lists the leaf blocks column, decoder, replica and control below the generated top level. The column is listed with its layout, so every bench that instances it simulates its extraction (capacitance only, by Magic through signoff), while the decoder, replica and control are simulated from their schematics with estimated wire. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). Each bench is a plain ngspice deck in `benches/`, fed through sky130_fd_sc_hd__buf_2 drivers on a supply of their own with the stimulus that `benches/stimulus.py` generates, with every dout loaded by a sky130_fd_sc_hd__dfxtp_1 input and 10 fF (60 fF in the read slice's dout_load check). The figures are read by the scripts in `measure/`, which have their own tests in `tests/`.
 
 The benches of the model, the logic and the flow are command benches, included from `signoff/blocks.toml`, `signoff/logic.toml` and `signoff/flow.toml`. The model bench runs at every corner and is described in section 3.2. The logic bench (`tests/logic/run.py`) compiles the model around `rtl/control.sv` in Icarus with the kit's functional cell models, on the delays of `tests/cases/logic.params`, once and with no corner. Its self-checking testbench (`tests/logic/bench.sv`) makes directed and 4,000 seeded random reads, writes and idle cycles against a scoreboard that expects X for a word never written or lost to a reset in the middle of its write, with back-to-back accesses every 10 ns, cycles with cs low and resets before a wordline rises and in the middle of a write and of a read, and prints its failures. Its reset test (`tests/logic/reset_test.sv`) counts the unknown bits on dout, the control's outputs and the model's done, rwl, sae and wordlines for three cycles after each of four resets. The flow bench (`flow/run.py`) runs `rtl/control.sv` through the stock OpenROAD flow on sky130hd (`flow/config.mk`) with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), the project's own constraints (`flow/control.sdc`: a 10 ns clock, inputs 0.5 ns ahead of the edge, en and addr_q due 1.0 ns after it and the other outputs by the wordline's rise at 2.0 ns, a 5% derate on cells and wires) and no port buffers, then times the routed design with one Liberty corner loaded at a time on the flow's nominal extraction, and prints the worst setup and hold slack at each corner and the routing violations.
 
@@ -246,13 +267,20 @@ The configuration adds the rows below to the specification's.
 | decoder_rows_first, decoder_rows_second | decoder_first.bad_cycles, decoder_second.bad_cycles | 0 | tt, ss | exactly the addressed wordline rises in every write over all 240 address changes, with the control's own en; the address circuit runs in two halves side by side, the second from reset at the first's last address |
 | write_sf | write.failures | 0 | sf, 40 samples | every write of 1 and of 0 completes at sf, 1.62 V and -40 C |
 | write_order | write.order_ps | at least 1 ps | ss, 40 samples | the loop closes before the wordline falls |
-| read_margin | read_margin.margin_mv | at least 1 mV | ss, 40 samples | the weakest data bitline is past the sense trip when sae rises, on a read slice |
-| bitline_swing | read_energy.swing_mv | at most 1200 mV | tt | the data bitlines stop short of a full swing |
+| read_margin, read_margin_3sigma | read_margin.margin_mv | at least 1 mV in every sample, and as mean minus 3 sigma | ss, sf, fs, 40 samples | the weakest data bitline is past the sense trip when sae rises, on a read slice |
+| read_one_margin, read_one_margin_3sigma | read_margin.one_margin_mv | at least 1 mV in every sample, and as mean minus 3 sigma | fs, 40 samples | in a read of 1 with vdda 20 mV below vdd, the sense output stays below the next gate's trip (a spare copy of that gate with its input on its output) while sen is high |
+| dout_load | read_margin.failures | 0 | fs, ss, 40 samples | reads of 1 after reset, 0 after 1 and 1 after 0 are right with 50 fF more on dout beside one flop input and 10 fF |
+| hold_snm | hold_snm.snm_mv | at least 1 mV as mean minus 3 sigma | tt, 40 samples | the cell holds at the 1.0 V hold supply (`benches/hold_snm.sp`, wordline low, loop closed) |
+| bitline_swing | read_energy.swing_mv | at most 900 mV | tt | the data bitlines stop short of a full swing |
+| read_energy_parts | energy_split.total_fj | at most 2000 fJ | tt | the read of zeros summed over the parts of the energy split, which prints each part beside it |
 | read_energy_swing | read_energy.bitlines_tripped | at least 16 | tt | every bitline of the energy read passes the sense trip |
-| retention_current | retention.vdd_current_ua | at most 1 uA | tt | the periphery and replica draw no crowbar current with the array on the hold supply |
-| retention_done | retention.done_high | 0 | tt | done is low at the clock edges after vdda returns |
+| retention_current | retention.vdd_current_ua | at most 1 uA | tt | the periphery and replica draw no crowbar current at the end of the 200 ns hold on the 1.0 V supply |
+| retention_read | retention.read_errors | 0 | tt | two words read back through the macro after vdda returns |
+| retention_done | retention.done_high | 0 | tt | done is low at the first clock edge after vdda returns |
 | sense_trip | sense_trip.trip_v | at least 1.35 V | tt | the sense trip sits within 0.45 V of vdd |
 | sense_idle | sense_trip.idle_na | at most 1 nA | tt | a disabled sense stage has no path from vdd |
+
+The retention bench ramps vdda from vdd to 1.0 V at 0.1 V/ns from 3 ns, holds it there to 213 ns, ramps it back, checks all 256 cells and then reads rows 5 and 10 (`benches/retention.sp`, with a 100 ps largest step, design notes 7.12). The read-margin bench makes a read of 1 after reset, a write of 0, the read of 0, a write of 1 and a read of 1 with vdda 20 mV low, and the energy split reruns the energy read on a copy of the top level whose parts each have a supply of their own (`synth/energy_netlist.py`, `measure/energy_split.py`).
 
 The write and read-margin benches are slices: one schematic cell of column 0 with the bitline share of the other 15 cells (column_load) and the drawn column's bitline wire, the row's wordline and loop-cut loads (row_load) and the other columns' gates (column_gate_load), driven by the control's own cells, the decoder's row stage, the replica and the write timer. Every load is one device a line with its width computed from the cell's and the column's size parameters. The wire of the bitline and of the row and column lines in the slices and the decoder bench is the drawn column's, 16 times over for a line that crosses every column, summed from its extraction by `measure/extracted_loads.py` into build/layout/column_loads.spice. The cell, the precharge and write driver and the row stage carry the same sizes as numbers on their device lines, because a parameter expression on a kit device line makes ngspice's expansion of the whole macro grow with the square of its instance count (design notes 4.13); a test holds the numbers equal to the parameters.
 
@@ -262,9 +290,9 @@ Four planted faults are patches that signoff applies to a copy of the project be
 
 | Fault | Slip | Must fail | Run that shows it |
 |---|---|---|---|
-| tests/faults/write_driver_inverted.patch | the write driver's data stacks gated by din instead of its complement, so a write drives every bitline to the complement of din | write_sf | caught in the CI run of commit 9ee9ec3 |
-| tests/faults/wordline_driver_weak.patch | the wordline driver's pull-up drawn at a quarter of its width, so every wordline and the replica wordline rise late | read_access | caught in the CI run of commit 9ee9ec3; on the model bench at ss it moved clock to wordline from 2.233 to 2.457 ns and wordline to sae from 1.305 to 1.528 ns, and read access at -40 C to 5.32 ns (`signoff sim` on a patched copy) |
-| tests/faults/bitline_via_missing.patch | the via from the cell's bitline contact to the bl rail left out of `layout/column.py`, so no access device reaches the bitline | the column's lvs | caught in the CI run of commit 9ee9ec3 |
-| tests/faults/precharge_on_flag.patch | the precharge released on the access flag alone, without the replica wordline | logic_bench | caught in the CI run of commit 9ee9ec3 (3946 failures in a run outside it) |
+| tests/faults/write_driver_inverted.patch | the write driver's data stacks gated by din instead of its complement, so a write drives every bitline to the complement of din | write_sf | caught in the CI run of commit 0a67335 |
+| tests/faults/wordline_driver_weak.patch | the data rows' wordline driver pull-up drawn at a quarter of its width, so every data wordline rises late while the replica's half-size row does not | read_access | caught in the CI run of commit 0a67335; on the read_access bench at ss, -40 C it moved clock to wordline from 1.93 to 2.12 ns and every bit of the read of zeros failed (`signoff sim` on a patched copy outside CI) |
+| tests/faults/bitline_via_missing.patch | the via from the cell's bitline contact to the bl rail left out of `layout/column.py`, so no access device reaches the bitline | the column's lvs | caught in the CI run of commit 0a67335 |
+| tests/faults/precharge_on_flag.patch | the precharge released on the access flag alone, without the replica wordline | logic_bench | caught in the CI run of commit 0a67335 (3946 failures in a run outside it before this read path) |
 
 The review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`. The design failures met while building are in `doc/design_notes.rst`. What is not met or not built yet is listed in `signoff/pending`.
