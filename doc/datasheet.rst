@@ -159,9 +159,13 @@ enabled, so sae follows the replica wordline by gate delays rather than the
 replica bitline (design notes 7.16).
 
 The access ends in a fixed order. The wordline falls first, and the precharge
-and write drivers are released only once the flag is clear and the replica
-wordline has fallen. The precharge then restores the bitlines, and done falls
-well before the next clock edge.
+and write drivers are released only once the flag is clear and the replica's
+rwl has fallen, which waits for both the replica wordline and the sense
+enable sen, so no bitline is restored under a sense stage that is still
+answering. The model lets rwl follow the wordline alone, so its precharge
+returns earlier than the transistors'; no row of the model depends on it.
+The precharge then restores the bitlines, and done falls well before the
+next clock edge.
 
 3.2 Timing diagram
 ~~~~~~~~~~~~~~~~~~

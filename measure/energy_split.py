@@ -10,20 +10,9 @@ import pathlib
 import re
 
 from measure.model import BENCHES, expand, kit_cells, simulate, standard_cells
+from measure.read_energy import window
 from measure.waveforms import MeasureError, expectations, integral, load, main
 from synth import energy_netlist
-
-ROW = 10
-
-
-def window(expected):
-    """The cycle of the read of zeros, from its address change, in seconds."""
-    reads = [s for s in expected.get("samples", []) if s.get("what") == f"read of address {ROW}"]
-    if len(reads) != 1 or reads[0].get("word") != 0 or "period_ns" not in expected:
-        raise MeasureError(f"read_energy must read zeros from address {ROW} once")
-    start = reads[0]["address_ns"] * 1e-9
-    return start, start + expected["period_ns"] * 1e-9
-
 
 def energies(wave, start, stop, vdd):
     """Energy drawn from each part's supply between start and stop, in

@@ -45,6 +45,16 @@ def swing(wave, start, stop, vdd):
     return max(at_trip), max(at_fall), tripped
 
 
+def window(expected):
+    """The cycle of the read of zeros, from its address change for one
+    period, in seconds."""
+    reads = [s for s in expected.get("samples", []) if s.get("what") == f"read of address {ROW}"]
+    if len(reads) != 1 or reads[0].get("word") != 0 or "period_ns" not in expected:
+        raise MeasureError(f"the bench must read zeros from address {ROW} once")
+    start = reads[0]["address_ns"] * 1e-9
+    return start, start + expected["period_ns"] * 1e-9
+
+
 def measure(folder, vdd):
     wave = load(folder / "read_energy.dat")
     expected = expectations("read_energy")
@@ -52,13 +62,7 @@ def measure(folder, vdd):
     missing = [n for n in needed if n not in wave]
     if missing:
         raise MeasureError(f"read_energy.dat lacks {', '.join(missing)}")
-    reads = [s for s in expected["samples"] if s["what"] == f"read of address {ROW}"]
-    if len(reads) != 1 or reads[0]["word"] != 0:
-        raise MeasureError(f"the bench must read zeros from address {ROW} once")
-
-    # one cycle, from the address change of the read of zeros
-    start = reads[0]["address_ns"] * 1e-9
-    stop = start + expected["period_ns"] * 1e-9
+    start, stop = window(expected)
     at_trip, at_fall, tripped = swing(wave, start, stop, vdd)
     return {"energy_pj": energy(wave, start, stop, vdd) * 1e12,
             "bitlines_tripped": tripped,

@@ -2,10 +2,6 @@
 * replica.spice  replica bitline timer, write timer, done, sae and sen
 * ============================================================================
 
-* ----------------------------------------------------------------------------
-* sizes (um)
-* ----------------------------------------------------------------------------
-
 .subckt replica wle enm we_q pch_b lce done sae sen rwl vdd vdda vss
 
 * ----------------------------------------------------------------------------
@@ -43,10 +39,10 @@ xdetect rbl fired sense_n vdda vss replica_detector
 * ----------------------------------------------------------------------------
 * sense enable
 * ----------------------------------------------------------------------------
-* sen = (rwl | sae) & ~we_q & ~sampled. The data stages and the detector
+* sen = (row_wl | sae) & ~we_q & ~sampled. The data stages and the detector
 * are enabled from the replica wordline's rise and turned off a fixed delay
 * after sae's rise, once the latches have taken the read. sae keeps them on
-* after rwl has fallen. In a write, in standby and in retention sense_n is
+* after row_wl has fallen. In a write, in standby and in retention sense_n is
 * high, so every stage and the detector are cut off from vdda.
 
 * sampled delay
@@ -58,13 +54,13 @@ xk2 sampling sae vss vss sky130_fd_pr__nfet_01v8  w=0.42  l=0.45 ad=0.1218 as=0.
 xk3 sampled sampling vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xk4 sampled sampling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* ready = ~(we_q | sampled), settled before rwl rises
+* ready = ~(we_q | sampled), settled before row_wl rises
 xr1 ready we_q rp1 vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xr2 rp1 sampled vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xr3 ready we_q vss vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xr4 ready sampled vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* sense_n = ~((rwl | sae) & ready)
+* sense_n = ~((row_wl | sae) & ready)
 xn1 sense_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xn2 sense_n row_wl np1 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xn3 np1 sae vdd vdd      sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -92,13 +88,13 @@ xq6 rwl rwl_n vss vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.
 * ----------------------------------------------------------------------------
 * write timer
 * ----------------------------------------------------------------------------
-* Five inverters after rwl set the time the cell is given to flip qr before
+* Five inverters after row_wl set the time the cell is given to flip qr before
 * lce falls. The 0.4 um length of their slow devices sets the time from
-* rwl's rise to lce's fall, which must outlast the slowest cell's flip of
+* row_wl's rise to lce's fall, which must outlast the slowest cell's flip of
 * qr. At 0.4 um the loop closes 1.42 to 1.49 ns after wl's 50% rise over 40
 * samples at ss (1.62 V, -40 C), at least 0.38 ns after the slowest sample's
 * qr crosses mid-rail. Each is long-channel only on the side that switches
-* as the timer runs, so the chain resets within a few gate delays once rwl
+* as the timer runs, so the chain resets within a few gate delays once row_wl
 * falls. The chain is gated by we_q, so it stays quiet in a read.
 xt1 timer0 row_wl vdd vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  
 xt2 timer0 we_q vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42  

@@ -26,7 +26,7 @@ One word is one row, so there is no column multiplexer and no half-selected cell
                                     | dout[15:0]
 ```
 
-An access starts at the rising clock edge with cs high. The control captures we, addr and (in a write) din in clock-gated registers and sets its access flag. The predecoders work from addr_q at once, while the flag turns the precharge off and raises en. The rows are selected by four predecode lines gated by the access enable, a short delay behind en, and four ungated ones, so the gated lines are all low between accesses and no row is enabled while the selection is still changing. In a write the row's loop-cut pair opens the loop no later than its wordline and the write drivers set each bitline to din. In a read the cells storing 0 discharge their bitlines, and a replica bitline, built like a data bitline but discharged by two cells, falls about twice as fast. Its detector fires sae and raises done side by side, each two gates behind it, and the sense stages conduct only from the replica wordline's rise until the latches have taken the read. A write timer of its own ends a write. Either way done drops the gated line and so the wordline and loop-cut lines, fires sae in a read and clears the flag. The precharge and write drivers are released only once the flag is clear and the replica wordline has fallen.
+An access starts at the rising clock edge with cs high. The control captures we, addr and (in a write) din in clock-gated registers and sets its access flag. The predecoders work from addr_q at once, while the flag turns the precharge off and raises en. The rows are selected by four predecode lines gated by the access enable, a short delay behind en, and four ungated ones, so the gated lines are all low between accesses and no row is enabled while the selection is still changing. In a write the row's loop-cut pair opens the loop no later than its wordline and the write drivers set each bitline to din. In a read the cells storing 0 discharge their bitlines, and a replica bitline, built like a data bitline but discharged by two cells, falls about twice as fast. Its detector fires sae and raises done side by side, each two gates behind it, and the sense stages conduct only from the replica wordline's rise until the latches have taken the read. A write timer of its own ends a write. Either way done drops the gated line and so the wordline and loop-cut lines, fires sae in a read and clears the flag. The precharge and write drivers are released only once the flag is clear and the replica's rwl has fallen, which it does after the replica wordline and the sense enable sen are both low.
 
 ## 2 Results
 
