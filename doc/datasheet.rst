@@ -1074,7 +1074,8 @@ listed below.
 The pending list holds the keys below. Two rows of the specification are
 measured and unmet after three or more recorded attempts each, read_energy
 and flow_setup_slow, and the project's row read_energy_parts misses with
-read_energy. The other keys are faults of the design that are not mended.
+read_energy. The other keys are faults of the design that are not mended,
+a budget of the plan that is missed, and checks not built or not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -1100,6 +1101,17 @@ read_energy. The other keys are faults of the design that are not mended.
      - the loop through sae, the sense enable and the detector has a second
        state at power-up
      - not mended
+   * - bitline_capacitance
+     - 15.3 to 16.3 fF a bitline on the drawn column, against the plan's
+       14.5 fF
+     - unmet
+   * - replica_drawn
+     - the replica and its detector are not drawn (review finding T9)
+     - not built
+   * - crossings
+     - the crossings between the specification's corners, not rerun on the
+       present circuit
+     - not run
 
 Read energy misses because every part draws more than its share of the
 budget (section 4.8), while the bitline swing itself now meets its 900 mV.
