@@ -76,6 +76,11 @@ are listed below.
        precharge and write-driver release
      - schematic of the synthesised cells
 
+The control's cells are simulated from the kit's sky130_fd_sc_hd netlists,
+which carry no junction areas and no wiring inside the cell, so clock to
+wordline, read access and the model's delays are shorter than the cells'
+extracted views would give.
+
 2. Pins
 -------
 
@@ -91,7 +96,9 @@ sky130_fd_sc_hd__buf_2 drivers on a supply of their own.
      - Description
    * - clk
      - input
-     - clock, an access starts at its rising edge
+     - clock, an access starts at its rising edge. cs, we, addr and din must
+       be set up 0.5 ns before it and held until 0.5 ns before the next
+       rising edge (section 3.2).
    * - rst_n
      - input
      - asynchronous reset of the control registers and the output latches,
@@ -111,8 +118,11 @@ sky130_fd_sc_hd__buf_2 drivers on a supply of their own.
    * - dout[15:0]
      - output
      - read data, held until the next read, driven from the column's sense
-       latch by a stage of its own. Reads hold with one
-       sky130_fd_sc_hd__dfxtp_1 input and 60 fF on it (dout_load row).
+       latch by a stage of its own. The read access of section 4.2 holds
+       with one sky130_fd_sc_hd__dfxtp_1 input and 10 fF on each bit. Reads
+       are still right with one dfxtp_1 input and 60 fF (dout_load row), but
+       with 60 fF the read access at ss, 1.62 V and -40 C misses the
+       specification's 5 ns.
    * - vdd
      - supply
      - periphery, 1.62 to 1.98 V
@@ -186,11 +196,15 @@ does not pulse in a read.
    sae       __________________________________          _____________/----\_______________
    dout      ==================================          ==============X== word at A ======
 
-Every testbench runs at a 10 ns clock period with clk high for 5 ns, and
-changes cs, we, addr and din 0.5 ns ahead of a rising edge, holding them until
-0.5 ns ahead of the next. The control's own timing is checked by the
-OpenROAD flow against those budgets (section 4.2), and no setup or hold time
-of the pins is characterised beyond it.
+Every testbench runs at a 10 ns clock period with clk high for 5 ns. cs, we,
+addr and din must be set up 0.5 ns before a rising edge of clk and held until
+0.5 ns before the next rising edge. This is a requirement on the user. Every
+testbench drives the inputs so, and the OpenROAD flow times the control on
+the same assumption (section 4.2). No shorter setup or hold time is
+characterised.
+The input registers are clocked by gated clocks that rise well after clk, so
+inputs that change a few tenths of a nanosecond after the edge, as those of a
+flip-flop on the same clock would, write wrong data.
 
 The figure below shows the same two accesses from the whole-macro function
 bench at tt, a write of 0xA5A5 to address 5 and its read-back, from the
@@ -321,7 +335,8 @@ Icarus, or the routed control logic.
      - 0
      - extracted
      - met
-   * - read_access, address to data (ns) at -40 and 85 C
+   * - read_access, address to data (ns) at -40 and 85 C, each dout loaded
+       by one sky130_fd_sc_hd__dfxtp_1 input and 10 fF
      - at most 5
      - -
      - 3.71, 4.01
@@ -411,7 +426,8 @@ Icarus, or the routed control logic.
      - -
      - routed control
      - unmet
-   * - flow_hold_slow, hold slack at the slow Liberty corner (ns)
+   * - flow_hold_slow, hold slack at the slow Liberty corner (ns), inputs
+       held until 0.5 ns before the next edge
      - at least 0
      - 0.480
      - -
@@ -429,7 +445,8 @@ Icarus, or the routed control logic.
      - -
      - routed control
      - met
-   * - flow_hold_fast, hold slack at the fast Liberty corner (ns)
+   * - flow_hold_fast, hold slack at the fast Liberty corner (ns), inputs
+       held until 0.5 ns before the next edge
      - at least 0
      - 1.172
      - -
@@ -690,10 +707,12 @@ come from the CI run of commit 0a67335, in which it ended in SIGNOFF PASS.
 The read SNM is taken on the schematic cell under read bias (wordline,
 bitline and vdda at vdd, loop closed) at 1.62 V, as the side of the largest
 square in the smaller lobe of the butterfly. The figure below is the weakest
-of the 40 mismatch samples at sf, the worst corner, from a run of
-``signoff sim signoff/sram16x16.toml read_snm --corner sf`` on commit
-7f4d9bc. The same samples give the 126.7 mV of section 4.2 as mean minus
-3 sigma.
+of the 40 mismatch samples at sf, the worst of the five corners of section
+4.1, from a run of ``signoff sim signoff/sram16x16.toml read_snm --corner sf``
+on commit 7f4d9bc. The same samples give the 126.7 mV of section 4.2 as mean
+minus 3 sigma. At sf and 85 C, which is not one of those corners, the read
+SNM falls below 120 mV, because the lobe of a stored 0 narrows as the
+temperature rises.
 
 .. figure:: read_snm.png
 
@@ -704,8 +723,9 @@ of the 40 mismatch samples at sf, the worst corner, from a run of
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Read access is the time from the first address edge to the 50% crossing of
-the last dout bit that changes. The figures below come from the CI run of
-commit 0a67335 (extracted column, schematic periphery, ss, 1.62 V), which
+the last dout bit that changes, with each dout loaded by one
+sky130_fd_sc_hd__dfxtp_1 input and 10 fF. The figures below come from the CI
+run of commit 0a67335 (extracted column, schematic periphery, ss, 1.62 V), which
 simulates the two ends of the temperature range. Between them the ss corner
 is not run on the present circuit.
 
@@ -1075,7 +1095,8 @@ The pending list holds the keys below. Two rows of the specification are
 measured and unmet after three or more recorded attempts each, read_energy
 and flow_setup_slow, and the project's row read_energy_parts misses with
 read_energy. The other keys are faults of the design that are not mended,
-a budget of the plan that is missed, and checks not built or not rerun.
+a budget of the plan that is missed, the control's cell views, and checks
+not built or not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -1105,6 +1126,10 @@ a budget of the plan that is missed, and checks not built or not rerun.
      - 15.3 to 16.3 fF a bitline on the drawn column, against the plan's
        14.5 fF
      - unmet
+   * - control_cell_views
+     - the control's cells are simulated without junction areas or wiring
+       inside the cell (section 1)
+     - not built
    * - replica_drawn
      - the replica and its detector are not drawn (review finding T9)
      - not built
@@ -1124,16 +1149,15 @@ clock the miss moved to their inputs instead.
 7.4 Limits of the verification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The macro holds no feedback amplifier and no bias circuit, so no stability
-or start-up row applies. The decoder, replica and control are not drawn, and
-every figure carries their estimated wire. The setup and hold times of the
-inputs are not characterised beyond the flow's budgets, and no Liberty view
-is made. The flow times the control on its nominal extraction at both
-Liberty corners. dout has been
-simulated with one flip-flop input and 10 fF on the whole macro, and with
-50 fF more on the read slice (dout_load). The read slices carry the drawn
-column's bitline and line wire but not the wire inside its sense block, so
-the read of zeros at ss, 85 C is covered by read_access on the whole macro
-alone. Retention holds the array at 1.0 V for 200 ns, shorter than the
-microsecond over which leakage settles. The crossings predate the drawn
-column.
+The macro holds no feedback amplifier and no bias circuit, so no stability or
+start-up row applies. The decoder, replica and control are not drawn, and
+every figure carries the views of section 1. No setup or hold time of the
+inputs is characterised beyond the input timing of section 3.2, and no Liberty
+view is made. The flow times the control on its nominal extraction at both
+Liberty corners. dout has been simulated with one flip-flop input and 10 fF on
+the whole macro, and with 50 fF more on the read slice (dout_load). The read
+slices carry the drawn column's bitline and line wire but not the wire inside
+its sense block, so the read of zeros at ss, 85 C is covered by read_access on
+the whole macro alone. Retention holds the array at 1.0 V for 200 ns, shorter
+than the microsecond over which leakage settles. The crossings predate the
+drawn column.

@@ -30,7 +30,7 @@ An access starts at the rising clock edge with cs high. The control captures we,
 
 ## 2 Results
 
-The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 0a67335, 1af2a8e and 9738aff, which gave the same figures. Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The slices (write, read margin, decoder, the model bench's block runs) are schematic, with the bitline and line wire of the drawn column taken from its extraction, except the model bench's read slice, which holds the drawn column itself. The cell benches are schematic. The model's figures come from the model, and the logic figures from the model and the control's RTL in Icarus. Rows marked unmet are listed in `signoff/pending` with their figures and attempts. The figures of the threshold experiment are in section 5.
+The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 0a67335, 1af2a8e and 9738aff, which gave the same figures. Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The control's sky130_fd_sc_hd cells are simulated from the kit's cell netlists, which carry no junction areas and no wiring inside the cell, so clock to wordline, read access and the model's delays are shorter than the cells' extracted views would give (listed in `signoff/pending`). The slices (write, read margin, decoder, the model bench's block runs) are schematic, with the bitline and line wire of the drawn column taken from its extraction, except the model bench's read slice, which holds the drawn column itself. The cell benches are schematic. The model's figures come from the model, and the logic figures from the model and the control's RTL in Icarus. Rows marked unmet are listed in `signoff/pending` with their figures and attempts. The figures of the threshold experiment are in section 5.
 
 The specification's rows are listed below.
 
@@ -38,7 +38,7 @@ The specification's rows are listed below.
 |---|---|---|---|---|---|
 | function_tt, write and read back a pattern | 0 bit errors | 0 | tt | extracted column, schematic periphery | met |
 | function, the same at every corner | 0 bit errors | 0 at every corner | tt, ss, ff, sf, fs | extracted column, schematic periphery | met |
-| read_access, address to data | at most 5 ns | 3.71 ns at -40 C, 4.01 ns at 85 C (clock to wordline 1.93 ns at -40 C) | ss, 1.62 V | extracted column, schematic periphery | met |
+| read_access, address to data, each dout loaded by one sky130_fd_sc_hd__dfxtp_1 input and 10 fF | at most 5 ns | 3.71 ns at -40 C, 4.01 ns at 85 C (clock to wordline 1.93 ns at -40 C) | ss, 1.62 V | extracted column, schematic periphery | met |
 | read_snm, mean minus 3 sigma of 40 samples | at least 120 mV | 126.7 mV at sf; tt 167.2, ss 197.2, ff 135.4, fs 191.6 | every corner, 1.62 V | schematic cell | met |
 | write_time, each of 40 samples | at most 2 ns | 1.745 ns worst, 1.606 ns least | ss, 1.62 V, -40 C | schematic slice with the extracted bitline wire | met |
 | standby_leakage, per bit | at most 1 nA | 0.376 nA (all zeros; 0.299 nA all ones) | ff, 1.98 V, 85 C | extracted column, schematic periphery | met |
@@ -48,9 +48,9 @@ The specification's rows are listed below.
 | logic_bench, failures of the self-checking bench | 0 | 0 (4,000 random cycles, seed 1) | one run | model and control RTL, Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 (59 output bits after four resets) | one run | model and control RTL, Icarus | met |
 | flow_setup_slow, setup slack | at least 0 ns | -0.435 ns | slow Liberty corner, 5% derate | routed control | unmet |
-| flow_hold_slow, hold slack | at least 0 ns | 0.480 ns | slow Liberty corner, 5% derate | routed control | met |
+| flow_hold_slow, hold slack, inputs held until 0.5 ns before the next edge | at least 0 ns | 0.480 ns | slow Liberty corner, 5% derate | routed control | met |
 | flow_setup_fast, setup slack | at least 0 ns | 0.341 ns | fast Liberty corner, 5% derate | routed control | met |
-| flow_hold_fast, hold slack | at least 0 ns | 1.172 ns | fast Liberty corner, 5% derate | routed control | met |
+| flow_hold_fast, hold slack, inputs held until 0.5 ns before the next edge | at least 0 ns | 1.172 ns | fast Liberty corner, 5% derate | routed control | met |
 | flow_route, routing violations | 0 | 0 | one run | routed control | met |
 
 The model bench gave the figures below at each corner. Its delays come from the block runs, its access time from the model in Icarus, and the transistors' from the same read on the whole macro.
@@ -121,13 +121,13 @@ The ports are listed in the table below.
 
 | Port | Direction | Description |
 |---|---|---|
-| clk | input | clock, an access starts at its rising edge |
+| clk | input | clock, an access starts at its rising edge. cs, we, addr and din must be set up 0.5 ns before it and held until 0.5 ns before the next rising edge (datasheet section 3.2) |
 | rst_n | input | asynchronous reset of the control registers and output latches, active low |
 | cs | input | chip select, active high |
 | we | input | write enable, 1 writes and 0 reads |
 | addr[3:0] | input | word address |
 | din[15:0] | input | write data |
-| dout[15:0] | output | read data, held until the next read, driven by a stage of its own |
+| dout[15:0] | output | read data, held until the next read, driven by a stage of its own. The read access holds with one sky130_fd_sc_hd__dfxtp_1 input and 10 fF on each bit. With 60 fF it misses the specification's 5 ns at ss, 1.62 V and -40 C |
 | vdd | supply | periphery, 1.62 to 1.98 V |
 | vdda | supply | array, bitline precharge and replica column; equal to vdd in operation, down to 1.0 V in retention |
 | vss | ground | |
@@ -254,7 +254,7 @@ Over 40 mismatch samples of the committed cell alone (`make doe-spread`, seed 1,
 
 ## 6 Verification
 
-All locked rows of the specification are in `signoff/sram16x16.limits.toml`, an unchanged copy of the specification's limits, which `signoff/sram16x16.toml` includes. The configuration is of kind models and lists the leaf blocks column, decoder, replica and control below the generated top level. The column is listed with its layout, so every bench that instances it simulates its extraction (capacitance only, by Magic through signoff), while the decoder, replica and control are simulated from their schematics with estimated wire. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). Each bench is a plain ngspice deck in `benches/`, fed through sky130_fd_sc_hd__buf_2 drivers on a supply of their own with the stimulus that `benches/stimulus.py` generates, with every dout loaded by a sky130_fd_sc_hd__dfxtp_1 input and 10 fF (60 fF in the read slice's dout_load check). The figures are read by the scripts in `measure/`, which have their own tests in `tests/`.
+All locked rows of the specification are in `signoff/sram16x16.limits.toml`, an unchanged copy of the specification's limits, which `signoff/sram16x16.toml` includes. The configuration is of kind models and lists the leaf blocks column, decoder, replica and control below the generated top level. The column is listed with its layout, so every bench that instances it simulates its extraction (capacitance only, by Magic through signoff), while the decoder and replica are simulated from their schematics with estimated wire, and the control from the kit's cell netlists (section 2). The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). Each bench is a plain ngspice deck in `benches/`, fed through sky130_fd_sc_hd__buf_2 drivers on a supply of their own with the stimulus that `benches/stimulus.py` generates, with every dout loaded by a sky130_fd_sc_hd__dfxtp_1 input and 10 fF (60 fF in the read slice's dout_load check). The figures are read by the scripts in `measure/`, which have their own tests in `tests/`.
 
 The benches of the model, the logic and the flow are command benches, included from `signoff/blocks.toml`, `signoff/logic.toml` and `signoff/flow.toml`. The model bench runs at every corner and is described in section 3.2. The logic bench (`tests/logic/run.py`) compiles the model around `rtl/control.sv` in Icarus with the kit's functional cell models, on the delays of `tests/cases/logic.params`, once and with no corner. Its self-checking testbench (`tests/logic/bench.sv`) makes directed and 4,000 seeded random reads, writes and idle cycles against a scoreboard that expects X for a word never written or lost to a reset in the middle of its write, with back-to-back accesses every 10 ns, cycles with cs low and resets before a wordline rises and in the middle of a write and of a read, and prints its failures. Its reset test (`tests/logic/reset_test.sv`) counts the unknown bits on dout, the control's outputs and the model's done, rwl, sae and wordlines for three cycles after each of four resets. The flow bench (`flow/run.py`) runs `rtl/control.sv` through the stock OpenROAD flow on sky130hd (`flow/config.mk`) with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), the project's own constraints (`flow/control.sdc`: a 10 ns clock, inputs 0.5 ns ahead of the edge, en and addr_q due 1.0 ns after it and the other outputs by the wordline's rise at 2.0 ns, a 5% derate on cells and wires) and no port buffers, then times the routed design with one Liberty corner loaded at a time on the flow's nominal extraction, and prints the worst setup and hold slack at each corner and the routing violations.
 
