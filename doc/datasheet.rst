@@ -1095,8 +1095,8 @@ The pending list holds the keys below. Two rows of the specification are
 measured and unmet after three or more recorded attempts each, read_energy
 and flow_setup_slow, and the project's row read_energy_parts misses with
 read_energy. The other keys are faults of the design that are not mended,
-a budget of the plan that is missed, the control's cell views, and checks
-not built or not rerun.
+a budget of the plan that is missed, the control's cell views, checks not
+built or not rerun, and the time of a whole CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1137,6 +1137,10 @@ not built or not rerun.
      - the crossings between the specification's corners, not rerun on the
        present circuit
      - not run
+   * - ci_time
+     - 39.4 minutes and 168.3 CPU minutes for a whole CI run of commit
+       ffbd451, against an aim of 30 minutes and 150 CPU minutes
+     - unmet
 
 Read energy misses because every part draws more than its share of the
 budget (section 4.8), while the bitline swing itself now meets its 900 mV.
