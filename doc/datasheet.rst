@@ -199,9 +199,8 @@ does not pulse in a read.
 Every testbench runs at a 10 ns clock period with clk high for 5 ns. cs, we,
 addr and din must be set up 0.5 ns before a rising edge of clk and held until
 0.5 ns before the next rising edge. This is a requirement on the user. Every
-testbench drives the inputs so, and the OpenROAD flow times the control on
-the same assumption (section 4.2). No shorter setup or hold time is
-characterised.
+testbench drives the inputs so, and the OpenROAD flow times the control on the
+same assumption (section 4.2). No shorter setup or hold time is characterised.
 The input registers are clocked by gated clocks that rise well after clk, so
 inputs that change a few tenths of a nanosecond after the edge, as those of a
 flip-flop on the same clock would, write wrong data.
@@ -722,12 +721,12 @@ temperature rises.
 4.6 Read access against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Read access is the time from the first address edge to the 50% crossing of
-the last dout bit that changes, with each dout loaded by one
+Read access is the time from the first address edge to the 50% crossing of the
+last dout bit that changes, with each dout loaded by one
 sky130_fd_sc_hd__dfxtp_1 input and 10 fF. The figures below come from the CI
-run of commit 0a67335 (extracted column, schematic periphery, ss, 1.62 V), which
-simulates the two ends of the temperature range. Between them the ss corner
-is not run on the present circuit.
+run of commit 0a67335 (extracted column, schematic periphery, ss, 1.62 V),
+which simulates the two ends of the temperature range. Between them the ss
+corner is not run on the present circuit.
 
 .. list-table::
    :header-rows: 1
