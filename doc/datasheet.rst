@@ -1137,8 +1137,8 @@ built or not rerun, and the time of a whole CI run.
        present circuit
      - not run
    * - ci_time
-     - 39.4 minutes and 168.3 CPU minutes for a whole CI run of commit
-       ffbd451, against an aim of 30 minutes and 150 CPU minutes
+     - 32.5 minutes (142.0 CPU minutes) for a whole CI run of commit
+       f3289b1, against an aim of 30 minutes and 150 CPU minutes
      - unmet
 
 Read energy misses because every part draws more than its share of the

@@ -30,7 +30,7 @@ An access starts at the rising clock edge with cs high. The control captures we,
 
 ## 2 Results
 
-The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 0a67335, 1af2a8e, 9738aff and ffbd451, which gave the same figures. Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The control's sky130_fd_sc_hd cells are simulated from the kit's cell netlists, which carry no junction areas and no wiring inside the cell, so clock to wordline, read access and the model's delays are shorter than the cells' extracted views would give (listed in `signoff/pending`). The slices (write, read margin, decoder, the model bench's block runs) are schematic, with the bitline and line wire of the drawn column taken from its extraction, except the model bench's read slice, which holds the drawn column itself. The cell benches are schematic. The model's figures come from the model, and the logic figures from the model and the control's RTL in Icarus. Rows marked unmet are listed in `signoff/pending` with their figures and attempts. The figures of the threshold experiment are in section 5.
+The figures below come from the whole sign-off runs that CI makes (`signoff run signoff/sram16x16.toml` and `signoff run signoff/column.toml`, in `make test`), run by `.ci/run` on clean clones of commits 0a67335, 1af2a8e, 9738aff, ffbd451 and f3289b1, which gave the same figures. Every whole-macro bench simulates the drawn column's extraction (capacitance only) under the schematic decoder, replica and control with their estimated wire; signoff's own table calls these runs schematic, because the other blocks are. The control's sky130_fd_sc_hd cells are simulated from the kit's cell netlists, which carry no junction areas and no wiring inside the cell, so clock to wordline, read access and the model's delays are shorter than the cells' extracted views would give (listed in `signoff/pending`). The slices (write, read margin, decoder, the model bench's block runs) are schematic, with the bitline and line wire of the drawn column taken from its extraction, except the model bench's read slice, which holds the drawn column itself. The cell benches are schematic. The model's figures come from the model, and the logic figures from the model and the control's RTL in Icarus. Rows marked unmet are listed in `signoff/pending` with their figures and attempts. The figures of the threshold experiment are in section 5.
 
 The specification's rows are listed below.
 
@@ -113,7 +113,7 @@ The drawn column's own configuration gave the results below, with the verdict SI
 
 Read access is met on the extracted column with 0.99 ns to spare at ss and 85 C, against 0.12 ns before the read path was rebuilt: the gated predecode lines took 0.3 ns out of clock to wordline, and sae now comes 0.43 ns after the wordline at ss in place of 1.30 ns. The bitline swing at the wordline's fall is 816 mV at tt, against 1648 mV before. The read energy still misses, at 4.63 pJ against 5.24 pJ before, because every part is over its share of the budget (table above, design notes 7): the replica's row, done and sae drivers, the decoder's address path and access enable, the latches and dout drivers, and the bitlines with the stages, which now sit on vdda. The replica's detector does not follow the replica bitline: its output sits above mid-rail whenever it is enabled, so sae is timed by the replica wordline and gate delays (design notes 7.16, listed in `signoff/pending`). The read margins hold over 40 samples at ss, sf and fs with that timing, but they are about 300 mV, not the sense offset's worth that a tracking detector would allow. Standby leakage rose from 0.109 to 0.376 nA a bit at ff, since the 16 idle sense stages and the replica's detector now draw their leakage from vdda. The control's setup slack misses at the slow Liberty corner (ss_100C_1v60) on the paths from the clock to en and addr_q, through the access clock gate (0.42 ns) and the registers' clock to Q on its slow edge (0.90 ns), against the plan's 1.0 ns from the edge (design notes 6.3). The decoder bench at ff, sf and fs (`make decoder-corners`, `doc/decoder_corners.rst`) gave 0 bad cycles on the present decoder. The runs at the crossings between the specification's corners (`doc/crossings.rst`) were made before the column was drawn and have not been rerun on the present circuit.
 
-The last whole CI run, `.ci/run` on a fresh clone of commit ffbd451 beside ../shared (`HOME=$(mktemp -d) CI=true`) with no other simulation on the machine, took 39.4 minutes on this machine's 8 cores and 168.3 minutes of CPU time (user 9782 s, system 317 s, from /usr/bin/time -v), and exited 0. That misses the 30 minutes and 150 CPU minutes that CI aims at (listed in `signoff/pending`), though within CI's hard limit of 120 minutes. The machine has 24 GiB, so the Makefile let signoff run five simulations at once (a whole-macro run holds about 2.8 GB), with the column's sign-off beside them, and the macro's rows took 1983 s. The earlier run of commit 9738aff, with the same circuits and benches, took 24.9 minutes and 105.2 CPU minutes, and its rows 1209 s, so each simulation here took about 1.6 times the CPU time; the cause was not looked into. Its sign-off figures and values.csv equal those of the CI runs of commits 0a67335, 1af2a8e and 9738aff. The macro's sign-off ended in SIGNOFF OPEN, with read_energy, read_energy_parts and flow_setup_slow as its only failing items, all listed in `signoff/pending`, its lock compared with the specification's, and its three planted faults caught (264 s). The column's ended in SIGNOFF PASS, with its planted fault caught. On a machine of two cores these 168 CPU minutes would take at least 84 minutes, within CI's hard limit of 120; that estimate was not run. The commit after ffbd451 changes only the README, the datasheet's pending table and `signoff/pending`'s row for the CI time.
+The last whole CI run, `.ci/run` on a fresh clone of commit f3289b1 with only ../shared beside it (`HOME=$(mktemp -d) CI=true`) and no other simulation on the machine, took 32.5 minutes on this machine's 8 cores and 142.0 minutes of CPU time (user 8253 s, system 266 s, from /usr/bin/time -v), and exited 0. The CPU time is within the 150 minutes that CI aims at, but the 32.5 minutes miss its 30 (listed in `signoff/pending`), though within CI's hard limit of 120 minutes. The machine has 24 GiB, so the Makefile let signoff run five simulations at once (a whole-macro run holds about 2.8 GB), with the column's sign-off beside them, and the macro's rows took 1654 s. The run of commit ffbd451 before it, with the same circuits and benches on the same machine, took 39.4 minutes and 168.3 CPU minutes (rows 1983 s), and the run of commit 9738aff 24.9 minutes and 105.2 CPU minutes (rows 1209 s), so the CPU time of one run of the same simulations varies by more than half; the cause was not looked into. The sign-off figures of all three runs, and of the CI runs of commits 0a67335 and 1af2a8e, are the same. The macro's sign-off ended in SIGNOFF OPEN, with read_energy, read_energy_parts and flow_setup_slow as its only failing items, all listed in `signoff/pending`, its lock compared with the specification's, and its three planted faults caught (210 s). The column's ended in SIGNOFF PASS, with its planted fault caught. On a machine of two cores these 142 CPU minutes would take at least 71 minutes, within CI's hard limit of 120; that estimate was not run. The commit after f3289b1 changes only this paragraph, the run list above, the datasheet's pending table and `signoff/pending`'s row for the CI time.
 
 ## 3 Blocks and ports
 
